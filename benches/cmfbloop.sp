@@ -1,0 +1,48 @@
+* cmfbloop: gain of each common-mode loop (BP, LP, replica), opened between cmfb output and load gates
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 vref=1.2
+.param start=1 ramp=1n codea=16 codeb=16 tcode=1 acmag=0
+.param a05=0 a2=0 a8=0
+.include board.inc
+.include ../cells/ipcore.spice
+
+xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0
++ vg vg cmo_bp cmi_bp cmo_lp cmi_lp cmo_rep cmi_rep ipcore
+
+* INJECTION (Middlebrook), one loop at a time
+vinject_bp cmi_bp cmo_bp dc 0 ac 0
+iinject_bp 0 cmo_bp dc 0 ac 0
+vinject_lp cmi_lp cmo_lp dc 0 ac 0
+iinject_lp 0 cmo_lp dc 0 ac 0
+vinject_rep cmi_rep cmo_rep dc 0 ac 0
+iinject_rep 0 cmo_rep dc 0 ac 0
+
+.control
+set num_threads=1
+op
+foreach loopname bp lp rep
+  alter vinject_$loopname acmag = 1
+  alter iinject_$loopname acmag = 0
+  ac dec 40 1k 1g
+  let driver1 = v(cmo_$loopname)
+  let load1 = v(cmi_$loopname)
+  set first = $curplot
+  alter vinject_$loopname acmag = 0
+  alter iinject_$loopname acmag = 1
+  ac dec 40 1k 1g
+  let into_load = -i(vinject_$loopname)
+  let into_driver = 1 - into_load
+  let tv = -{$first}.driver1/{$first}.load1
+  let ti = into_driver/into_load
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac crossover_hz when loop_mag=1 fall=1
+  meas ac crossing_phase find loop_phase at=crossover_hz
+  let pm_deg = 180 + crossing_phase
+  echo loop $loopname
+  print crossover_hz pm_deg
+  alter iinject_$loopname acmag = 0
+end
+.endc
+.end

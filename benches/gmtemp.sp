@@ -1,0 +1,54 @@
+* gmtemp: the tuning loop alone (reference network, replica, R_ref, error amplifier), gm(T)/gm(27 C)
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 vref=1.2
+.include ../cells/bias.spice
+.include ../cells/refnet.spice
+.include ../cells/ota.spice
+.include ../cells/rref.spice
+.include ../cells/erramp.spice
+
+vvdd vdd 0 dc {vdd}
+vvref vref_source 0 dc {vref}
+rvref vref_source vref 1k
+iibias bias_rail ibias dc 10u
+vbias_rail bias_rail 0 dc {vdd}
+ribias bias_rail ibias 10meg
+vtrim4 trim4 0 dc {vdd} $ code 16
+vtrim0 trim0 0 dc 0
+vtrim1 trim1 0 dc 0
+vtrim2 trim2 0 dc 0
+vtrim3 trim3 0 dc 0
+
+* LOOP
+xbias ibias vbn vbp vdd 0 bias
+xref vref trim0 trim1 trim2 trim3 trim4 vcm sp sn tp tn vdd 0 refnet
+xreplica sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
+xrref op on 0 rref
+xerr op on tp tn vg ibias vdd 0 erramp
+xcrp op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn on 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* GM PROBE, A COPY OF THE OTA ON THE LOOP'S VG WITH ITS OUTPUTS HELD AT VCM
+xprobe probep proben outp outn cmprobe cmprobe vcm vg vbn vbp vdd 0 ota
+vprobep probep vcm dc 0 ac 0.5
+vproben proben vcm dc 0 ac -0.5
+voutp outp vcm dc 0
+voutn outn vcm dc 0
+
+.control
+set num_threads=1
+option temp = 27
+ac lin 1 1k 1k
+let gm = real(i(voutp) - i(voutn))
+let gm_us_27c = gm*1e6
+print gm_us_27c
+set reference = "$&gm"
+foreach celsius -40 0 85 125
+  option temp = $celsius
+  ac lin 1 1k 1k
+  let ratio = real(i(voutp) - i(voutn))/$reference
+  let vg_now = real(v(vg))
+  echo at $celsius C: gm/gm27 $&ratio, Vg $&vg_now V
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+* tuneloop: gain of the gm tuning loop, opened between the error amplifier and the tail gates
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 vref=1.2
+.param start=1 ramp=1n codea=16 codeb=16 tcode=1 acmag=0
+.param a05=0 a2=0 a8=0
+.include board.inc
+.include ../cells/ipcore.spice
+
+xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0
++ vgo vg cmbp cmbp cmlp cmlp cmrep cmrep ipcore
+
+* INJECTION (Middlebrook): voltage in series, then current into the driver side
+vinject vg vgo dc 0 ac 1
+iinject 0 vgo dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let error = (v(xdut.op) - v(xdut.on))/(v(xdut.tp) - v(xdut.tn)) - 1
+let static_error_pct = 100*error
+let vg_v = v(vg)
+print vg_v static_error_pct
+ac dec 40 100 100meg
+let driver1 = v(vgo)
+let load1 = v(vg)
+alter vinject acmag = 0
+alter iinject acmag = 1
+ac dec 40 100 100meg
+let into_load = -i(vinject)
+let into_driver = 1 - into_load
+let tv = -ac1.driver1/ac1.load1
+let ti = into_driver/into_load
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossover_hz when loop_mag=1 fall=1
+meas ac crossing_phase find loop_phase at=crossover_hz
+let pm_deg = 180 + crossing_phase
+let dc_gain_db = db(loop[0])
+print crossover_hz dc_gain_db pm_deg
+.endc
+.end

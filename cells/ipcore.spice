@@ -1,0 +1,65 @@
+.include bias.spice
+.include refnet.spice
+.include otacore.spice
+.include rref.spice
+.include erramp.spice
+.include buffer.spice
+.include vcmbuf.spice
+
+.subckt ipcore inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd vss
++ vgo vg cmo_bp cmi_bp cmo_lp cmi_lp cmo_rep cmi_rep
+* Every feedback loop leaves this cell as a pair of ports (driver, load) and is closed in vitaltrack,
+* so a bench can open any one of them for its loop gain.
+
+* BIAS AND REFERENCES
+xbias ibias vbn vbp vdd vss bias
+xref vref trim0 trim1 trim2 trim3 trim4 vcmref sp sn tp tn vdd vss refnet
+xvcm vcmref vcm ibias vdd vss vcmbuf
+
+* FILTER AND REPLICA
+xcore inp inn bpp bpn lpp lpn sp sn op on vcmref vg vbn vbp cmo_bp cmi_bp cmo_lp cmi_lp cmo_rep cmi_rep vdd vss otacore
+xrref op on vss rref
+xerr op on tp tn vgo ibias vdd vss erramp
+xbuf bpp bpn outp outn ibias vdd vss buffer
+
+* C2, DAMPED INTEGRATOR
+xc2p1 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ four 1.94 pF units a side, with the node's parasitics 8 pF
+xc2p2 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc2p3 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc2p4 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc2n1 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc2n2 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc2n3 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc2n4 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* C1, LOSSLESS INTEGRATOR
+xc1p lpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ one unit, 2 pF with the node's parasitics
+xc1n lpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* REPLICA LOAD
+xcrp op vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ gives the replica's common-mode loop the load of OTA2's
+xcrn on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* WIRE LOADS
+cw_bpp bpp vss 30f $ core to MIM array and buffer
+cw_bpn bpn vss 30f
+cw_lpp lpp vss 15f
+cw_lpn lpn vss 15f
+cw_op op vss 15f $ core to rref, erramp and MIM
+cw_on on vss 15f
+cw_sp sp vss 10f
+cw_sn sn vss 10f
+cw_tp tp vss 10f
+cw_tn tn vss 10f
+cw_vcmref vcmref vss 20f
+cw_vg vg vss 20f
+cw_vgo vgo vss 5f
+cw_vbn vbn vss 15f
+cw_vbp vbp vss 15f
+cw_ibias ibias vss 10f
+cw_cmo_bp cmo_bp vss 5f
+cw_cmo_lp cmo_lp vss 5f
+cw_cmo_rep cmo_rep vss 5f
+cw_outp outp vss 20f $ to the pads
+cw_outn outn vss 20f
+.ends ipcore

@@ -1,0 +1,15 @@
+.subckt rref op on vss
+
+* REFERENCE RESISTOR
+* Each side is two 9.95k segments at w=5.73, the width of the R_S segments, so the two
+* track. Heads are 0.6 % of R_ref, which moves +504 ppm/K at 27 C with 1.2 ppm/K^2.
+XRp1 op middle_p vss sky130_fd_pr__res_high_po w=5.73 l=174.38 $ body dominated
+XRp2 middle_p middle vss sky130_fd_pr__res_high_po w=5.73 l=174.38
+XRn1 middle middle_n vss sky130_fd_pr__res_high_po w=5.73 l=174.38
+XRn2 middle_n on vss sky130_fd_pr__res_high_po w=5.73 l=174.38
+
+* WIRE LOAD
+cw_middle_p middle_p vss 2f $ end-to-end jumper
+cw_middle middle vss 2f
+cw_middle_n middle_n vss 2f
+.ends rref

@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix. The runs named are schematic
+simulations at the corner given.
+
+OTA and common-mode feedback
+----------------------------
+
+- **Outputs settled at 0.79 V instead of 0.90 V** (single OTA, tt). The cmfb diode had
+  1.1 V across it while the loads sat at their knee with 0.19 V, so the mirror ratio was far
+  from its design value. Fixed by putting the diode under a cascode on vbp, so that it works
+  at the loads' own Vsd.
+- **Outputs still 90 mV low** after that fix (tt). The kit's width bins shift the current
+  per micron by about 20 % between widths, so a narrow diode did not mirror a wide load.
+  Fixed by building every mirror from unit devices of one width, with a ratio of 2.
+- **Tail in triode at ss, 125 C, 1.62 V** (Vds - Vdsat of -25 mV). Fixed with wider tail
+  units (0.5 uA/um) and the input pair's body on its source, in an isolated p-well.
+- **Load margin of 22 mV when hot** (ff, 125 C). Fixed with wider loads and pfet cascodes
+  and a lower vbp.
+- **nfet cascode window of 31 to 35 mV at the LP crest** (ss and ff, 125 C, +-50 mV a side).
+  Fixed with a W=4, L=0.35 cascode and a re-centred vbn stack.
+- **The tuning loop had a second stable state with Vg at VDD** (whole IP, tt, operating
+  point). With a cascoded dummy diode on the sense drains, a high Vg raised the cmfb tails
+  beyond what the dummy could carry; the sense pair went into triode, the tail current moved
+  to the vcm side, the loads turned fully on and the replica's outputs rose to 1.68 V. V(op, on)
+  then fell back to 31 mV, under the 48.7 mV target, and the error amplifier held Vg at the
+  rail. Fixed by returning the sense drains straight to vdd; V(op, on) now stays above 60 mV
+  for any Vg up to VDD at tt. A current limit on Vg is still needed for the codes whose
+  target is above 60 mV (see the pending list).
+
+Reference network
+-----------------
+
+- **Switch tree seemed to settle in 250 to 800 ns at ss, -40 C.** The cause was ngspice's
+  default reltol hiding microvolt detail, not the tree; with reltol 1e-5 the tree settles in
+  0.27 us.
+- **nfet_01v8 switches were off** (about 377 MOhm) passing 1.0 V taps with a 1.62 V gate at
+  ss, -40 C. The n side of each transmission gate is nfet_01v8_lvt.
+- **Trim inverters leaked 0.73 uA at ff, 125 C** with L=0.15. L=0.5 cut it to 2.5 nA.
+
+Netlists
+--------
+
+- **The ota subcircuit was unknown at the top of a bench.** The higher cells included their
+  children inside their own .subckt, which made every child local to its parent. The
+  includes now stand before the .subckt line.

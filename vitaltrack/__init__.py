@@ -1,0 +1,1 @@
+"""Measurements, trim procedure and ngspice driver of the vitaltrack band-pass IP."""

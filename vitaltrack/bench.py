@@ -1,0 +1,46 @@
+"""The IP on its board (benches/board.inc) in an ngspice session: trim code, temperature, AC response."""
+
+from pathlib import Path
+
+import numpy as np
+
+from . import trim
+from .response import f0_and_q
+
+ROOT = Path(__file__).resolve().parent.parent
+SWEEP = "ac dec 100 200k 20meg"
+
+
+def write_deck(path, preamble):
+    """A deck of the whole IP on its board, with the given model and netlist lines first."""
+    lines = [
+        "* vitaltrack on its board",
+        *preamble,
+        ".param start=1 ramp=1n codea=16 codeb=16 tcode=1 acmag=0.5 a05=0 a2=0 a8=0",
+        f'.include "{ROOT / "benches/board.inc"}"',
+        f'.include "{ROOT / "cells/vitaltrack.spice"}"',
+        "xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0 vitaltrack",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+class Board:
+    def __init__(self, session, vdd):
+        self.session, self.vdd = session, vdd
+
+    def set_code(self, code):
+        for bit, level in enumerate(trim.bits(code)):
+            self.session.command(f"alter vtrim{bit} dc = {level * self.vdd}")
+
+    def set_temperature(self, celsius):
+        self.session.command(f"option temp = {celsius}")
+
+    def response(self):
+        """(f0, Q, peak gain) of V(outp, outn) over V(inp, inn)."""
+        self.session.command(SWEEP)
+        frequency = self.session.vector("frequency").real
+        output = self.session.vector("outp") - self.session.vector("outn")
+        source = self.session.vector("inp") - self.session.vector("inn")
+        return f0_and_q(frequency, np.abs(output / source))

@@ -1,0 +1,99 @@
+"""An ngspice session in this process, through the shared library."""
+
+import ctypes
+import ctypes.util
+import os
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class _Complex(ctypes.Structure):
+    _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("name", ctypes.c_char_p),
+        ("type", ctypes.c_int),
+        ("flags", ctypes.c_short),
+        ("real", ctypes.POINTER(ctypes.c_double)),
+        ("complex", ctypes.POINTER(_Complex)),
+        ("length", ctypes.c_int),
+    ]
+
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+ERROR_MARKS = ("error", "fatal", "no such command", "unable to open", "undefined parameter", "timestep too small", "simulation(s) aborted", "singular matrix", "no convergence")
+
+
+def _library_path():
+    return os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice") or "libngspice.so.0"
+
+
+class Session:
+    """One ngspice instance. The shared library holds global state, so a process has one session."""
+
+    _instance = None
+
+    def __init__(self, log=None):
+        if Session._instance is not None:
+            raise SimulationError("libngspice allows one session a process")
+        Session._instance = self
+        self.lines = []
+        self.log = open(log, "a") if log else None
+        self.exited = False
+        self._library = ctypes.CDLL(_library_path())
+        self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self._library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        # the callbacks must outlive the session
+        self._callbacks = (_PRINT(self._print), _PRINT(lambda *_: 0), _EXIT(self._exit), _RUNNING(lambda *_: 0))
+        printer, status, leave, running = self._callbacks
+        self._library.ngSpice_Init(printer, status, leave, None, None, running, None)
+        for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
+            self.command(line)
+
+    def _print(self, text, _identity, _user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            line = line[len(prefix):] if line.startswith(prefix) else line
+        self.lines.append(line)
+        if self.log:
+            self.log.write(line + "\n")
+            self.log.flush()
+        return 0
+
+    def _exit(self, status, unload, quit, _identity, _user):
+        self.exited = True
+        return 0
+
+    def command(self, text):
+        """Run one control command and raise on any error line that it printed."""
+        start = len(self.lines)
+        self._library.ngSpice_Command(text.encode())
+        problems = [line for line in self.lines[start:] if any(mark in line.lower() for mark in ERROR_MARKS)
+                    and "measure" not in line.lower()]
+        if problems or self.exited:
+            raise SimulationError(f"ngspice: '{text}': " + "; ".join(problems[:3] or ["ngspice exited"]))
+        return self.lines[start:]
+
+    def source(self, path):
+        self.command(f"source {path}")
+
+    def vector(self, name):
+        info = self._library.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SimulationError(f"ngspice has no vector {name}")
+        vector = info.contents
+        if vector.length <= 0:
+            raise SimulationError(f"vector {name} is empty")
+        if vector.complex:
+            return np.array([complex(vector.complex[i].real, vector.complex[i].imag) for i in range(vector.length)])
+        return np.array(vector.real[:vector.length])

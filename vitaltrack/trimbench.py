@@ -1,0 +1,57 @@
+"""Trim bench: AC of the whole IP at 27 C, the code pick, then AC at 27 C and at the bench's
+temperature with that code held, all in one ngspice session so that a mismatch sample is kept."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import trim
+from .bench import Board, write_deck
+from .ngspice import Session, SimulationError
+
+PICK_TEMP = 27.0
+
+
+def main():
+    environment = os.environ
+    try:
+        folder = Path(environment["SIGNOFF_DIR"])
+        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+        vdd, temperature = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"trim bench: the signoff environment is incomplete ({error})")
+    session = Session(folder / "ngspice.log")
+    board = Board(session, vdd)
+    try:
+        session.source(write_deck(folder / "trim.sp", [f'.include "{header}"', f'.include "{netlist}"']))
+        board.set_temperature(PICK_TEMP)
+        board.set_code(trim.MID_CODE)
+        f0_mid, _, _ = board.response()
+        code, clamped = trim.pick(f0_mid)
+        neighbours = {}
+        for other in (code - 1, code + 1, code):
+            if 0 <= other < trim.CODES:
+                board.set_code(other)
+                neighbours[other] = board.response()
+        f0_27, q_27, gain_27 = neighbours[code]
+        board.set_temperature(temperature)
+        f0_hot, q_hot, gain_hot = board.response()
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"trim bench: {error}")
+    print(f"f0_pick_mhz = {f0_mid / 1e6:.6f}")
+    print(f"code = {code}")
+    print(f"code_clamped = {int(clamped)}")
+    for other, (f0, q, _) in sorted(neighbours.items()):
+        print(f"f0_code{other}_mhz = {f0 / 1e6:.6f}")
+    print(f"q_27c = {q_27:.5f}")
+    print(f"f0_mhz = {f0_27 / 1e6:.6f}")
+    print(f"drift_pct = {(f0_hot / f0_27 - 1) * 100:.4f}")
+    print(f"f0_err_pct = {(f0_hot / trim.TARGET_HZ - 1) * 100:.4f}")
+    print(f"q = {q_hot:.5f}")
+    print(f"gain_db = {20 * np.log10(gain_hot):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+"""The whole IP at typical (tt, 1.8 V, 27 C, code 16): f0, Q, Vg and supply current, from the schematic."""
+
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from .bench import Board, write_deck
+from .ngspice import Session, SimulationError
+
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def main():
+    folder = Path(tempfile.mkdtemp(prefix="vitaltrack-"))
+    session = Session(folder / "ngspice.log")
+    board = Board(session, 1.8)
+    preamble = [f".lib {MODELS} tt", ".temp 27", ".param vdd=1.8 vref=1.2"]
+    try:
+        session.source(write_deck(folder / "typical.sp", preamble))
+        session.command("op")
+        vg = session.vector("xdut.vg")[0]
+        f0, q, gain = board.response()
+        session.command("tran 10n 30u 0 10n uic")
+        time, current = session.vector("time"), -session.vector("vvdd#branch")
+        settled = time >= 25e-6
+        supply = np.trapezoid(current[settled], time[settled]) / (time[settled][-1] - time[settled][0])
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"typical: {error}")
+    print("vitaltrack at tt, 1.8 V, 27 C, code 16 (schematic)")
+    print(f"f0 = {f0 / 1e6:.4f} MHz")
+    print(f"Q = {q:.3f}")
+    print(f"passband gain = {20 * np.log10(gain):.2f} dB")
+    print(f"Vg = {vg:.4f} V")
+    print(f"supply current = {supply * 1e6:.1f} uA")
+    print(f"log in {folder}")
+
+
+if __name__ == "__main__":
+    main()
