@@ -21,13 +21,18 @@ xquiet quiet quiet vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xdrive1 out first vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three copies of the diode
 xdrive2 out first vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrive3 out first vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold1 out vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 5 pF in three plates, sets the pole with no pin load
-xhold2 out vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xhold3 out vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* With a small pin load the capacitor sets the dominant pole, and the series resistor
+* adds a zero near 5 MHz that holds the phase margin near 65 degrees.
+xzero out hold vss sky130_fd_pr__res_high_po w=1.41 l=18 $ 4.4 kOhm
+xhold1 hold vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 6.7 pF in four plates
+xhold2 hold vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xhold3 hold vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xhold4 hold vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * WIRE LOADS
 cw_tail tail vss 3f
 cw_first first vss 5f
 cw_diode diode vss 3f
 cw_quiet quiet vss 3f
+cw_hold hold vss 4f
 .ends
