@@ -43,12 +43,33 @@ let gm = real(i(voutp) - i(voutn))
 let gm_us_27c = gm*1e6
 print gm_us_27c
 set reference = "$&gm"
-foreach celsius -40 0 85 125
-  option temp = $celsius
-  ac lin 1 1k 1k
-  let ratio = real(i(voutp) - i(voutn))/$reference
-  let vg_now = real(v(vg))
-  echo at $celsius C: gm/gm27 $&ratio, Vg $&vg_now V
-end
+
+option temp = -40
+op
+let vg_m40c_v = v(vg)
+ac lin 1 1k 1k
+let gm_drift_m40c_pct = 100*(real(i(voutp) - i(voutn))/$reference - 1)
+print vg_m40c_v gm_drift_m40c_pct
+
+option temp = 0
+op
+let vg_0c_v = v(vg)
+ac lin 1 1k 1k
+let gm_drift_0c_pct = 100*(real(i(voutp) - i(voutn))/$reference - 1)
+print vg_0c_v gm_drift_0c_pct
+
+option temp = 85
+op
+let vg_85c_v = v(vg)
+ac lin 1 1k 1k
+let gm_drift_85c_pct = 100*(real(i(voutp) - i(voutn))/$reference - 1)
+print vg_85c_v gm_drift_85c_pct
+
+option temp = 125
+op
+let vg_125c_v = v(vg)
+ac lin 1 1k 1k
+let gm_drift_125c_pct = 100*(real(i(voutp) - i(voutn))/$reference - 1)
+print vg_125c_v gm_drift_125c_pct
 .endc
 .end

@@ -11,31 +11,33 @@ xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0 vitalt
 
 .control
 set num_threads=1
-let stuck_runs = 0
 let step = 10n
+set stuck = 0
 
 * POWER-UP FROM ALL NODES AT 0, THEN CODE 15 TO 16 AT 40 US
 save xdut.vg xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
 tran 10n 80u 0 10n uic
-let lock_before = v(xdut.xip.op, xdut.xip.on)/v(xdut.xip.tp, xdut.xip.tn)
-linearize xdut.vg
+linearize xdut.vg xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
+let lock = v(xdut.xip.op, xdut.xip.on)/v(xdut.xip.tp, xdut.xip.tn)
 let vg = v(xdut.vg)
 let index = vector(length(vg))
-let split = floor(40u/step)
+let split = floor(40u/const.step)
 let first = vg[0, split - 1]
 let final = first[split - 1]
 let outside = abs(first - final) gt 0.01*final
-let settle_powerup_us = (max(outside*index[0, split - 1]) + 1)*step*1e6
+let settle_powerup_us = (vecmax(outside*index[0, split - 1]) + 1)*const.step*1e6
 let second = vg[split, length(vg) - 1]
 let final = second[length(second) - 1]
 let outside = abs(second - final) gt 0.01*final
-let settle_code_us = (max(outside*index[0, length(second) - 1]) + 1)*step*1e6
-let lock_ratio = lock_before[length(lock_before) - 1]
+let settle_code_us = (vecmax(outside*index[0, length(second) - 1]) + 1)*const.step*1e6
+let lock_ratio = lock[length(lock) - 1]
 if abs(lock_ratio - 1) gt 0.01
-  let stuck_runs = stuck_runs + 1
+  set stuck = 1
   let settle_code_us = 1000
 end
 print settle_powerup_us settle_code_us lock_ratio
+set powerup = "$&settle_powerup_us"
+set code = "$&settle_code_us"
 
 * VDD PRESENT, VG STARTING AT VDD, ALL OTHER NODES AT 0
 alterparam start=1
@@ -45,27 +47,29 @@ alterparam vgstart=1
 reset
 save xdut.vg xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
 tran 10n 40u 0 10n uic
-let lock_high = v(xdut.xip.op, xdut.xip.on)/v(xdut.xip.tp, xdut.xip.tn)
-linearize xdut.vg
+linearize xdut.vg xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
+let lock = v(xdut.xip.op, xdut.xip.on)/v(xdut.xip.tp, xdut.xip.tn)
 let vg = v(xdut.vg)
 let index = vector(length(vg))
 let final = vg[length(vg) - 1]
 let outside = abs(vg - final) gt 0.01*final
-let settle_high_us = (max(outside*index) + 1)*step*1e6
-let lock_ratio = lock_high[length(lock_high) - 1]
+let settle_high_us = (vecmax(outside*index) + 1)*const.step*1e6
+let lock_ratio = lock[length(lock) - 1]
 if abs(lock_ratio - 1) gt 0.01
-  let stuck_runs = stuck_runs + 1
+  set stuck = 1
   let settle_high_us = 1000
 end
 print settle_high_us lock_ratio
 
-let settle_us = settle_powerup_us
-if settle_code_us gt settle_us
-  let settle_us = settle_code_us
+* WORST START
+let settle_us = settle_high_us
+if $powerup gt settle_us
+  let settle_us = $powerup
 end
-if settle_high_us gt settle_us
-  let settle_us = settle_high_us
+if $code gt settle_us
+  let settle_us = $code
 end
+let stuck_runs = $stuck
 print stuck_runs
 print settle_us
 .endc
