@@ -47,29 +47,33 @@ set reference = "$&gm"
 option temp = -40
 op
 let vg_m40c_v = v(vg)
+print vg_m40c_v
 ac lin 1 1k 1k
 let gm_drift_m40c_pct = 100*(real(i(voutp) - i(voutn))/$reference - 1)
-print vg_m40c_v gm_drift_m40c_pct
+print gm_drift_m40c_pct
 
 option temp = 0
 op
 let vg_0c_v = v(vg)
+print vg_0c_v
 ac lin 1 1k 1k
 let gm_drift_0c_pct = 100*(real(i(voutp) - i(voutn))/$reference - 1)
-print vg_0c_v gm_drift_0c_pct
+print gm_drift_0c_pct
 
 option temp = 85
 op
 let vg_85c_v = v(vg)
+print vg_85c_v
 ac lin 1 1k 1k
 let gm_drift_85c_pct = 100*(real(i(voutp) - i(voutn))/$reference - 1)
-print vg_85c_v gm_drift_85c_pct
+print gm_drift_85c_pct
 
 option temp = 125
 op
 let vg_125c_v = v(vg)
+print vg_125c_v
 ac lin 1 1k 1k
 let gm_drift_125c_pct = 100*(real(i(voutp) - i(voutn))/$reference - 1)
-print vg_125c_v gm_drift_125c_pct
+print gm_drift_125c_pct
 .endc
 .end

@@ -17,7 +17,7 @@ xrefn cmo vcm sourcen sourcen sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.348 as=
 * load's own Vsd and the mirror ratio of 2 holds at every corner. The sense
 * drains go straight to vdd: a cascoded dummy there starved the sense pair when
 * a high vg raised the tails, and the loop then latched with vg at the rail.
-xdiode topc cmo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one OTA load unit, 2.5 uA
+xdiode topc cmo vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1.4 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ one OTA load unit, 2.5 uA
 xdiodec cmo vbp topc topc sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half an OTA cascode
 
 * WIRE LOADS

@@ -9,8 +9,8 @@ xtail3 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 
 xtail4 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA/um for headroom at slow and 125 C
 
 * INPUT PAIR
-xinp lown inp tail tail sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ gm/ID 10 at 5 uA, isolated p-well on the source
-xinn lowp inn tail tail sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ gm/ID 10 at 5 uA, isolated p-well on the source
+xinp lown inp tail tail sky130_fd_pr__nfet_01v8_lvt w=4.8 l=4 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ gm/ID 10 at 5 uA, area for the replica offset, own p-well
+xinn lowp inn tail tail sky130_fd_pr__nfet_01v8_lvt w=4.8 l=4 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ gm/ID 10 at 5 uA, area for the replica offset, own p-well
 
 * NFET CASCODES
 xcasn outn vbn lown vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vdsat and short for the pole at lown
@@ -21,10 +21,10 @@ xpcasn outn vbp highn highn sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 p
 xpcasp outp vbp highp highp sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own n-well, low density keeps vbp up
 
 * LOADS
-xloadn1 highn cmi vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb diode unit, Vdsat 0.1
-xloadn2 highn cmi vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb diode unit, Vdsat 0.1
-xloadp1 highp cmi vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb diode unit, Vdsat 0.1
-xloadp2 highp cmi vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb diode unit, Vdsat 0.1
+xloadn1 highn cmi vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1.4 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
+xloadn2 highn cmi vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1.4 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
+xloadp1 highp cmi vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1.4 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
+xloadp2 highp cmi vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1.4 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
 
 * COMMON-MODE FEEDBACK
 xcmfb outp outn vcm cmo vg vbp vdd vss cmfb

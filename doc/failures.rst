@@ -26,11 +26,21 @@ OTA and common-mode feedback
   to the vcm side, the loads turned fully on and the replica's outputs rose to 1.68 V. V(op, on)
   then fell back to 31 mV, under the 48.7 mV target, and the error amplifier held Vg at the
   rail. Fixed by returning the sense drains straight to vdd; V(op, on) now stays above 60 mV
-  for any Vg up to VDD at tt. A current limit on Vg is still needed for the codes whose
-  target is above 60 mV (see the pending list).
+  for any Vg up to VDD at tt.
+- **The same state came back at 125 C** (trim bench, tt, 125 C: Q 0.71 and the operating
+  point with Vg at VDD). With less mobility the replica's outputs collapse at a lower Vg,
+  and V(op, on) fell under the target again. Fixed with a current limit in the error
+  amplifier: a copy of one OTA tail unit senses Vg, and once its current passes 6 uA, about
+  2.4 times the nominal unit current, the excess pulls Vg down. The whole IP now settles
+  with Vg at 0.604 V at 125 C (tuneloop bench, tt).
 
 Reference network
 -----------------
+
+- **f0 drifted -1.55 % at 125 C** with the code held (trim bench, tt), with a head share of
+  32 % in the step resistor (25 short segments of 1 um a half). The drift bent down at the
+  hot end only. Fixed by raising the share to 53 % (43 short segments of 0.5 um a half),
+  which moved the drift to -0.33 % at -40 C and -0.34 % at 125 C (trim bench, tt).
 
 - **Switch tree seemed to settle in 250 to 800 ns at ss, -40 C.** The cause was ngspice's
   default reltol hiding microvolt detail, not the tree; with reltol 1e-5 the tree settles in
@@ -45,3 +55,12 @@ Netlists
 - **The ota subcircuit was unknown at the top of a bench.** The higher cells included their
   children inside their own .subckt, which made every child local to its parent. The
   includes now stand before the .subckt line.
+
+Benches
+-------
+
+- **The startup bench gave no figure.** The kit defines a two-argument max() as a .func,
+  which hid ngspice's vector function, and linearize starts a new plot, so a ratio
+  computed in the old one was out of reach. The bench now uses vecmax() and linearizes
+  every vector it reads, and carries the first run's figures across the reset in control
+  variables.
