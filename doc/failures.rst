@@ -49,6 +49,28 @@ Reference network
   ss, -40 C. The n side of each transmission gate is nfet_01v8_lvt.
 - **Trim inverters leaked 0.73 uA at ff, 125 C** with L=0.15. L=0.5 cut it to 2.5 nA.
 
+f0 mismatch
+-----------
+
+The row takes mean +- 3 sigma of the f0 error at -40 and 125 C over 30 fixed-seed mismatch
+samples, each trimmed at 27 C. All runs below are the trim bench on the schematic at tt.
+
+- **-5.09 % at 125 C**, with the drift of the nominal part at -1.55 %. First attempt: the
+  end share of the step resistor raised from 32 % to 53 % (see above). Result -4.35 %.
+- **-4.35 % at 125 C.** The samples' codes spread by 4.5 codes (sigma), and each part's drift
+  follows its code (-0.14 % a code at 125 C), since a part far from code 16 runs its OTAs at
+  another overdrive. A study with offset sources in the replica gave, per mV, -1.9 % of gm
+  from its input pair, -2.8 % from one side's loads and -1.0 % from its tail, but the tail
+  moved the drift most (+0.44 % at 125 C). Second attempt: OTA tails four times larger.
+  Result -8.06 %, worse: the drift spread did not shrink, and one sample lost 11.8 % at
+  -40 C. The kit's Vth mismatch puts the tail's share under 1 mV, so the code spread from
+  the input pair (about 3.5 mV of offset) and the loads (about 2 mV) is what counts.
+  The tails were put back.
+- Third attempt: the input pair four times larger (w=4.8, l=4) and the loads twice
+  (w=11.2, l=1.4), with the cmfb diode kept a load unit. The code spread fell to 2.9 codes
+  and the row reached -3.97 % at 125 C and +2.76 % at -40 C, inside +-4 %. The common-mode
+  loops lost 5 degrees (79 degrees at -40 C) and Q rose from 2.02 to 2.06.
+
 Netlists
 --------
 

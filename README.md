@@ -21,7 +21,10 @@ moves f0 by 2 %.
 
 The step is taken across res_high_po and the target across res_generic_po. The share of
 head resistance in the step resistor sets the temperature coefficient of k, and we chose
-it (53 %, from `tools/refnet.py`) so that f0 stays flat from -40 to 125 C.
+it (53 %, from `tools/refnet.py`) from the trim bench's drift, so that f0 stays flat from
+-40 to 125 C. The gmtemp bench, the loop with one probe OTA and no filter, reads −2.1 % of
+gm at 125 C where the whole filter's f0 moves −0.38 % (both schematic, tt); the gap is not
+explained yet and stands in the pending list.
 
 | cell | contents |
 |---|---|
@@ -66,18 +69,20 @@ no layout exists.
 
 | figure | bench | value | specification |
 |---|---|---|---|
-| f0 at 27 C after trim (code 16) | trim | 1.982 MHz | 1.96 to 2.04 MHz |
-| f0 drift, code held, -40 / 0 / 85 / 125 C | trim | −0.33 / −0.13 / −0.01 / −0.34 % | ±3 % |
-| Q, -40 to 125 C | trim | 2.023 to 2.024 | 1.8 to 2.2 |
-| tuning-loop phase margin, -40 / 27 / 125 C | tuneloop | 76 / 79 / 82 deg | ≥ 55 deg |
+| f0 at 27 C after trim (code 18) | trim | 2.003 MHz | 1.96 to 2.04 MHz |
+| f0 drift, code held, -40 / 0 / 85 / 125 C | trim | −0.15 / −0.08 / −0.06 / −0.38 % | ±3 % |
+| Q, -40 to 125 C | trim | 2.057 to 2.060 | 1.8 to 2.2 |
+| f0 error, 30 mismatch samples, mean ± 3 sigma, 125 C / -40 C | trim | −3.97 % / +2.76 % (worst ends) | ±4 % |
+| tuning-loop phase margin, -40 / 27 / 125 C | tuneloop | 75 / 79 / 82 deg | ≥ 55 deg |
 | static loop error, 27 C | tuneloop | 0.08 % | |
-| common-mode loops' phase margin, worst | cmfbloop | 83 deg | ≥ 55 deg |
-| Vg settling, worst start | startup | 13.1 µs (125 C, from Vg at VDD) | ≤ 20 µs |
+| common-mode loops' phase margin, worst | cmfbloop | 79 deg (-40 C) | ≥ 55 deg |
+| Vg settling, worst start | startup | 13.3 µs (125 C, from Vg at VDD) | ≤ 20 µs |
 | supply current, 27 C | supply | 152 µA | ≤ 330 µA |
-| OTA DC gain, worst | ota | 63.7 dB (125 C) | ≥ 46 dB |
-| selectivity, tones at 0.5, 2 and 8 MHz | job | 17.3 dB | ≥ 15 dB |
+| OTA DC gain, worst | ota | 66.6 dB (125 C) | ≥ 46 dB |
+| selectivity, tones at 0.5, 2 and 8 MHz | job | 17.1 dB | ≥ 15 dB |
+| headroom at the LP crest, 100 mVpp input: OTA2 pfets / OTA4 pair | job | 160 / 186 mV | |
 
-The mismatch row and the rows that are not met or not built yet are in `signoff/pending`,
+The rows and parts that are not met or not built yet are in `signoff/pending`,
 each with its reason. `doc/design_review.rst` lists the faults found in the plan and how
 each is covered, and `doc/failures.rst` the design failures met so far.
 
