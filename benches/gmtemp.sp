@@ -1,6 +1,5 @@
 * gmtemp: the tuning loop alone (reference network, replica, R_ref, error amplifier), gm(T)/gm(27 C)
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vref=1.2
 .include ../cells/bias.spice
 .include ../cells/refnet.spice
 .include ../cells/ota.spice

@@ -1,6 +1,5 @@
 * job: the whole IP from power-up, tones at 0.5, 2 and 8 MHz, trim at code 16; headroom at the largest tone
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vref=1.2
 .param start=0 ramp=1u codea=16 codeb=16 tcode=1 acmag=0
 .param a05=12.5m a2=12.5m a8=12.5m
 .include board.inc

@@ -1,6 +1,5 @@
 * ota: open-loop DC gain of the OTA at the loop's Vg, and Vds - Vdsat of every OTA's tail, pair, cascodes and loads
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vref=1.2
 .param start=1 ramp=1n codea=16 codeb=16 tcode=1 acmag=0 a05=0 a2=0 a8=0
 .include board.inc
 .include ../cells/vitaltrack.spice

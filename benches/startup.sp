@@ -1,6 +1,5 @@
 * startup: Vg settling from power-up, from Vg at VDD, and after a trim code step while running
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vref=1.2
 .param start=0 ramp=5u codea=15 codeb=16 tcode=40u acmag=0 vgstart=0
 .param a05=0 a2=0 a8=0
 .include board.inc

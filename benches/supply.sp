@@ -1,6 +1,5 @@
 * supply: current from VDD in a settled transient at code 16
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vref=1.2
 .param start=0 ramp=1u codea=16 codeb=16 tcode=1 acmag=0
 .param a05=0 a2=0 a8=0
 .include board.inc

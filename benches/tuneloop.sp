@@ -1,6 +1,5 @@
 * tuneloop: gain of the gm tuning loop, opened between the error amplifier and the tail gates
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vref=1.2
 .param start=1 ramp=1n codea=16 codeb=16 tcode=1 acmag=0
 .param a05=0 a2=0 a8=0
 .include board.inc

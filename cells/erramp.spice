@@ -47,14 +47,14 @@ xdrive vg first vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xsource vg vps vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4.9 uA, sets the rising slew into 10 pF
 
 * VG CURRENT LIMIT
-* A copy of one OTA tail unit senses Vg. Once its current passes the 6 uA sink, about
-* 2.4 times the nominal unit current, the excess pulls Vg down. This keeps the loop out
+* A copy of one OTA tail unit senses Vg. Once its current passes the 8 uA sink, about
+* 3.2 times the nominal unit current, the excess pulls Vg down. This keeps the loop out
 * of the state where Vg sits at VDD, the OTAs' outputs collapse and V(op, on) falls
 * below V_T, which the loop would otherwise read as too little gm.
 xlsense lsense vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same unit as an OTA tail
 xldiode lsense lsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of the sensed current
 xlmirror lexcess lsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
-xlsink lexcess nbias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 6 uA threshold, three bias units
+xlsink lexcess nbias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 8 uA threshold, four bias units
 xlpull lexcess lexcess vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the excess only
 xlclamp vg lexcess vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the excess, off at balance
 

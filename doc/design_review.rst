@@ -98,8 +98,8 @@ Second review
      - The startup bench fails any start that does not end with V(op, on) within 1 % of V_T.
        The cmfb sense drains go straight to vdd, and a current limit in the error amplifier
        holds Vg below the replica's turning point.
-     - startup bench from power-up, from Vg at VDD and after a code step; trim bench at
-       125 C (typical only).
+     - startup bench from power-up, from Vg at VDD and after a code step, with the own row
+       no_stuck_start; trim bench at 125 C (typical only).
    * - R2.2
      - Only the trim bench finds a code; the loop, gain and start-up benches run at code 16,
        while a slow part ships near code 28 with 1.6 times the OTA current.

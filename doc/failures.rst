@@ -33,6 +33,12 @@ OTA and common-mode feedback
   amplifier: a copy of one OTA tail unit senses Vg, and once its current passes 6 uA, about
   2.4 times the nominal unit current, the excess pulls Vg down. The whole IP now settles
   with Vg at 0.604 V at 125 C (tuneloop bench, tt).
+- **Start from Vg at VDD took 20.8 us at fast, 125 C** (startup bench). The current limit,
+  at 6 uA, caught Vg only 28 mV above its final value. The error amplifier's input then saw
+  7 mV of error, and its first stage recharged the Miller capacitor, which the fall of Vg
+  had discharged, at 0.2 uA. Fixed by raising the limit to 8 uA, which leaves the amplifier
+  a larger error and full slew current: 13.6 us at fast, 125 C and 12.7 us at slow, 125 C,
+  with every start ending locked.
 
 Reference network
 -----------------

@@ -26,6 +26,21 @@ it (53 %, from `tools/refnet.py`) from the trim bench's drift, so that f0 stays 
 gm at 125 C where the whole filter's f0 moves −0.38 % (both schematic, tt); the gap is not
 explained yet and stands in the pending list.
 
+```
+                 +--------------------------- otacore ----------------------------+
+  INP/INN ------>| OTA1 --+-- BP --+--> OTA2 --+-- LP                             |
+                 |        |  8 pF  |           |  2 pF                           |
+                 |        +<- OTA3 (damping)   |                                 |
+                 |        +<------- OTA4 <-----+                                 |--> buffer --> OUTP/OUTN
+                 |                                                               |
+                 |  S+/S- --> OTA5 (replica) --> op/on -- rref, 2 pF a side      |
+                 +----------------------------^-----------------|----------------+
+                                              | Vg (all five tails)
+  VREF --> refnet: S+/S-, T+/T- (TRIM0..4) --> erramp <---------+
+           VCM midpoint --> vcmbuf --> VCM pin
+  IBIAS --> bias: vbn, vbp, erramp and buffer sinks
+```
+
 | cell | contents |
 |---|---|
 | ota | telescopic OTA with its cmfb |
