@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup typical test unit signoff gmid gmtemp sim clean
 

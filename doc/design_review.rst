@@ -5,7 +5,8 @@ The plan was reviewed before design began, by reading and hand calculation from 
 model cards, and a second reading of the plan and the specification followed later. Nothing
 was simulated in either review. Each finding below names its failing case, how serious it
 is, the fix now in the design, and the bench or run that covers it. The column "shown" says
-whether the covering run has been made at typical only, or still waits for the corners.
+where the covering run has been made. "All corners" means one signoff run at tt, slow and
+fast on the schematic, with the trim at code 16 in every bench but the trim bench.
 
 First review
 ------------
@@ -26,32 +27,35 @@ First review
      - Blocks f0_drift and q_factor at slow.
      - Step halved to 50 mV with R_ref 2 x 19.9 kOhm, input pair at gm/ID about 10 (5 uA a
        device), pair body on its source in an isolated p-well where the stack needs it.
-     - ota bench margins, trim bench f0_drift at slow, 125 C (typical only).
+     - ota bench margins, trim bench f0_drift at slow, 125 C (all corners; the pair keeps
+       39 mV at fast, 125 C, under the budget's 50 mV, and is listed as pending).
    * - DR2
      - The loop sets the large-signal gm over the step while the filter uses the
        small-signal gm; their ratio drifts with overdrive, up to 3 to 4 % with a 100 mV step.
      - Blocks f0_drift, misses drift_stretch.
      - 50 mV step; the network and the step error are balanced together by the end share of R_S.
-     - gmtemp bench (refnet, replica and loop alone), trim bench f0_drift (typical only).
+     - trim bench f0_drift (all corners); gmtemp bench, refnet, replica and loop alone (tt
+       only, and its gap to the trim bench is listed as pending).
    * - DR3
      - pfet_01v8 |Vth| about 1.1 V at slow, -40 C leaves no room for loads budgeted at
        Vdsat 0.25 V; the loads fall into triode and the gain to about 42 dB.
      - Blocks ota_gain at slow.
      - Loads and cascodes at Vdsat <= 0.12 V, cascodes in their own n-wells, gate biases from
        pfet stacks hung from VDD.
-     - ota bench at slow, -40 C; startup from Vg at VDD (typical only).
+     - ota bench at slow, -40 C; startup from Vg at VDD (all corners).
    * - DR4
      - LP swings twice as far as BP; with a 200 mVpp input OTA2's pfets and OTA4's cascode
        window run out of room.
      - Risks function at slow and hd3_stretch.
      - Input limited to 100 mVpp differential; every stack budgeted for +-50 mV a side on LP.
-     - job bench, margins of OTA2's pfets and OTA4's input pair at the LP crest (typical only).
+     - job bench, margins of OTA2's pfets and OTA4's input pair at the LP crest (all
+       corners; OTA4's pair keeps 20 mV at fast, listed as pending).
    * - DR5
      - R_ref floats, so the replica's common-mode loop sees only 50 to 150 fF and crosses at
        50 to 90 MHz with 13 to 34 degrees.
      - Blocks pm_cmfb.
      - 2 pF of MIM from op and from on to VSS.
-     - cmfbloop bench, replica loop; tuneloop run again (typical only).
+     - cmfbloop bench, replica loop; tuneloop run again (all corners).
    * - DR6
      - Linear taps give a 2.5 % step at code 0, and a pick that assumes f0 proportional to k
        lands 0.9 % high at the fast corner.
@@ -59,24 +63,24 @@ First review
      - Taps in equal 2 % ratios, k = 0.975 x 1.02^(code - 16); the pick is to invert the
        model's f0(code) once the model exists.
      - trim bench prints f0 at the chosen code and both neighbours; trim tests at codes 0 to 2
-       and 29 to 31 (typical only).
+       and 29 to 31 (all corners).
    * - DR7
      - With the first trim law, code 16 at fast meets the 10 dB function bar only by the
        buffers' roll-off.
      - Erodes margin on function.
      - The trim law of DR6 centres code 16 at k = 0.975.
-     - job bench at every corner (typical only).
+     - job bench at every corner (all corners: 11.9 dB at slow).
    * - DR8
      - An error amplifier gain of 60 dB leaves a static loop error of 0.6 % that drifts with
        temperature.
      - Erodes margin on f0_drift.
      - Error amplifier gain of at least 80 dB (folded-cascode first stage).
-     - tuneloop bench prints the static error (typical only).
+     - tuneloop bench prints the static error (all corners).
    * - DR9
      - Gain, stability and start-up rows were judged at one temperature per corner.
      - A whole class of failure could pass.
      - These rows run at -40, 27 and 125 C at every corner.
-     - The rows themselves (typical only).
+     - The rows themselves (all corners).
 
 Second review
 -------------
@@ -99,7 +103,7 @@ Second review
        The cmfb sense drains go straight to vdd, and a current limit in the error amplifier
        holds Vg below the replica's turning point.
      - startup bench from power-up, from Vg at VDD and after a code step, with the own row
-       no_stuck_start; trim bench at 125 C (typical only).
+       no_stuck_start; trim bench at 125 C (all corners).
    * - R2.2
      - Only the trim bench finds a code; the loop, gain and start-up benches run at code 16,
        while a slow part ships near code 28 with 1.6 times the OTA current.
@@ -118,4 +122,4 @@ Second review
      - Misses start-up and trim with a loaded pin.
      - The pin is driven by its own buffer (vcmbuf), so its load cannot reach the step or the
        target. The allowed load is 100 pF and 1 uA, applied in every bench.
-     - startup and trim benches with the pin load (typical only).
+     - startup and trim benches with the pin load (all corners).

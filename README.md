@@ -75,27 +75,38 @@ whose ratio brings f0 nearest to 2.00 MHz. Truncated or garbled sweeps are refus
 tests in `tests/` run both steps on synthetic responses with known answers, in both
 frequency orders.
 
-## Results at typical
+## Results
 
-These figures come from the schematic (transistors with junction areas and estimated wire
-loads, the kit's resistors and capacitors) at tt, 1.8 V, with `signoff sim
-signoff/vitaltrack.toml BENCH --corner tt`. No corner other than tt has been run yet, and
-no layout exists.
+Every figure below is from the schematic (transistors with junction areas and estimated
+wire loads, the kit's resistors and capacitors), in one `signoff run
+signoff/vitaltrack.toml` at the tt, slow (ss, 1.62 V, -40 C, res and cap high) and fast
+(ff, 1.98 V, 125 C, res and cap low) corners, each row at the temperatures it names. The
+worst value over those runs is given with where it fell. No layout exists yet, so the rows
+that ask for extracted transistors are met on the schematic only.
 
-| figure | bench | value | specification |
-|---|---|---|---|
-| f0 at 27 C after trim (code 18) | trim | 2.003 MHz | 1.96 to 2.04 MHz |
-| f0 drift, code held, -40 / 0 / 85 / 125 C | trim | −0.15 / −0.08 / −0.06 / −0.38 % | ±3 % |
-| Q, -40 to 125 C | trim | 2.057 to 2.060 | 1.8 to 2.2 |
-| f0 error, 30 mismatch samples, mean ± 3 sigma, 125 C / -40 C | trim | −3.97 % / +2.76 % (worst ends) | ±4 % |
-| tuning-loop phase margin, -40 / 27 / 125 C | tuneloop | 75 / 79 / 82 deg | ≥ 55 deg |
-| static loop error, 27 C | tuneloop | 0.08 % | |
-| common-mode loops' phase margin, worst | cmfbloop | 79 deg (-40 C) | ≥ 55 deg |
-| Vg settling, worst start | startup | 13.3 µs (125 C, from Vg at VDD) | ≤ 20 µs |
-| supply current, 27 C | supply | 152 µA | ≤ 330 µA |
-| OTA DC gain, worst | ota | 66.6 dB (125 C) | ≥ 46 dB |
-| selectivity, tones at 0.5, 2 and 8 MHz | job | 17.1 dB | ≥ 15 dB |
-| headroom at the LP crest, 100 mVpp input: OTA2 pfets / OTA4 pair | job | 160 / 186 mV | |
+| row | limit | worst value | where | status |
+|---|---|---|---|---|
+| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.973 MHz | slow | met |
+| f0_drift, code held, -40 to 125 C | ±3 % | −0.38 % | tt, 125 C | met |
+| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −3.97 % | tt, 125 C | met |
+| q_factor | 1.8 to 2.2 | 2.072 | fast, 125 C | met |
+| pm_tuning | ≥ 55 deg | 73.3 deg | fast, -40 C | met |
+| pm_cmfb, every common-mode loop | ≥ 55 deg | 77.6 deg | fast, -40 C | met |
+| startup, Vg within 1 % from every start | ≤ 20 µs | 13.6 µs | fast, 125 C | met |
+| idd | ≤ 330 µA | 151.8 µA | tt, 27 C | met |
+| ota_gain | ≥ 46 dB | 61.1 dB | fast, 125 C | met |
+| function_tt, selectivity at code 16 | ≥ 15 dB | 17.1 dB | tt | met |
+| function, the same at every corner | ≥ 10 dB | 11.9 dB | slow | met |
+| model_f0 | ±1 % | none | | not built, pending |
+| drift_stretch (stretch) | ±1.5 % | −0.38 % | tt, 125 C | met |
+| hd3_stretch (stretch) | ≤ −40 dBc | none | | not built, pending |
+| no_stuck_start (own row) | 0 | 0 | every corner | met |
+
+At tt and 27 C the trim picks code 18 and the filter's f0 is 2.003 MHz with Q 2.057. The
+tuning loop holds Vg at 0.634 V with a static error of 0.08 %. With the largest allowed
+tone (100 mVpp differential at 2 MHz) the LP node crests at 96 mV, and OTA2's pfets keep
+160 mV and OTA4's input pair 186 mV above saturation at tt. At fast and 125 C that pair
+keeps only 20 mV, which the pending list carries.
 
 The rows and parts that are not met or not built yet are in `signoff/pending`,
 each with its reason. `doc/design_review.rst` lists the faults found in the plan and how
