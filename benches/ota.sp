@@ -21,7 +21,7 @@ let pair_margin_mv = 1e4
 let ncascode_margin_mv = 1e4
 let pcascode_margin_mv = 1e4
 let load_margin_mv = 1e4
-foreach stage 1 2 3 4 5
+foreach stage 1 2 3 4 5 6 7 8 9 10
   let margin = 1e3*(abs(@m.xdut.xip.xcore.x{$stage}.xtail1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xip.xcore.x{$stage}.xtail1.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin lt tail_margin_mv
     let tail_margin_mv = margin

@@ -37,8 +37,19 @@ xc1p lpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ one unit, 2 pF with the node
 xc1n lpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * REPLICA LOAD
-xcrp op vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ gives the replica's common-mode loop the load of OTA2's
-xcrn on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* One unit a side for each replica OTA, so that the replica's common-mode loop sees the load of OTA2's.
+xcrp1 op vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp2 op vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp3 op vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp4 op vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp5 op vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp6 op vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn1 on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn2 on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn3 on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn4 on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn5 on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn6 on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * WIRE LOADS
 cw_bpp bpp vss 30f $ core to MIM array and buffer

@@ -2,13 +2,17 @@
 """Writes cells/refnet.spice: the reference string, its 32 target taps and the switch tree."""
 
 import argparse
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from vitaltrack import trim  # noqa: E402
 
 HEAD_OHM_UM = 345.8312          # res_high_po head, ohm x um of width
 BODY_OHM_SQ = 325.0             # res_high_po body at 30 C
 BODY_TC1, BODY_TC2 = 514e-6, 1.22e-6
 GENERIC_OHM_SQ = 48.2           # res_generic_po
-STEP_OHM = 10e3                 # R_S, both halves
+STEP_OHM = 10e3                 # R_S, both halves: 50 mV at 5 uA
 STRING_OHM = 239e3              # 240k with the bench's 1k source
 STRING_AMP = 5e-6
 TN_VOLT = 0.960
@@ -48,9 +52,9 @@ def mos(name, drain, gate, source, body, device, width, length, comment=""):
 
 
 def netlist(short_count, long_count, short_length):
-    ratios = [0.975 * 1.02 ** (code - 16) for code in range(32)]
+    ratios = [trim.ratio(code) for code in range(trim.CODES)]
     bottom = 0.9 / STRING_AMP - STEP_OHM / 2
-    gap = (TN_VOLT - 0.925) / STRING_AMP
+    gap = (TN_VOLT - 0.9 - STEP_OHM / 2 * STRING_AMP) / STRING_AMP
     top = STRING_OHM - bottom - STEP_OHM - gap - ratios[31] * STEP_OHM
     long_length = high_po_length(STEP_WIDTH, STEP_OHM / 2 - short_count * high_po(STEP_WIDTH, short_length), long_count)
     head = high_po_head(STEP_WIDTH)
@@ -65,7 +69,7 @@ def netlist(short_count, long_count, short_length):
         f"$ {top / 1e3:.1f}k, 239k in all for 5 uA from a 1k source")
     add("")
     add("* TARGET WINDOW")
-    add("* k = R(tn, tap)/R_S = 0.975 x 1.02^(code - 16). The window is res_generic_po, so k rises with")
+    add(f"* k = R(tn, tap)/R_S = {trim.MID_RATIO:g} x {trim.STEP:g}^(code - {trim.MID_CODE}). The window is res_generic_po, so k rises with")
     add("* temperature by its +892 ppm/K less the step resistor's coefficient.")
     for code in range(31, 0, -1):
         ohm = (ratios[code] - ratios[code - 1]) * STEP_OHM
@@ -76,7 +80,8 @@ def netlist(short_count, long_count, short_length):
     add("")
     add("* GAP TO THE STEP")
     add(f"XRgap tn sp vss sky130_fd_pr__res_high_po w=0.69 l={high_po_length(0.69, gap):.2f} "
-        f"$ tn at {TN_VOLT:.2f} V puts the target CM at 0.98 to 0.99 V")
+        f"$ tn at {TN_VOLT:.2f} V puts the target CM at {TN_VOLT + ratios[0] * STEP_OHM * STRING_AMP / 2:.2f} "
+        f"to {TN_VOLT + ratios[-1] * STEP_OHM * STRING_AMP / 2:.2f} V")
     add("")
     add("* STEP RESISTOR")
     add(f"* R_S is {STEP_OHM / 1e3:g}k at w={STEP_WIDTH:g}, each half {long_count} long segments and {short_count} "
@@ -91,7 +96,7 @@ def netlist(short_count, long_count, short_length):
         kinds = ["long"] + ["short"] * short_count + ["long"] * (long_count - 1)
         for index, kind in enumerate(kinds):
             length = long_length if kind == "long" else short_length
-            comment = {0: " $ long, fills the half to 5k", 1: " $ short, mostly head"}.get(index, "")
+            comment = {0: f" $ long, fills the half to {STEP_OHM / 2e3:g}k", 1: " $ short, mostly head"}.get(index, "")
             add(f"XR{prefix}{index + 1} {nodes[index]} {nodes[index + 1]} vss sky130_fd_pr__res_high_po "
                 f"w={STEP_WIDTH:g} l={length:.2f}{comment}")
         inner += nodes[1:-1]

@@ -11,15 +11,15 @@ ROOT = Path(__file__).resolve().parent.parent
 SWEEP = "ac dec 100 200k 20meg"
 
 
-def write_deck(path, preamble):
+def write_deck(path, preamble, netlist=ROOT / "cells/vitaltrack.spice", top="vitaltrack"):
     """A deck of the whole IP on its board, with the given model and netlist lines first."""
     lines = [
         "* vitaltrack on its board",
         *preamble,
         ".param start=1 ramp=1n codea=16 codeb=16 tcode=1 acmag=0.5 a05=0 a2=0 a8=0",
         f'.include "{ROOT / "benches/board.inc"}"',
-        f'.include "{ROOT / "cells/vitaltrack.spice"}"',
-        "xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0 vitaltrack",
+        f'.include "{netlist}"',
+        f"xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0 {top}",
         ".end",
     ]
     Path(path).write_text("\n".join(lines) + "\n")

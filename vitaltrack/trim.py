@@ -16,15 +16,26 @@ def ratio(code):
     return MID_RATIO * STEP ** (code - MID_CODE)
 
 
+def wanted_code(f0_measured, code_measured=MID_CODE, target=TARGET_HZ):
+    """The code, not rounded, that brings f0 to the target, taking f0 proportional to k."""
+    if not (isinstance(f0_measured, (int, float)) and math.isfinite(f0_measured) and f0_measured > 0):
+        raise ValueError(f"f0 of {f0_measured!r} is not a positive frequency")
+    ratio(code_measured)
+    return code_measured + math.log(target / f0_measured) / math.log(STEP)
+
+
+def end_margin_pct(f0_measured, code_measured=MID_CODE, target=TARGET_HZ):
+    """Distance in ln k, as a percentage, from the wanted ratio to the nearer end tap."""
+    wanted = wanted_code(f0_measured, code_measured, target)
+    return 100 * math.log(STEP) * min(wanted, CODES - 1 - wanted)
+
+
 def pick(f0_measured, code_measured=MID_CODE, target=TARGET_HZ):
     """The code whose f0 is nearest the target, taking f0 proportional to k.
 
     Returns (code, clamped): clamped is True where the wanted code lies outside 0 to 31.
     """
-    if not (isinstance(f0_measured, (int, float)) and math.isfinite(f0_measured) and f0_measured > 0):
-        raise ValueError(f"f0 of {f0_measured!r} is not a positive frequency")
-    ratio(code_measured)
-    wanted = code_measured + math.log(target / f0_measured) / math.log(STEP)
+    wanted = wanted_code(f0_measured, code_measured, target)
     code = round(wanted)
     clamped = not 0 <= code < CODES
     return min(max(code, 0), CODES - 1), clamped

@@ -1,0 +1,113 @@
+"""Reading the cells' SPICE and writing uniquified copies of the hierarchy for the spread studies."""
+
+import fnmatch
+from pathlib import Path
+
+KIT_PREFIX = "sky130_fd_pr__"
+QUIET_MULT = "1e12"
+
+
+def _lines(path, seen):
+    """Logical lines of a file and the files it includes, continuations joined."""
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    joined = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:].strip()
+        else:
+            joined.append(raw.rstrip())
+    result = []
+    for line in joined:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            result += _lines(path.parent / words[1].strip("\"'"), seen)
+        else:
+            result.append(line)
+    return result
+
+
+def subcircuits(path):
+    """{name: (ports, body lines)} of every .subckt in a file and its includes."""
+    cells, name = {}, None
+    for line in _lines(path, set()):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name, ports, body = words[1], words[2:], []
+        elif keyword == ".ends":
+            cells[name] = (ports, body)
+            name = None
+        elif name is not None:
+            body.append(line)
+    return cells
+
+
+def _instance(line):
+    """(name, nodes and model words, comment) of an X line."""
+    code, _, comment = line.partition("$")
+    return code.split(), comment.strip()
+
+
+def uniquified(path, top, keep):
+    """SPICE text holding one copy of every subcircuit for each place it is used below top.
+
+    Every kit device whose path (x-names joined by dots, below top) matches no pattern of keep
+    gets mult=1e12. The kit's device models use mult only in the mismatch term, so such a device
+    keeps its nominal behaviour and draws no mismatch, while the order of the random draws, and
+    so every kept device's own draw, stays as in the full netlist. Returns (text, name of top).
+    """
+    cells = subcircuits(path)
+    written = []
+
+    def copy(cell, place):
+        ports, body = cells[cell]
+        name = f"{cell}__{place.replace('.', '_')}" if place else cell
+        out = [f".subckt {name} {' '.join(ports)}"]
+        for line in body:
+            words, comment = _instance(line)
+            if not words or not words[0].lower().startswith("x"):
+                out.append(line)
+                continue
+            where = f"{place}.{words[0].lower()}" if place else words[0].lower()
+            parameters = [index for index, word in enumerate(words) if "=" in word]
+            model_index = (parameters[0] if parameters else len(words)) - 1
+            model = words[model_index]
+            if model in cells:
+                words[model_index] = copy(model, where)
+            elif model.startswith(KIT_PREFIX) and not any(fnmatch.fnmatchcase(where, pattern) for pattern in keep):
+                words.append(f"mult={QUIET_MULT}")
+            out.append(" ".join(words))
+        out.append(f".ends {name}")
+        written.append("\n".join(out))
+        return name
+
+    name = copy(top, "")
+    return "\n\n".join(written) + "\n", name
+
+
+def devices(path, top):
+    """Paths of every kit device below top."""
+    cells = subcircuits(path)
+    found = []
+
+    def walk(cell, place):
+        for line in cells[cell][1]:
+            words, _ = _instance(line)
+            if not words or not words[0].lower().startswith("x"):
+                continue
+            where = f"{place}.{words[0].lower()}" if place else words[0].lower()
+            parameters = [index for index, word in enumerate(words) if "=" in word]
+            model = words[(parameters[0] if parameters else len(words)) - 1]
+            if model in cells:
+                walk(model, where)
+            elif model.startswith(KIT_PREFIX):
+                found.append(where)
+
+    walk(top, "")
+    return found
+
