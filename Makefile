@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup typical test unit signoff gmid gmtemp sim clean
+.PHONY: setup typical test unit signoff gmid gmtemp offsets process crossings sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -31,6 +31,21 @@ gmid:
 # gm(T)/gm(27 C) of the tuning loop alone, which sets the end share of R_S
 gmtemp:
 	signoff sim signoff/vitaltrack.toml gmtemp --corner tt
+
+# f0 at code 16 with the mismatch of one block at a time, tt, 27 C, 30 seeds, into build/spread/blocks
+offsets:
+	$(PYTHON) tools/spread.py blocks --samples 30
+
+# the trim at 27 C over a process-and-mismatch set, tt, 64 seeds, into build/spread/process
+process:
+	$(PYTHON) tools/spread.py process --samples 64
+
+# each block's shortest bench at the crossings of the specification's ranges, into build/crossings
+CROSSING_BENCHES := ota cmfbloop tuneloop headroom startup
+crossings:
+	mkdir -p build && signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 \
+		--corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings \
+		| tee build/crossings.log
 
 # one bench at one corner while working: make sim BENCH=job CORNER=tt
 sim:

@@ -1,6 +1,6 @@
 * cmfbloop: gain of each common-mode loop (BP, LP, replica), opened between cmfb output and load gates
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=1 ramp=1n codea=16 codeb=16 tcode=1 acmag=0
+.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 acmag=0
 .param a05=0 a2=0 a8=0
 .include board.inc
 .include ../cells/ipcore.spice

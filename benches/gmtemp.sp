@@ -21,18 +21,36 @@ vtrim3 trim3 0 dc 0
 * LOOP
 xbias ibias vbn vbp vdd 0 bias
 xref vref trim0 trim1 trim2 trim3 trim4 vcm sp sn tp tn vdd 0 refnet
-xreplica sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
+xreplica1 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
+xreplica2 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
+xreplica3 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
+xreplica4 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
+xreplica5 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
+xreplica6 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
 xrref op on 0 rref
 xerr op on tp tn vg ibias vdd 0 erramp
-xcrp op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xcrn on 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp1 op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp2 op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp3 op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp4 op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp5 op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrp6 op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn1 on 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn2 on 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn3 on 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn4 on 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn5 on 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcrn6 on 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * GM PROBE, A COPY OF THE OTA ON THE LOOP'S VG WITH ITS OUTPUTS HELD AT VCM
+* The outputs are held at a buffered copy of vcm. Returned to vcm itself, the probe's
+* common-mode current entered the reference string and moved the step and the target.
 xprobe probep proben outp outn cmprobe cmprobe vcm vg vbn vbp vdd 0 ota
 vprobep probep vcm dc 0 ac 0.5
 vproben proben vcm dc 0 ac -0.5
-voutp outp vcm dc 0
-voutn outn vcm dc 0
+evcm vcmcopy 0 vcm 0 1
+voutp outp vcmcopy dc 0
+voutn outn vcmcopy dc 0
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * ota: open-loop DC gain of the OTA at the loop's Vg, and Vds - Vdsat of every OTA's tail, pair, cascodes and loads
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=1 ramp=1n codea=16 codeb=16 tcode=1 acmag=0 a05=0 a2=0 a8=0
+.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 acmag=0 a05=0 a2=0 a8=0
 .include board.inc
 .include ../cells/vitaltrack.spice
 

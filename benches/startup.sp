@@ -1,6 +1,6 @@
 * startup: Vg settling from power-up, from Vg at VDD, and after a trim code step while running
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=0 ramp=5u codea=15 codeb=16 tcode=40u acmag=0 vgstart=0
+.param start=0 ramp=5u code=16 codea={abs(code - 1)} codeb={code} tcode=40u acmag=0 vgstart=0
 .param a05=0 a2=0 a8=0
 .include board.inc
 .include ../cells/vitaltrack.spice
@@ -10,10 +10,11 @@ xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0 vitalt
 
 .control
 set num_threads=1
+setplot const
 let step = 10n
 set stuck = 0
 
-* POWER-UP FROM ALL NODES AT 0, THEN CODE 15 TO 16 AT 40 US
+* POWER-UP FROM ALL NODES AT 0, THEN ONE CODE STEP TO THE CODE UNDER TEST AT 40 US
 save xdut.vg xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
 tran 10n 80u 0 10n uic
 linearize xdut.vg xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
@@ -40,7 +41,7 @@ set code = "$&settle_code_us"
 
 * VDD PRESENT, VG STARTING AT VDD, ALL OTHER NODES AT 0
 alterparam start=1
-alterparam codea=16
+alterparam codea={code}
 alterparam tcode=1
 alterparam vgstart=1
 reset

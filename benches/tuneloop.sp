@@ -1,6 +1,6 @@
 * tuneloop: gain of the gm tuning loop, opened between the error amplifier and the tail gates
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=1 ramp=1n codea=16 codeb=16 tcode=1 acmag=0
+.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 acmag=0
 .param a05=0 a2=0 a8=0
 .include board.inc
 .include ../cells/ipcore.spice
@@ -22,12 +22,13 @@ print vg_v static_error_pct
 ac dec 40 100 100meg
 let driver1 = v(vgo)
 let load1 = v(vg)
+set first = $curplot
 alter vinject acmag = 0
 alter iinject acmag = 1
 ac dec 40 100 100meg
 let into_load = -i(vinject)
 let into_driver = 1 - into_load
-let tv = -ac1.driver1/ac1.load1
+let tv = -{$first}.driver1/{$first}.load1
 let ti = into_driver/into_load
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_mag = mag(loop)

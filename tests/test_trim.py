@@ -15,10 +15,10 @@ def response_at_code_16(right_code):
 
 
 def test_law_end_points():
-    assert trim.ratio(16) == pytest.approx(0.975)
-    assert trim.ratio(0) == pytest.approx(0.7105, abs=1e-3)
-    assert trim.ratio(31) == pytest.approx(1.3122, abs=1e-3)
-    assert trim.ratio(17) / trim.ratio(16) == pytest.approx(1.02)
+    assert trim.ratio(16) == pytest.approx(0.990)
+    assert trim.ratio(0) == pytest.approx(0.6992, abs=1e-3)
+    assert trim.ratio(31) == pytest.approx(1.3723, abs=1e-3)
+    assert trim.ratio(17) / trim.ratio(16) == pytest.approx(1.022)
 
 
 @pytest.mark.parametrize("right_code", [0, 1, 2, 15, 16, 17, 29, 30, 31])
@@ -30,7 +30,7 @@ def test_pick_finds_the_known_code(right_code):
 def test_direction():
     assert trim.pick(1.9e6)[0] > 16
     assert trim.pick(2.1e6)[0] < 16
-    assert trim.pick(2.0e6 / 1.02 ** 3, code_measured=10) == (13, False)
+    assert trim.pick(2.0e6 / 1.022 ** 3, code_measured=10) == (13, False)
 
 
 def test_same_code_from_either_sweep_order():
@@ -58,3 +58,16 @@ def test_bad_code_is_refused(bad):
 def test_bits():
     assert trim.bits(16) == [0, 0, 0, 0, 1]
     assert trim.bits(5) == [1, 0, 1, 0, 0]
+
+
+def test_end_margin_is_the_distance_to_the_nearer_end():
+    step_pct = 100 * np.log(trim.STEP)
+    at_code = lambda code: trim.TARGET_HZ * trim.ratio(16) / trim.ratio(code)  # noqa: E731
+    assert trim.end_margin_pct(at_code(3)) == pytest.approx(3 * step_pct)
+    assert trim.end_margin_pct(at_code(29)) == pytest.approx(2 * step_pct)
+    assert trim.end_margin_pct(at_code(16)) == pytest.approx(15 * step_pct)
+    assert trim.end_margin_pct(at_code(2) * trim.STEP ** 4) < 0
+
+
+def test_wanted_code_is_not_rounded():
+    assert trim.wanted_code(trim.TARGET_HZ * trim.STEP ** 0.4) == pytest.approx(15.6)

@@ -8,7 +8,7 @@ from . import trim
 from .response import f0_and_q
 
 ROOT = Path(__file__).resolve().parent.parent
-SWEEP = "ac dec 100 200k 20meg"
+SWEEP = "ac dec 100 600k 7meg"
 
 
 def write_deck(path, preamble, netlist=ROOT / "cells/vitaltrack.spice", top="vitaltrack"):

@@ -3,6 +3,7 @@
 import ctypes
 import ctypes.util
 import os
+import re
 
 import numpy as np
 
@@ -30,7 +31,9 @@ _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 _RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
-ERROR_MARKS = ("error", "fatal", "no such command", "unable to open", "undefined parameter", "timestep too small", "simulation(s) aborted", "singular matrix", "no convergence")
+ERROR_MARKS = ("error", "errors", "fatal", "no such command", "unable to open", "undefined parameter", "timestep too small", "simulation(s) aborted", "singular matrix", "no convergence")
+# whole words only, so that a figure such as static_error_pct is no error
+ERROR_PATTERN = re.compile(r"(?<![\w])(" + "|".join(re.escape(mark) for mark in ERROR_MARKS) + r")(?![\w])")
 
 
 def _library_path():
@@ -78,8 +81,8 @@ class Session:
         """Run one control command and raise on any error line that it printed."""
         start = len(self.lines)
         self._library.ngSpice_Command(text.encode())
-        problems = [line for line in self.lines[start:] if any(mark in line.lower() for mark in ERROR_MARKS)
-                    and "measure" not in line.lower()]
+        problems = [line for line in self.lines[start:] if ERROR_PATTERN.search(line.lower())
+                    and "measure" not in line.lower() and not line.lower().startswith("circuit:")]
         if problems or self.exited:
             raise SimulationError(f"ngspice: '{text}': " + "; ".join(problems[:3] or ["ngspice exited"]))
         return self.lines[start:]

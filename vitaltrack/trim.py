@@ -4,8 +4,8 @@ import math
 
 CODES = 32
 MID_CODE = 16
-MID_RATIO = 0.975
-STEP = 1.02
+MID_RATIO = 0.990
+STEP = 1.022
 TARGET_HZ = 2.00e6
 
 

@@ -30,19 +30,24 @@ def main():
         board.set_code(trim.MID_CODE)
         f0_mid, _, _ = board.response()
         code, clamped = trim.pick(f0_mid)
+        # neighbours only on the nominal part; a mismatch sample needs its own code alone
+        sampled = "MC_MM_SWITCH=1" in Path(header).read_text()
         neighbours = {}
-        for other in (code - 1, code + 1, code):
+        for other in (code,) if sampled else (code - 1, code + 1, code):
             if 0 <= other < trim.CODES:
                 board.set_code(other)
                 neighbours[other] = board.response()
         f0_27, q_27, gain_27 = neighbours[code]
-        board.set_temperature(temperature)
-        f0_hot, q_hot, gain_hot = board.response()
+        f0_hot, q_hot, gain_hot = neighbours[code]
+        if temperature != PICK_TEMP:
+            board.set_temperature(temperature)
+            f0_hot, q_hot, gain_hot = board.response()
     except (SimulationError, ValueError) as error:
         sys.exit(f"trim bench: {error}")
     print(f"f0_pick_mhz = {f0_mid / 1e6:.6f}")
     print(f"code = {code}")
     print(f"code_clamped = {int(clamped)}")
+    print(f"end_margin_pct = {trim.end_margin_pct(f0_mid):.4f}")
     for other, (f0, q, _) in sorted(neighbours.items()):
         print(f"f0_code{other}_mhz = {f0 / 1e6:.6f}")
     print(f"q_27c = {q_27:.5f}")

@@ -1,0 +1,28 @@
+import pytest
+
+from vitaltrack.shipped import deck_at_code, figures
+
+
+def test_figures_keep_only_name_number_lines():
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "pm_deg = 7.623350e+01",
+             "crossover_hz         =  3.887e+05 at=  1.0e+00", "loop bp", "gain_db = -4", "x = nan"]
+    assert figures(lines) == ["pm_deg = 7.623350e+01", "crossover_hz = 3.887e+05", "gain_db = -4"]
+
+
+def test_deck_gets_the_code_and_absolute_paths(tmp_path):
+    source = tmp_path / "bench.sp"
+    source.write_text("* title\n.lib models.lib tt\n.param start=1 code=16 codea={code}\n"
+                      ".include board.inc\nr1 a 0 1\n.end\n")
+    text = deck_at_code(source, 27, ['.include "header.spice"'])
+    lines = text.splitlines()
+    assert lines[:2] == ["* title", '.include "header.spice"']
+    assert ".param start=1 code=27 codea={code}" in lines
+    assert f'.include "{tmp_path / "board.inc"}"' in lines
+    assert not any(line.startswith(".lib") for line in lines)
+
+
+def test_deck_without_a_code_is_refused(tmp_path):
+    source = tmp_path / "bench.sp"
+    source.write_text("* title\n.param start=1\n.end\n")
+    with pytest.raises(ValueError):
+        deck_at_code(source, 3, [])

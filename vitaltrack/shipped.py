@@ -1,0 +1,77 @@
+"""A plain bench deck run at code 16 and at the code that the trim procedure picks at 27 C, in one ngspice session.
+
+Usage: python -m vitaltrack.shipped benches/DECK.sp, as a signoff command bench. The deck takes its code
+from `.param code=16`; each run prints `code = N` and then every figure that the deck prints.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import trim
+from .bench import ROOT, Board, write_deck
+from .ngspice import Session, SimulationError
+
+PICK_TEMP = 27.0
+CODE = re.compile(r"\bcode=\d+")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+def deck_at_code(source, code, preamble):
+    """The deck's text with the kit's models replaced by preamble, paths made absolute and the code set."""
+    folder = source.parent
+    lines = source.read_text().splitlines()
+    out = [lines[0], *preamble]
+    found = False
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib":
+            continue
+        if keyword == ".include":
+            line = f'.include "{(folder / words[1].strip(chr(34) + chr(39))).resolve()}"'
+        elif keyword == ".param" and CODE.search(line):
+            line, found = CODE.sub(f"code={code}", line), True
+        out.append(line)
+    if not found:
+        raise ValueError(f"{source} sets no .param code=N")
+    return "\n".join(out) + "\n"
+
+
+def figures(lines):
+    """'name = number' lines of ngspice's output, as printed."""
+    return [f"{match.group(1)} = {match.group(2)}" for match in map(FIGURE.match, lines) if match]
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: python -m vitaltrack.shipped DECK")
+    source = (ROOT / sys.argv[1]).resolve()
+    environment = os.environ
+    try:
+        folder = Path(environment["SIGNOFF_DIR"])
+        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+        vdd = float(environment["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"shipped: the signoff environment is incomplete ({error})")
+    preamble = [f'.include "{header}"', f'.include "{netlist}"']
+    session = Session(folder / "ngspice.log")
+    board = Board(session, vdd)
+    try:
+        session.source(write_deck(folder / "pick.sp", preamble))
+        board.set_temperature(PICK_TEMP)
+        board.set_code(trim.MID_CODE)
+        shipped, _ = trim.pick(board.response()[0])
+        print(f"shipped_code = {shipped}")
+        for code in dict.fromkeys((trim.MID_CODE, shipped)):
+            deck = folder / f"{source.stem}_code{code}.sp"
+            deck.write_text(deck_at_code(source, code, preamble))
+            print(f"code = {code}")
+            print("\n".join(figures(session.command(f"source {deck}"))), flush=True)
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"shipped: {error}")
+
+
+if __name__ == "__main__":
+    main()
