@@ -1,4 +1,4 @@
-.subckt bias nbias vbn vbp vdd vss
+.subckt bias nbias vcm vg vbn vbp vdd vss
 
 * REFERENCE
 xref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the IBIAS pin
@@ -7,16 +7,20 @@ xref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xsinkp vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 2 uA
 xstackp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one |Vth| plus about 0.3 V below vdd
 
-* PFET MIRROR
-xsinkm mirror nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 2 uA
-xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, 2 uA
-xsourcen vbn mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA
-
 * NFET CASCODE GATE
-xstackc vbn vbn stack vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ OTA cascode length
-xstacki stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ above OTA input density
+* vbn is built up from a copy of the OTA tail node, so the input pair keeps its window as thresholds
+* fall and the loop raises the current. Every current here is an OTA tail unit on vg. The regular-Vt
+* diode sits about 0.14 V above the lvt cascode at the same density and gives the fixed part of the step.
+xfollow mirror vcm level level sky130_fd_pr__nfet_01v8_lvt w=14.4 l=4 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ pair length, own p-well, a sixth of the pair density
+xsink1 level vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one OTA tail unit for the follower
+xsink2 level vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one OTA tail unit for the diode branch
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, carries the follower's unit
+xsourcen vbn mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit into the diode branch
+xdrop shift level vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, tracks the pair's Vdsat in strong inversion
+xdiode vbn vbn shift vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode length and density, regular Vt
 
 * WIRE LOADS
-cw_mirror mirror vss 3f $ two short gates
-cw_stack stack vss 2f $ inside the stack
+cw_mirror mirror vss 3f $ two gates and the follower drain
+cw_level level vss 3f $ follower, two units and the resistor
+cw_shift shift vss 2f $ resistor to diode
 .ends

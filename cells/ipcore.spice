@@ -12,7 +12,7 @@
 * so a bench can open any one of them for its loop gain.
 
 * BIAS AND REFERENCES
-xbias ibias vbn vbp vdd vss bias
+xbias ibias vcmref vg vbn vbp vdd vss bias
 xref vref trim0 trim1 trim2 trim3 trim4 vcmref sp sn tp tn vdd vss refnet
 xvcm vcmref vcm ibias vdd vss vcmbuf
 
