@@ -19,7 +19,7 @@ vtrim2 trim2 0 dc 0
 vtrim3 trim3 0 dc 0
 
 * LOOP
-xbias ibias vbn vbp vdd 0 bias
+xbias ibias vcm vg vbn vbp vdd 0 bias
 xref vref trim0 trim1 trim2 trim3 trim4 vcm sp sn tp tn vdd 0 refnet
 xreplica1 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
 xreplica2 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
