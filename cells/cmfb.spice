@@ -3,8 +3,8 @@
 * TAILS
 * Mirrors in this cell and in the OTA use one unit width each because the
 * kit's bins shift the current per micron by about 20 % between widths.
-xtailp sourcep vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one OTA tail unit, 2.5 uA
-xtailn sourcen vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one OTA tail unit, 2.5 uA
+xtailp sourcep vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one OTA tail unit, 2.5 uA
+xtailn sourcen vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one OTA tail unit, 2.5 uA
 
 * SENSE PAIRS
 xsensep vdd outp sourcep sourcep sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ gm/ID 12 at 1.25 uA, own well

@@ -3,10 +3,10 @@
 .subckt ota inp inn outp outn cmo cmi vcm vg vbn vbp vdd vss
 
 * TAIL
-xtail1 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA/um for headroom at slow and 125 C
-xtail2 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA/um for headroom at slow and 125 C
-xtail3 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA/um for headroom at slow and 125 C
-xtail4 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA/um for headroom at slow and 125 C
+xtail1 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
+xtail2 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
+xtail3 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
+xtail4 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
 
 * INPUT PAIR
 xinp lown inp tail tail sky130_fd_pr__nfet_01v8_lvt w=4.8 l=4 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ gm/ID 10 at 5 uA, area for the replica offset, own p-well
