@@ -1,14 +1,14 @@
 .subckt erramp op on tp tn vg nbias vdd vss
 
 * TAILS
-xtailo1 sinko vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four units a tail, 3.7 uA, large for tail matching
-xtailo2 sinko vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtailo3 sinko vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtailo4 sinko vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtailt1 sinkt vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four units a tail, 3.7 uA, large for tail matching
-xtailt2 sinkt vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtailt3 sinkt vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtailt4 sinkt vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtailo1 sinko vtail vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ four units a tail, 3.7 uA, area for tail matching
+xtailo2 sinko vtail vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xtailo3 sinko vtail vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xtailo4 sinko vtail vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xtailt1 sinkt vtail vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ four units a tail, 3.7 uA, area for tail matching
+xtailt2 sinkt vtail vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xtailt3 sinkt vtail vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xtailt4 sinkt vtail vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * The pairs sit at common modes up to 150 mV apart, and any difference in tail current
 * scales the target. The cascodes give both tails the same drain voltage to avoid this.
 xcaso tailo nbias sinko vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 24, leaves the tail 0.24 V
@@ -17,30 +17,44 @@ xcast tailt nbias sinkt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.
 * BIAS
 xsinkr vps nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 2 uA nominal, 1.7 uA at this drain voltage
 xsinkc vpc nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA, may enter triode at slow, harmless
-xref vps vps vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 8, density of the fold sources
-xstackp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ |Vth| plus 0.45 V, tracks the cascodes
+xref vps vps vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 8, density of the tail, vnc and output sources
+xstackp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low Vt like the cascodes, |Vth| plus 0.85 V
 xsourcet vtail vps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.9 uA
-xdiodet vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail unit
+xdiodet vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ tail unit
 xsourcen vnc vps vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 xstackn vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Vgs 0.94, leaves the mirror 0.34 V
+
+* FOLD SOURCE BIAS
+* A quarter of a fold source with four of its resistors in series, so that the sources
+* copy this branch at the same drop.
+xsinkf vpf nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1.3 uA
+xreff vpf vpf degref vdd sky130_fd_pr__pfet_01v8 w=32 l=12 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ quarter of a fold source
+xdegref1 vdd degref1 vss sky130_fd_pr__res_high_po w=3 l=184 $ four fold resistors
+xdegref2 degref1 degref2 vss sky130_fd_pr__res_high_po w=3 l=184
+xdegref3 degref2 degref3 vss sky130_fd_pr__res_high_po w=3 l=184
+xdegref4 degref3 degref vss sky130_fd_pr__res_high_po w=3 l=184
 
 * INPUT PAIRS
 * Each pair sits in its own isolated p-well with the body on its tail, so that both pairs
 * keep the same gm at their different common modes.
-xop foldx op tailo tailo sky130_fd_pr__nfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 16 from the tables, area for offset
-xon foldy on tailo tailo sky130_fd_pr__nfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 16 from the tables, area for offset
-xtp foldy tp tailt tailt sky130_fd_pr__nfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 16 from the tables, area for offset
-xtn foldx tn tailt tailt sky130_fd_pr__nfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 16 from the tables, area for offset
+xop foldx op tailo tailo sky130_fd_pr__nfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 16 to 21, area for offset
+xon foldy on tailo tailo sky130_fd_pr__nfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 16 to 21, area for offset
+xtp foldy tp tailt tailt sky130_fd_pr__nfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 16 to 21, area for offset
+xtn foldx tn tailt tailt sky130_fd_pr__nfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 16 to 21, area for offset
 
 * FOLDED CASCODE
-xsrcx foldx vps vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 5.2 uA, gm/ID 8.6, Vdsat 0.19
-xsrcy foldy vps vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 5.2 uA, gm/ID 8.6, Vdsat 0.19
-xpcasx mirror vpc foldx vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5 uA, gm/ID 14
-xpcasy first vpc foldy vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5 uA, gm/ID 14
+xsrcx foldx vpf degx vdd sky130_fd_pr__pfet_01v8 w=128 l=12 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 5.1 uA, gm/ID 13, wide for a low Vsg
+xdegx vdd degx vss sky130_fd_pr__res_high_po w=3 l=184 $ 20k, 0.1 V, area for matching
+xsrcy foldy vpf degy vdd sky130_fd_pr__pfet_01v8 w=128 l=12 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 5.1 uA, gm/ID 13, wide for a low Vsg
+xdegy vdd degy vss sky130_fd_pr__res_high_po w=3 l=184 $ 20k, 0.1 V, area for matching
+xpcasx mirror vpc foldx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.5 uA, low Vt leaves the fold sources room
+xpcasy first vpc foldy vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.5 uA, low Vt leaves the fold sources room
 xncasx mirror vnc lowx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA, gm/ID 18
 xncasy first vnc lowy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA, gm/ID 18
-xmirx lowx mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 12, long for matching
-xmiry lowy mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 12, long for matching
+xmirx lowx mirror degmx vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 12, long for matching
+xdegmx degmx vss vss sky130_fd_pr__res_high_po w=2 l=437 $ 71k, 0.1 V
+xmiry lowy mirror degmy vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 12, long for matching
+xdegmy degmy vss vss sky130_fd_pr__res_high_po w=2 l=437 $ 71k, 0.1 V
 
 * OUTPUT STAGE
 xdrive vg first vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13 at 4.9 uA, gm 65 uS
@@ -57,13 +71,17 @@ xlmirror lexcess lsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 
 xlsink lexcess nbias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 8 uA threshold, four bias units
 xlpull lexcess lexcess vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the excess only
 xlclamp vg lexcess vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the excess, off at balance
+* At a start with Vg high, the fold-source gates are coupled up through Cgs while their resistors
+* charge, and the 1.3 uA sink alone needs about 20 us to bring them down. The excess pulls them too.
+xlkick vpf lexcess vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at balance like the clamp
 
 * COMPENSATION
 xnull first zero vss sky130_fd_pr__res_high_po w=0.69 l=50 $ 24 kOhm, zero on the output pole
-xcc1 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 6.8 pF in four plates, unity gain near 0.6 MHz
+xcc1 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 8.5 pF in five plates, unity gain near 0.5 MHz
 xcc2 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc3 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc4 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc5 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * WIRE LOADS
 cw_sinko sinko vss 3f $ four tail units
@@ -72,13 +90,22 @@ cw_tailo tailo vss 4f $ pair sources
 cw_tailt tailt vss 4f $ pair sources
 cw_foldx foldx vss 6f $ across the pairs
 cw_foldy foldy vss 6f $ across the pairs
+cw_degx degx vss 4f
+cw_degy degy vss 4f
 cw_lowx lowx vss 2f
 cw_lowy lowy vss 2f
+cw_degmx degmx vss 2f
+cw_degmy degmy vss 2f
 cw_mirror mirror vss 4f
 cw_first first vss 5f
 cw_zero zero vss 3f
-cw_vps vps vss 8f $ to six pfet gates
+cw_vps vps vss 8f $ to four pfet gates
 cw_vpc vpc vss 3f
+cw_vpf vpf vss 4f $ to three gates
+cw_degref degref vss 2f
+cw_degref1 degref1 vss 2f
+cw_degref2 degref2 vss 2f
+cw_degref3 degref3 vss 2f
 cw_vnc vnc vss 3f
 cw_vtail vtail vss 6f $ to nine gates
 cw_lsense lsense vss 2f
