@@ -60,6 +60,13 @@ foreach stage 1 2 3 4 5 6 7 8 9 10
   end
 end
 print tail_margin_mv pair_margin_mv ncascode_margin_mv pcascode_margin_mv load_margin_mv
+let least_margin_mv = tail_margin_mv
+foreach name pair_margin_mv ncascode_margin_mv pcascode_margin_mv load_margin_mv
+  if $name lt least_margin_mv
+    let least_margin_mv = $name
+  end
+end
+print least_margin_mv
 let vg_v = v(xdut.vg)
 print vg_v
 ac lin 1 1 1
