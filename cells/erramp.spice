@@ -65,7 +65,7 @@ xsource vg vps vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58
 * 3.2 times the nominal unit current, the excess pulls Vg down. This keeps the loop out
 * of the state where Vg sits at VDD, the OTAs' outputs collapse and V(op, on) falls
 * below V_T, which the loop would otherwise read as too little gm.
-xlsense lsense vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same unit as an OTA tail
+xlsense lsense vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same unit as an OTA tail
 xldiode lsense lsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of the sensed current
 xlmirror lexcess lsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
 xlsink lexcess nbias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 8 uA threshold, four bias units

@@ -3,14 +3,14 @@
 .subckt ota inp inn outp outn cmo cmi vcm vg vbn vbp vdd vss
 
 * TAIL
-xtail1 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
-xtail2 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
-xtail3 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
-xtail4 tail vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
+xtail1 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
+xtail2 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
+xtail3 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
+xtail4 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
 
 * INPUT PAIR
-xinp lown inp tail tail sky130_fd_pr__nfet_01v8_lvt w=4.8 l=4 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ gm/ID 10 at 5 uA, area for the replica offset, own p-well
-xinn lowp inn tail tail sky130_fd_pr__nfet_01v8_lvt w=4.8 l=4 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ gm/ID 10 at 5 uA, area for the replica offset, own p-well
+xinp lown inp tail tail sky130_fd_pr__nfet_01v8_lvt w=6.72 l=5.6 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ gm/ID 10 at 5 uA, area for the replica offset, own p-well
+xinn lowp inn tail tail sky130_fd_pr__nfet_01v8_lvt w=6.72 l=5.6 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ gm/ID 10 at 5 uA, area for the replica offset, own p-well
 
 * NFET CASCODES
 xcasn outn vbn lown vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vdsat and short for the pole at lown
@@ -21,10 +21,10 @@ xpcasn outn vbp highn highn sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 p
 xpcasp outp vbp highp highp sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own n-well, low density keeps vbp up
 
 * LOADS
-xloadn1 highn cmi vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1.4 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
-xloadn2 highn cmi vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1.4 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
-xloadp1 highp cmi vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1.4 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
-xloadp2 highp cmi vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1.4 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
+xloadn1 highn cmi vdd vdd sky130_fd_pr__pfet_01v8 w=15.84 l=1.98 ad=4.594 as=4.594 pd=32.26 ps=32.26 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
+xloadn2 highn cmi vdd vdd sky130_fd_pr__pfet_01v8 w=15.84 l=1.98 ad=4.594 as=4.594 pd=32.26 ps=32.26 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
+xloadp1 highp cmi vdd vdd sky130_fd_pr__pfet_01v8 w=15.84 l=1.98 ad=4.594 as=4.594 pd=32.26 ps=32.26 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
+xloadp2 highp cmi vdd vdd sky130_fd_pr__pfet_01v8 w=15.84 l=1.98 ad=4.594 as=4.594 pd=32.26 ps=32.26 $ cmfb diode unit, Vdsat 0.1, area for the replica offset
 
 * COMMON-MODE FEEDBACK
 xcmfb outp outn vcm cmo vg vbp vdd vss cmfb
