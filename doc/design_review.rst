@@ -108,14 +108,16 @@ Second review
      - Only the trim bench finds a code; the loop, gain and start-up benches run at code 16,
        while a slow part ships near code 28 with 1.6 times the OTA current.
      - Rows can pass at code 16 and miss on the trimmed part.
-     - To run tuneloop, cmfbloop, startup and ota at each corner's trimmed code as well.
-     - Not built yet (listed as pending).
+     - tuneloop, cmfbloop, startup, ota and the LP-crest headroom run at code 16 and at the
+       code that the trim procedure picks at 27 C (R3.4, R4.5).
+     - Those benches, both codes printed (all corners).
    * - R2.3
      - The corner cards move res_high_po and res_generic_po together, which partly cancels in
        f0; independent film spreads take k beyond the 0.71 to 1.31 range.
      - A part may be untrimmable to +-2 %.
-     - To budget the two films independently and widen the taps.
-     - Still open (listed as pending).
+     - The tap law widened to 1.022 a code and re-centred (R4.1); the films' independent spread
+       drawn in a process-and-mismatch run at tt.
+     - ``make process`` (tt, 64 seeds), recorded in the design notes.
    * - R2.4
      - The VCM pin was the midpoint of the step resistor; a decoupling capacitor or a leakage
        load on it moves V_T / V_S and slows start-up.
@@ -123,3 +125,101 @@ Second review
      - The pin is driven by its own buffer (vcmbuf), so its load cannot reach the step or the
        target. The allowed load is 100 pF and 1 uA, applied in every bench.
      - startup and trim benches with the pin load (all corners).
+
+Review of the first whole circuit
+---------------------------------
+
+The first circuit met every transistor row at all corners. Its netlists, benches and the
+per-sample records of that run were read against the plan, and nothing new was simulated
+for the review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (shown)
+   * - R3.1
+     - Offsets spread f0 at code 16 by 5.9 % sigma over the 30-run set at tt; the corners
+       alone trimmed to codes 28 and 4, so about one slow part in seven had no code left.
+     - Yield loss at the corners.
+     - Offset budget by block measured; six replica units into R_ref/6; error amplifier
+       pairs, tails, fold and mirror resized and degenerated; OTA pairs and loads at twice
+       the area.
+     - ``make offsets`` (design notes); own row trim_margin at slow and fast (all corners).
+   * - R3.2
+     - f0_mismatch met with 0.03 % to spare (-3.97 %).
+     - The row passed by chance.
+     - The fix of R3.1; aim mean +- 3 sigma within +-3 %.
+     - f0_mismatch (tt).
+   * - R3.3
+     - The pick takes f0 as proportional to k and chose code 28 (-1.3 %) at slow where 29
+       gave +0.6 %.
+     - Eats the margin of f0_27c.
+     - To invert the model's f0(code) law, which comes with the model. Not fixed yet.
+     - The trim bench prints f0 at the chosen code and both neighbours (all corners); listed
+       as pending.
+   * - R3.4
+     - Every loop, gain and start-up bench ran at code 16 only.
+     - Rows could pass at code 16 and miss on the shipped part.
+     - Command benches (vitaltrack.shipped) run the plain decks at code 16 and at the code
+       that the trim procedure picks at 27 C, in one ngspice session.
+     - tuneloop, cmfbloop, startup, ota and headroom, both codes printed (all corners).
+   * - R3.5
+     - The OTA gain row measures a schematic copy beside the IP.
+     - A drawn core could pass ota_gain without being simulated.
+     - Gain of OTA2 of the drawn core as V(LP)/V(BP), with the drawn core.
+     - Not built yet (core_layout, pending).
+   * - R3.6
+     - Q sits 2.5 to 3.6 % high at every corner.
+     - Margin only.
+     - To centre Q once the core's extracted parasitics are known.
+     - Not built yet (core_layout, pending).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (shown)
+   * - R4.1
+     - 32 codes of 2 % cover the corners and only about 2.4 sigma of a 2.5 % offset spread.
+     - Yield loss at the corners.
+     - Taps at 1.022 a code around k = 0.990 at code 16, and the spread cut (R3.1).
+     - Own row trim_margin (slow and fast); ``make process`` at tt (design notes).
+   * - R4.2
+     - No single lever is sure to reach 2.5 %, and the 100 mV step strains the drift and the
+       headroom.
+     - The chosen lever could trade one row for another.
+     - The split by block was measured first. The 100 mV step was tried and dropped for its
+       drift; the replica units, the error amplifier and the device areas were combined.
+     - Each attempt with its spread, drift, f0_mismatch and current (failures, offset spread
+       before trim).
+   * - R4.3
+     - Thirty samples reach only about 2 sigma, so a row asking every sample to trim passes by
+       chance, and the samples draw no film spread.
+     - The coverage row would pass by chance.
+     - The trim bench prints each sample's margin to the end tap, judged at mean - 3 sigma
+       against half a step; the films' spread is drawn in the process-and-mismatch run.
+     - trim_margin (slow and fast); ``make process``.
+   * - R4.4
+     - Device-path prints void the ota bench once the core is extracted.
+     - Blocks ota_gain on the drawn core.
+     - A separate margins deck on the schematic OTA, and gain as V(LP)/V(BP), with the
+       drawn core.
+     - Not built yet (core_layout, pending).
+   * - R4.5
+     - A plain deck cannot run the shipped pick, and a second pick in control language lands
+       one code off.
+     - The rows at the shipped code could judge another code.
+     - The shipped-code runs call vitaltrack.trim's own pick and print it as shipped_code.
+     - The printed shipped_code of each such bench (all corners).

@@ -15,9 +15,9 @@ def response_at_code_16(right_code):
 
 
 def test_law_end_points():
-    assert trim.ratio(16) == pytest.approx(0.990)
-    assert trim.ratio(0) == pytest.approx(0.6992, abs=1e-3)
-    assert trim.ratio(31) == pytest.approx(1.3723, abs=1e-3)
+    assert trim.ratio(16) == pytest.approx(1.027)
+    assert trim.ratio(0) == pytest.approx(0.7253, abs=1e-3)
+    assert trim.ratio(31) == pytest.approx(1.4234, abs=1e-3)
     assert trim.ratio(17) / trim.ratio(16) == pytest.approx(1.022)
 
 

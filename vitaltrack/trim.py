@@ -4,7 +4,7 @@ import math
 
 CODES = 32
 MID_CODE = 16
-MID_RATIO = 0.990
+MID_RATIO = 1.027
 STEP = 1.022
 TARGET_HZ = 2.00e6
 

@@ -1,0 +1,145 @@
+Design notes
+============
+
+These notes hold the budgets behind the tuning loop, the trim and the headroom, with the runs
+that measured them. Every figure is from the schematic (transistors with junction areas and
+estimated wire loads) unless it says otherwise.
+
+Offset budget by block
+----------------------
+
+The loop sets gm = k/R_ref through the replica, so every input-referred offset of the replica
+and of the error amplifier, divided by the 50 mV step, is an error of gm before trim. We
+measure each block's share with the kit's own mismatch, kept on one block at a time.
+``tools/spread.py`` writes a copy of the netlist in which every other device carries
+mult=1e12. The kit's device models use mult only in the mismatch term, so such a device keeps
+its nominal behaviour, and the random draws stay in the order of the full netlist. A kept
+device therefore draws exactly what it draws in signoff's sample of the same seed, which we
+checked against two of signoff's samples (f0 at code 16 equal to seven digits).
+
+``make offsets`` runs the trim bench's first step (f0 at code 16, tt, 27 C) for seeds 1 to
+30 with each block's mismatch alone and with all of it. The spread is the sigma of ln f0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - First circuit (e01bc2e), %
+     - Now (19f428a), %
+   * - replica input pair
+     - 3.20
+     - @PAIR@
+   * - replica loads and pfet cascodes
+     - 4.00
+     - @LOADS@
+   * - replica tail and nfet cascodes
+     - 0.56
+     - @TAIL@
+   * - error amplifier pairs
+     - 1.58
+     - @EPAIRS@
+   * - error amplifier fold, tails and bias
+     - 2.09
+     - @EREST@
+   * - refnet ratio
+     - 0.23
+     - @REFNET@
+   * - filter OTAs (replica-to-filter tracking)
+     - 0.38
+     - @FILTER@
+   * - R_ref, replica cmfb, capacitors, bias, buffers
+     - 0.03 or less
+     - @REST@
+   * - all devices
+     - 5.75
+     - @ALL@
+
+The levers, in the order they were taken (doc/failures.rst has each attempt with its
+figures):
+
+- The 100 mV step of the specification halves every input-referred offset, but its
+  large-signal error drifts about 360 ppm/K more than the 50 mV step's, beyond what the end
+  share of R_S can balance. We kept the 50 mV step.
+- Six replica units into R_ref/6 average the replica's offsets by sqrt(6). Each unit costs
+  about 20 uA and carries 2 pF a side on op and on, so the replica's common-mode loop keeps
+  OTA2's load.
+- The error amplifier's pairs went to w=48 l=20 and its tails to six times the area, and its
+  fold sources and mirror were degenerated, which cut its share from about 2.2 % to 0.7 %.
+- Every OTA's input pair and loads went to twice the area at the same W/L, and the tail unit
+  to w=10 l=1.2. The replica's pair and loads are the same cells as the filter's, so that gm
+  tracks.
+
+Trim range
+----------
+
+The taps are k = 0.990 x 1.022^(code - 16), so k runs from 0.699 (code 0) to 1.372 (code 31),
+and a code moves f0 by about 2.2 %. Quantisation then leaves f0 within +-1.1 % at every code.
+The range must hold, at 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Share of ln k
+   * - corners: the wanted k is @KFAST@ at fast and @KSLOW@ at slow (trim bench, code 16)
+     - @KCORNERS@
+   * - 3 sigma of the offset spread, 2.5 % budget, at each end
+     - 0.150
+   * - the two films spreading apart at tt (process-and-mismatch run below)
+     - covered at tt
+   * - 32 codes and half a step beyond each end
+     - 0.696
+
+The corners take @KCORNERS@ of the 0.696, so a corner part keeps @KSPARE@ in ln k at each end
+beyond 3 sigma of a 2.5 % spread. The own row trim_margin holds this on the schematic: the
+trim bench prints each sample's distance, in ln k, from the wanted ratio to the nearer end
+tap, and the row takes mean - 3 sigma over the 30 mismatch samples at slow and at fast, at
+least half a step (1.1 %).
+
+The corners move res_high_po and res_generic_po together, and f0 follows R_generic/R_high^2,
+so a part whose films move apart needs more range than its corner shows. The kit states the
+films' independent spread (res_high_po sheet 3.5 %, res_generic_po 2.5 %, head resistance
+2.5 % sigma), but its process switch draws nothing for them in ngspice (doc/failures.rst,
+Kit). ``make process`` therefore draws every parameter that the kit writes as a relative
+GAUSS term itself, from the kit's sigma and the sample's seed, while the kit's switches draw
+the rest of the process and the mismatch. It runs the trim at 27 C on 64 seeds at tt:
+
+@PROCESS@
+
+Headroom
+--------
+
+The nfet stack runs from the tail node, one pair Vgs below VCM, up to the output trough. vbn
+is built on a copy of that tail node: a follower from VCM at the pair's length, an I.R step
+that grows with the pair's Vdsat, and a regular-Vt diode at the cascode's density, with every
+current from an OTA tail unit on Vg. The pair's window then follows the input common mode
+and the loop's current instead of two thresholds above ground. The tail unit is w=10 l=1.2,
+short enough to keep the tail out of triode at slow, 125 C at the trimmed code, where the OTA
+current is 1.5 times that of code 16.
+
+The own rows stack_margins (every tail, pair, cascode and load of the ten OTAs at rest) and
+lp_crest_pair and lp_crest_pfet (OTA4's pair and OTA2's pfets with a 100 mVpp differential
+tone at 2 MHz) hold at least 50 mV at every corner at -40, 27 and 125 C, at code 16 and at the
+code that the corner trims to.
+
+gm against temperature
+----------------------
+
+The gmtemp bench runs the tuning loop alone (refnet, the six replica units, R_ref and the
+error amplifier) and a probe OTA on the loop's Vg, with its outputs held at a buffered copy of
+vcm. At tt and code 16 (signoff sim gmtemp, @GMTEMPCOMMIT@) the probe's gm moves @GMM40@ at
+-40 C and @GM125@ at 125 C. The whole filter's f0 at tt, trimmed, moves @F0M40@ and @F0125@
+(trim bench, final signoff run). The earlier gap, -2.1 % of gm against -0.38 % of f0, came
+from the bench: its probe returned its common-mode current into the reference string through
+the vcm node, which moved the step and the target. What is left between gm and f0 is the
+temperature dependence of the node capacitances and of the OTAs' finite gain and excess
+phase, which the model is to carry.
+
+Crossings
+---------
+
+Each block's shortest bench ran once, outside CI, with ``make crossings``
+(benches/crossings/crossings.toml), at the crossings that the specification's ranges allow,
+at -40, 27 and 125 C and at code 16 and the trimmed code:
+
+@CROSSINGS@
