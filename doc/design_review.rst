@@ -6,7 +6,8 @@ model cards, and a second reading of the plan and the specification followed lat
 was simulated in either review. Each finding below names its failing case, how serious it
 is, the fix now in the design, and the bench or run that covers it. The column "shown" says
 where the covering run has been made. "All corners" means one signoff run at tt, slow and
-fast on the schematic, with the trim at code 16 in every bench but the trim bench.
+fast on the schematic (the run named in the README), in which the loop, gain, start-up and
+headroom benches run at code 16 and at the code that each corner trims to.
 
 First review
 ------------
@@ -27,15 +28,15 @@ First review
      - Blocks f0_drift and q_factor at slow.
      - Step halved to 50 mV with R_ref 2 x 19.9 kOhm, input pair at gm/ID about 10 (5 uA a
        device), pair body on its source in an isolated p-well where the stack needs it.
-     - ota bench margins, trim bench f0_drift at slow, 125 C (all corners; the pair keeps
-       39 mV at fast, 125 C, under the budget's 50 mV, and is listed as pending).
+     - ota bench margins with the own row stack_margins at both codes, trim bench f0_drift at
+       slow, 125 C (all corners).
    * - DR2
      - The loop sets the large-signal gm over the step while the filter uses the
        small-signal gm; their ratio drifts with overdrive, up to 3 to 4 % with a 100 mV step.
      - Blocks f0_drift, misses drift_stretch.
      - 50 mV step; the network and the step error are balanced together by the end share of R_S.
-     - trim bench f0_drift (all corners); gmtemp bench, refnet, replica and loop alone (tt
-       only, and its gap to the trim bench is listed as pending).
+     - trim bench f0_drift (all corners); gmtemp bench, refnet, replica and loop alone (tt;
+       its earlier gap to the trim bench was the bench's own fault, see the design notes).
    * - DR3
      - pfet_01v8 |Vth| about 1.1 V at slow, -40 C leaves no room for loads budgeted at
        Vdsat 0.25 V; the loads fall into triode and the gain to about 42 dB.
@@ -48,8 +49,9 @@ First review
        window run out of room.
      - Risks function at slow and hd3_stretch.
      - Input limited to 100 mVpp differential; every stack budgeted for +-50 mV a side on LP.
-     - job bench, margins of OTA2's pfets and OTA4's input pair at the LP crest (all
-       corners; OTA4's pair keeps 20 mV at fast, listed as pending).
+     - headroom bench, margins of OTA2's pfets and OTA4's input pair at the LP crest with
+       vbn built on a copy of the tail node, own rows lp_crest_pair and lp_crest_pfet at both
+       codes (all corners).
    * - DR5
      - R_ref floats, so the replica's common-mode loop sees only 50 to 150 fF and crosses at
        50 to 90 MHz with 13 to 34 degrees.
@@ -60,16 +62,16 @@ First review
      - Linear taps give a 2.5 % step at code 0, and a pick that assumes f0 proportional to k
        lands 0.9 % high at the fast corner.
      - Can block f0_27c at fast.
-     - Taps in equal 2 % ratios, k = 0.975 x 1.02^(code - 16); the pick is to invert the
-       model's f0(code) once the model exists.
+     - Taps in equal ratios, now k = 1.027 x 1.022^(code - 16) (R4.1); the pick is to invert
+       the model's f0(code) once the model exists.
      - trim bench prints f0 at the chosen code and both neighbours; trim tests at codes 0 to 2
        and 29 to 31 (all corners).
    * - DR7
      - With the first trim law, code 16 at fast meets the 10 dB function bar only by the
        buffers' roll-off.
      - Erodes margin on function.
-     - The trim law of DR6 centres code 16 at k = 0.975.
-     - job bench at every corner (all corners: 11.9 dB at slow).
+     - The trim law of DR6 keeps code 16 near the middle of the corners' codes.
+     - job bench at every corner (all corners: 12.4 dB at slow).
    * - DR8
      - An error amplifier gain of 60 dB leaves a static loop error of 0.6 % that drifts with
        temperature.

@@ -105,7 +105,17 @@ keeps the kit's mismatch on one block at a time; see the design notes.
   -40 C; a 0.25 V fold drop left the fold gate no room at 1.62 V, where the slow corner's
   operating point failed; and the fifth compensation plate slowed the start from Vg at VDD
   to 20 to 31 us, until a pull-down on the fold bias, gated by the current limit, brought it
-  back under 13 us. The figures of the final circuit are in the README.
+  back under 13 us. With the new vbn and the shorter tail unit of the headroom notes, the
+  signoff run on d920aa9 (stopped before its headroom and job benches) gave a spread of
+  2.85 %, f0_mismatch -3.13 % and +2.25 % (-40 C), drift from -0.30 % to +0.06 % at tt,
+  -0.52 % to +0.12 % at slow and -0.29 % to -0.01 % at fast, and 233 uA (supply bench, tt).
+  The block run showed the replica's pair at 1.69 % and loads at 2.04 %, and the short tail
+  unit had doubled the replica-to-filter tracking to 0.80 %.
+- **Fourth attempt: every OTA's pair and loads at twice the area** at the same W/L (pair
+  w=6.72 l=5.6, loads w=15.84 l=1.98, the cmfb diode with them) and the tail unit at w=10
+  l=1.2. The spread fell to 1.97 % (``make offsets`` at 19f428a). The pair's input
+  capacitance moved f0 at code 16 down by 3.5 %, so the tap law was re-centred at
+  k = 1.027, and Q rose to about 2.1. The figures of this circuit are in the README.
 
 Netlists
 --------
@@ -138,9 +148,10 @@ Headroom
 --------
 
 - **The tail kept 2 mV at slow, 125 C at the trimmed code** (ota bench at code 27). At code
-  16 it kept 98 mV, but the trimmed part runs 1.5 times the current. The OTA tail unit went
-  from l=2 to l=0.6 in every copy (OTA, cmfb, vbn sinks, current-limit sense), which leaves
-  56 mV.
+  16 it kept about 100 mV, but the trimmed part runs 1.5 times the current. The OTA tail
+  unit went from w=5 l=2 to w=5 l=0.6 in every copy (OTA, cmfb, vbn sinks, current-limit
+  sense), which left 56 mV, and then to w=10 l=1.2 at the same W/L for its matching (see
+  the fourth attempt above), which leaves 61 mV at code 28.
 - **OTA4's input pair kept 20 mV at the LP crest** (job bench, fast, 125 C, code 16), because
   vbn was two gate-source voltages above ground while the pair's source sits one below VCM.
   vbn is now built on a copy of the tail node (a follower from VCM) plus an I.R step and a

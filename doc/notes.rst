@@ -28,31 +28,31 @@ checked against two of signoff's samples (f0 at code 16 equal to seven digits).
      - Now (19f428a), %
    * - replica input pair
      - 3.20
-     - @PAIR@
+     - 1.20
    * - replica loads and pfet cascodes
      - 4.00
-     - @LOADS@
+     - 1.45
    * - replica tail and nfet cascodes
      - 0.56
-     - @TAIL@
+     - 0.24
    * - error amplifier pairs
      - 1.58
-     - @EPAIRS@
+     - 0.72
    * - error amplifier fold, tails and bias
      - 2.09
-     - @EREST@
+     - 0.52
    * - refnet ratio
      - 0.23
-     - @REFNET@
+     - 0.23
    * - filter OTAs (replica-to-filter tracking)
      - 0.38
-     - @FILTER@
+     - 0.38
    * - R_ref, replica cmfb, capacitors, bias, buffers
      - 0.03 or less
-     - @REST@
+     - 0.08 or less
    * - all devices
      - 5.75
-     - @ALL@
+     - 1.97
 
 The levers, in the order they were taken (doc/failures.rst has each attempt with its
 figures):
@@ -72,7 +72,7 @@ figures):
 Trim range
 ----------
 
-The taps are k = 0.990 x 1.022^(code - 16), so k runs from 0.699 (code 0) to 1.372 (code 31),
+The taps are k = 1.027 x 1.022^(code - 16), so k runs from 0.725 (code 0) to 1.423 (code 31),
 and a code moves f0 by about 2.2 %. Quantisation then leaves f0 within +-1.1 % at every code.
 The range must hold, at 27 C:
 
@@ -81,8 +81,8 @@ The range must hold, at 27 C:
 
    * - Cause
      - Share of ln k
-   * - corners: the wanted k is @KFAST@ at fast and @KSLOW@ at slow (trim bench, code 16)
-     - @KCORNERS@
+   * - corners: the wanted k is 0.803 at fast and 1.287 at slow (trim bench, final signoff run)
+     - 0.471
    * - 3 sigma of the offset spread, 2.5 % budget, at each end
      - 0.150
    * - the two films spreading apart at tt (process-and-mismatch run below)
@@ -90,8 +90,8 @@ The range must hold, at 27 C:
    * - 32 codes and half a step beyond each end
      - 0.696
 
-The corners take @KCORNERS@ of the 0.696, so a corner part keeps @KSPARE@ in ln k at each end
-beyond 3 sigma of a 2.5 % spread. The own row trim_margin holds this on the schematic: the
+The corners take 0.471 of the 0.696, which leaves 0.112 in ln k at each end, so a corner
+part with 3 sigma of a 2.5 % spread still keeps 0.037 (3.7 %) to the end tap. The own row trim_margin holds this on the schematic: the
 trim bench prints each sample's distance, in ln k, from the wanted ratio to the nearer end
 tap, and the row takes mean - 3 sigma over the 30 mismatch samples at slow and at fast, at
 least half a step (1.1 %).
@@ -104,7 +104,24 @@ Kit). ``make process`` therefore draws every parameter that the kit writes as a 
 GAUSS term itself, from the kit's sigma and the sample's seed, while the kit's switches draw
 the rest of the process and the mismatch. It runs the trim at 27 C on 64 seeds at tt:
 
-@PROCESS@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``make process`` at 95213d9, seeds 1 to 64)
+     - Value
+   * - sigma of f0 at code 16 (process, films and mismatch)
+     - 7.34 %
+   * - codes picked
+     - 9 to 24
+   * - clamped samples
+     - none
+   * - f0 after trim
+     - 1.9775 to 2.0199 MHz, every sample inside 1.96 to 2.04 MHz
+   * - margin to the end tap, mean and sigma
+     - 27.8 % and 4.6 %, least 14.8 %, so mean - 3 sigma is 13.9 %
+
+The films' spread is drawn at tt only; at slow and fast the corner cards move both films
+together, and trim_margin judges what is left there.
 
 Headroom
 --------
@@ -127,8 +144,8 @@ gm against temperature
 
 The gmtemp bench runs the tuning loop alone (refnet, the six replica units, R_ref and the
 error amplifier) and a probe OTA on the loop's Vg, with its outputs held at a buffered copy of
-vcm. At tt and code 16 (signoff sim gmtemp, @GMTEMPCOMMIT@) the probe's gm moves @GMM40@ at
--40 C and @GM125@ at 125 C. The whole filter's f0 at tt, trimmed, moves @F0M40@ and @F0125@
+vcm. At tt and code 16 (signoff sim gmtemp at 95213d9) the probe's gm moves -0.39 % at -40 C and
+-0.08 % at 125 C. The whole filter's f0 at tt, trimmed to code 17, moves -0.50 % and -0.12 %
 (trim bench, final signoff run). The earlier gap, -2.1 % of gm against -0.38 % of f0, came
 from the bench: its probe returned its common-mode current into the reference string through
 the vcm node, which moved the step and the target. What is left between gm and f0 is the
@@ -139,7 +156,40 @@ Crossings
 ---------
 
 Each block's shortest bench ran once, outside CI, with ``make crossings``
-(benches/crossings/crossings.toml), at the crossings that the specification's ranges allow,
-at -40, 27 and 125 C and at code 16 and the trimmed code:
+(benches/crossings/crossings.toml) at 95213d9, at -40, 27 and 125 C and at code 16 and the
+trimmed code, at four crossings of the specification's ranges: ss at 1.62 V with typical
+passives (ss_cold), ff at 1.62 V with res and cap low (ff_hot_low), ss at 1.62 V with res
+and cap low (ss_passives_low) and ff at 1.98 V with res and cap high (ff_passives_high).
+The rows are the project's own bars, applied there.
 
-@CROSSINGS@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst over the crossings
+     - Where
+   * - pm_tuning
+     - 59.9 deg
+     - ff_hot_low, -40 C
+   * - pm_cmfb
+     - 66.3 deg
+     - ss_passives_low, -40 C
+   * - startup, no_stuck_start
+     - 17.5 us, no stuck start
+     - ss_passives_low, -40 C
+   * - ota_gain
+     - 61.7 dB
+     - ss_passives_low, 125 C
+   * - lp_crest_pair, lp_crest_pfet
+     - 53.2 mV and 80.8 mV
+     - ss_passives_low, 125 C
+   * - stack_margins
+     - missed: 30.2 mV (tail) and 38.5 mV (nfet cascode)
+     - ss_passives_low, 125 C, code 16, and ff_passives_high, 125 C, code 27
+
+Every block keeps working at the crossings. The two misses are of the 50 mV headroom rule,
+not of a specification row, and stand in the pending list. With res low on slow
+transistors, code 16 asks for more gm than that part's own code (4, where the tail keeps
+134 mV), so the tail runs short. With res high on fast transistors at 125 C, the trimmed
+code 27 raises the current and with it the I.R step of vbn, which squeezes the nfet
+cascode.

@@ -86,38 +86,46 @@ figures are judged.
 
 Every figure below is from the schematic (transistors with junction areas and estimated
 wire loads, the kit's resistors and capacitors), in one `signoff run
-signoff/vitaltrack.toml` at the tt, slow (ss, 1.62 V, -40 C, res and cap high) and fast
-(ff, 1.98 V, 125 C, res and cap low) corners, each row at the temperatures it names. The
-worst value over those runs is given with where it fell. No layout exists yet, so the rows
-that ask for extracted transistors are met on the schematic only.
+signoff/vitaltrack.toml` on commit 95213d9, at the tt, slow (ss, 1.62 V, -40 C, res and
+cap high) and fast (ff, 1.98 V, 125 C, res and cap low) corners, each row at the
+temperatures it names. That run ended SIGNOFF OPEN, with model_f0 the only open row and the
+planted fault caught. The loop, gain, start-up and headroom rows count both the code-16
+run and the run at the code that the corner trims to. The worst value over those runs is
+given with where it fell. No layout exists yet, so the rows that ask for extracted
+transistors are met on the schematic only.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.973 MHz | slow | met |
-| f0_drift, code held, -40 to 125 C | ±3 % | −0.38 % | tt, 125 C | met |
-| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −3.97 % | tt, 125 C | met |
-| q_factor | 1.8 to 2.2 | 2.072 | fast, 125 C | met |
-| pm_tuning | ≥ 55 deg | 73.3 deg | fast, -40 C | met |
-| pm_cmfb, every common-mode loop | ≥ 55 deg | 77.6 deg | fast, -40 C | met |
-| startup, Vg within 1 % from every start | ≤ 20 µs | 13.6 µs | fast, 125 C | met |
-| idd | ≤ 330 µA | 151.8 µA | tt, 27 C | met |
-| ota_gain | ≥ 46 dB | 61.1 dB | fast, 125 C | met |
-| function_tt, selectivity at code 16 | ≥ 15 dB | 17.1 dB | tt | met |
-| function, the same at every corner | ≥ 10 dB | 11.9 dB | slow | met |
+| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.973 MHz | slow (code 26) | met |
+| f0_drift, code held, -40 to 125 C | ±3 % | −0.65 % | slow, -40 C | met |
+| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −2.65 % | tt, 125 C | met |
+| q_factor | 1.8 to 2.2 | 2.123 | fast, -40 C | met |
+| pm_tuning | ≥ 55 deg | 56.8 deg | fast, -40 C, code 16 | met |
+| pm_cmfb, every common-mode loop | ≥ 55 deg | 66.0 deg | fast, -40 C | met |
+| startup, Vg within 1 % from every start | ≤ 20 µs | 16.9 µs | slow, -40 C | met |
+| idd | ≤ 330 µA | 245.2 µA | tt, 27 C | met |
+| ota_gain | ≥ 46 dB | 64.1 dB | slow, 125 C | met |
+| function_tt, selectivity at code 16 | ≥ 15 dB | 17.5 dB | tt | met |
+| function, the same at every corner | ≥ 10 dB | 12.4 dB | slow | met |
 | model_f0 | ±1 % | none | | not built, pending |
-| drift_stretch (stretch) | ±1.5 % | −0.38 % | tt, 125 C | met |
+| drift_stretch (stretch) | ±1.5 % | −0.65 % | slow, -40 C | met |
 | hd3_stretch (stretch) | ≤ −40 dBc | none | | not built, pending |
 | no_stuck_start (own row) | 0 | 0 | every corner | met |
+| trim_margin (own row), mean − 3 sigma of 30 samples | ≥ 1.1 % | 3.80 % | slow, 27 C | met |
+| stack_margins (own row), every OTA device at rest | ≥ 50 mV | 63.3 mV | slow, 125 C, code 26 | met |
+| lp_crest_pair (own row), OTA4's pair at the LP crest | ≥ 50 mV | 72.6 mV | fast, 125 C, code 5 | met |
+| lp_crest_pfet (own row), OTA2's pfets at the LP crest | ≥ 50 mV | 99.9 mV | slow, -40 C | met |
 
-At tt and 27 C the trim picks code 18 and the filter's f0 is 2.003 MHz with Q 2.057. The
-tuning loop holds Vg at 0.634 V with a static error of 0.08 %. With the largest allowed
-tone (100 mVpp differential at 2 MHz) the LP node crests at 96 mV, and OTA2's pfets keep
-160 mV and OTA4's input pair 186 mV above saturation at tt. At fast and 125 C that pair
-keeps only 20 mV, which the pending list carries.
+At tt and 27 C the trim picks code 17 and the filter's f0 is 1.998 MHz with Q 2.106. The
+tuning loop holds Vg at 0.588 V with a static error of 0.07 %. Over the 30 mismatch samples
+at tt, f0 at code 16 spreads 1.97 % sigma before trim, and the drift at 125 C spreads
+0.33 % sigma. The tuning loop's margin at fast and -40 C is the thinnest: the tail units
+grew to w=10 l=1.2 for their matching, which put about 6 pF of gate on Vg.
 
 The rows and parts that are not met or not built yet are in `signoff/pending`,
 each with its reason. `doc/design_review.rst` lists the faults found in the plan and how
-each is covered, and `doc/failures.rst` the design failures met so far.
+each is covered, `doc/failures.rst` the design failures met so far, and `doc/notes.rst`
+the budgets and the runs outside CI.
 
 ## Running
 
