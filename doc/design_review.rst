@@ -196,7 +196,7 @@ Review of the changed plan
    * - R4.1
      - 32 codes of 2 % cover the corners and only about 2.4 sigma of a 2.5 % offset spread.
      - Yield loss at the corners.
-     - Taps at 1.022 a code around k = 0.990 at code 16, and the spread cut (R3.1).
+     - Taps at 1.022 a code around k = 1.027 at code 16, and the spread cut (R3.1).
      - Own row trim_margin (slow and fast); ``make process`` at tt (design notes).
    * - R4.2
      - No single lever is sure to reach 2.5 %, and the 100 mV step strains the drift and the

@@ -17,7 +17,7 @@ and drive R_ref (2 × 19.9 kΩ / 6 of res_high_po), so that their offsets averag
 two-stage error amplifier compares the replica's output with a target tap of the same
 string and moves the common tail gate Vg until the two are equal. This sets gm = k/R_ref
 in each replica unit and, through Vg, in every filter OTA. The trim picks the target tap,
-k = 0.990 × 1.022^(code − 16), so each code step moves f0 by about 2.2 %.
+k = 1.027 × 1.022^(code − 16), so each code step moves f0 by about 2.2 %.
 
 The step is taken across res_high_po and the target across res_generic_po. The share of
 head resistance in the step resistor sets the temperature coefficient of k, and we chose
