@@ -108,12 +108,9 @@ def run_sample(task):
     board = Board(session, 1.8)
     try:
         session.source(write_deck(folder / "sample.sp", header(folder, seed, mismatch, process), netlist_path, top))
-        board.set_temperature(27)
-        board.set_code(trim.MID_CODE)
-        f0_mid, _, _ = board.response()
+        f0_mid, code, clamped = board.production_pick()
         row = {"seed": seed, "f0_code16_hz": f0_mid}
         if trimmed:
-            code, clamped = trim.pick(f0_mid)
             board.set_code(code)
             row.update(code=code, clamped=int(clamped), f0_trimmed_hz=board.response()[0],
                        margin_pct=trim.end_margin_pct(f0_mid))

@@ -44,3 +44,13 @@ class Board:
         output = self.session.vector("outp") - self.session.vector("outn")
         source = self.session.vector("inp") - self.session.vector("inn")
         return f0_and_q(frequency, np.abs(output / source))
+
+    def production_pick(self):
+        """The production step: f0 at code 16 and 27 C, and the code that the trim procedure takes from it.
+
+        Returns (f0 at code 16, code, clamped), and leaves the board at 27 C and code 16.
+        """
+        self.set_temperature(trim.PICK_TEMP)
+        self.set_code(trim.MID_CODE)
+        f0_mid = self.response()[0]
+        return (f0_mid, *trim.pick(f0_mid))

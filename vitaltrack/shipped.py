@@ -13,7 +13,6 @@ from . import trim
 from .bench import ROOT, Board, write_deck
 from .ngspice import Session, SimulationError
 
-PICK_TEMP = 27.0
 CODE = re.compile(r"\bcode=\d+")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
@@ -60,9 +59,7 @@ def main():
     board = Board(session, vdd)
     try:
         session.source(write_deck(folder / "pick.sp", preamble))
-        board.set_temperature(PICK_TEMP)
-        board.set_code(trim.MID_CODE)
-        shipped, _ = trim.pick(board.response()[0])
+        _, shipped, _ = board.production_pick()
         print(f"shipped_code = {shipped}")
         for code in dict.fromkeys((trim.MID_CODE, shipped)):
             deck = folder / f"{source.stem}_code{code}.sp"

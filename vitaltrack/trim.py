@@ -7,6 +7,7 @@ MID_CODE = 16
 MID_RATIO = 1.027
 STEP = 1.022
 TARGET_HZ = 2.00e6
+PICK_TEMP = 27.0  # the trim is set once, at 27 C
 
 
 def ratio(code):

@@ -11,8 +11,6 @@ from . import trim
 from .bench import Board, write_deck
 from .ngspice import Session, SimulationError
 
-PICK_TEMP = 27.0
-
 
 def main():
     environment = os.environ
@@ -26,10 +24,7 @@ def main():
     board = Board(session, vdd)
     try:
         session.source(write_deck(folder / "trim.sp", [f'.include "{header}"', f'.include "{netlist}"']))
-        board.set_temperature(PICK_TEMP)
-        board.set_code(trim.MID_CODE)
-        f0_mid, _, _ = board.response()
-        code, clamped = trim.pick(f0_mid)
+        f0_mid, code, clamped = board.production_pick()
         # neighbours only on the nominal part; a mismatch sample needs its own code alone
         sampled = "MC_MM_SWITCH=1" in Path(header).read_text()
         neighbours = {}
@@ -39,7 +34,7 @@ def main():
                 neighbours[other] = board.response()
         f0_27, q_27, gain_27 = neighbours[code]
         f0_hot, q_hot, gain_hot = neighbours[code]
-        if temperature != PICK_TEMP:
+        if temperature != trim.PICK_TEMP:
             board.set_temperature(temperature)
             f0_hot, q_hot, gain_hot = board.response()
     except (SimulationError, ValueError) as error:
