@@ -3,10 +3,10 @@
 .subckt ota inp inn outp outn cmo cmi vcm vg vbn vbp vdd vss
 
 * TAIL
-xtail1 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
-xtail2 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
-xtail3 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
-xtail4 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so the tail keeps 50 mV at slow, 125 C at the trimmed code
+xtail1 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 8.3 keeps the tail 50 mV at slow, 125 C at the trimmed code; area for the replica offset
+xtail2 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 8.3 keeps the tail 50 mV at slow, 125 C at the trimmed code; area for the replica offset
+xtail3 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 8.3 keeps the tail 50 mV at slow, 125 C at the trimmed code; area for the replica offset
+xtail4 tail vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 8.3 keeps the tail 50 mV at slow, 125 C at the trimmed code; area for the replica offset
 
 * INPUT PAIR
 xinp lown inp tail tail sky130_fd_pr__nfet_01v8_lvt w=6.72 l=5.6 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ gm/ID 10 at 5 uA, area for the replica offset, own p-well
