@@ -23,18 +23,18 @@ xerr op on tp tn vgo ibias vdd vss erramp
 xbuf bpp bpn outp outn ibias vdd vss buffer
 
 * C2, DAMPED INTEGRATOR
-xc2p1 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ four 1.94 pF units a side, with the node's parasitics 8 pF
-xc2p2 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2p3 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2p4 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2n1 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2n2 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2n3 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2n4 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc2p1 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15 $ four 1.77 pF units a side, 8 pF with the drawn core's wiring and the OTAs
+xc2p2 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
+xc2p3 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
+xc2p4 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
+xc2n1 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
+xc2n2 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
+xc2n3 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
+xc2n4 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
 
 * C1, LOSSLESS INTEGRATOR
-xc1p lpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ one unit, 2 pF with the node's parasitics
-xc1n lpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc1p lpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=29.55 $ one 1.85 pF unit, 2 pF with the drawn core's wiring and the OTAs
+xc1n lpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=29.55
 
 * REPLICA LOAD
 * One unit a side for each replica OTA, so that the replica's common-mode loop sees the load of OTA2's.

@@ -18,21 +18,4 @@ x8 sp sn op on cmo_rep cmi_rep vcm vg vbn vbp vdd vss ota
 x9 sp sn op on cmo_rep cmi_rep vcm vg vbn vbp vdd vss ota
 x10 sp sn op on cmo_rep cmi_rep vcm vg vbn vbp vdd vss ota
 
-* WIRE LOADS
-cw_bpp bpp vss 10f $ three OTAs and C2
-cw_bpn bpn vss 10f $ three OTAs and C2
-cw_lpp lpp vss 6f $ two OTAs and C1
-cw_lpn lpn vss 6f $ two OTAs and C1
-cw_op op vss 20f $ six replica units to R_ref
-cw_on on vss 20f $ six replica units to R_ref
-cw_cmo_bp cmo_bp vss 6f $ three cmfb diodes
-cw_cmi_bp cmi_bp vss 6f $ load gates of three OTAs
-cw_cmo_lp cmo_lp vss 2f $ one OTA
-cw_cmi_lp cmi_lp vss 2f $ one OTA
-cw_cmo_rep cmo_rep vss 10f $ six OTAs
-cw_cmi_rep cmi_rep vss 10f $ six OTAs
-cw_vg vg vss 10f $ every tail across the core
-cw_vbn vbn vss 10f $ across the core
-cw_vbp vbp vss 10f $ across the core
-cw_vcm vcm vss 10f $ every cmfb
 .ends
