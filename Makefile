@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup typical test unit signoff gmid gmtemp offsets process crossings sim clean
+.PHONY: setup typical test unit gds signoff gmid gmtemp offsets process crossings sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -16,7 +16,16 @@ setup:
 typical: setup
 	$(PYTHON) -m vitaltrack.typical
 
-test: setup unit signoff
+test: setup unit gds signoff
+
+# the drawn OTA core, from its Magic script, into build/gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+gds:
+	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
+	mkdir -p build/gds && rm -f build/gds/otacore.gds
+	timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) layout/otacore.tcl < /dev/null \
+		> build/otacore.magic.log 2>&1 || { tail -20 build/otacore.magic.log; exit 1; }
+	@test -s build/gds/otacore.gds || { echo "layout/otacore.tcl wrote no GDS"; exit 1; }
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -41,7 +50,7 @@ process:
 	$(PYTHON) tools/spread.py process --samples 64
 
 # each block's shortest bench at the crossings of the specification's ranges, into build/crossings
-CROSSING_BENCHES := ota cmfbloop tuneloop headroom startup
+CROSSING_BENCHES := ota margins cmfbloop tuneloop headroom startup
 crossings:
 	mkdir -p build && signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 \
 		--corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings \
