@@ -1,76 +1,21 @@
-* ota: open-loop DC gain of the OTA at the loop's Vg, and Vds - Vdsat of every OTA's tail, pair, cascodes and loads
+* ota: open-loop DC gain of OTA2 (BP to LP) inside the IP, at the loop's own Vg
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 acmag=0 a05=0 a2=0 a8=0
+.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 acmag=0.5 a05=0 a2=0 a8=0
 .include board.inc
 .include ../cells/vitaltrack.spice
 
 xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0 vitaltrack
 
-* GAIN COPY: biased from the IP's own vg, vbn, vbp and vcm nets, loaded as OTA2 is
-xgain gainp gainn gainoutp gainoutn gaincm gaincm xdut.xip.vcmref xdut.vg xdut.xip.vbn xdut.xip.vbp vdd 0 ota
-vgainp gainp xdut.xip.vcmref dc 0 ac 0.5
-vgainn gainn xdut.xip.vcmref dc 0 ac -0.5
-cgainp gainoutp 0 2p
-cgainn gainoutn 0 2p
-
 .control
 set num_threads=1
 op
-let tail_margin_mv = 1e4
-let pair_margin_mv = 1e4
-let ncascode_margin_mv = 1e4
-let pcascode_margin_mv = 1e4
-let load_margin_mv = 1e4
-foreach stage 1 2 3 4 5 6 7 8 9 10
-  let margin = 1e3*(abs(@m.xdut.xip.xcore.x{$stage}.xtail1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xip.xcore.x{$stage}.xtail1.msky130_fd_pr__nfet_01v8[vdsat]))
-  if margin lt tail_margin_mv
-    let tail_margin_mv = margin
-  end
-  let margin = 1e3*(abs(@m.xdut.xip.xcore.x{$stage}.xinp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip.xcore.x{$stage}.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  if margin lt pair_margin_mv
-    let pair_margin_mv = margin
-  end
-  let margin = 1e3*(abs(@m.xdut.xip.xcore.x{$stage}.xinn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip.xcore.x{$stage}.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  if margin lt pair_margin_mv
-    let pair_margin_mv = margin
-  end
-  let margin = 1e3*(abs(@m.xdut.xip.xcore.x{$stage}.xcasn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip.xcore.x{$stage}.xcasn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  if margin lt ncascode_margin_mv
-    let ncascode_margin_mv = margin
-  end
-  let margin = 1e3*(abs(@m.xdut.xip.xcore.x{$stage}.xcasp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xip.xcore.x{$stage}.xcasp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  if margin lt ncascode_margin_mv
-    let ncascode_margin_mv = margin
-  end
-  let margin = 1e3*(abs(@m.xdut.xip.xcore.x{$stage}.xpcasn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xip.xcore.x{$stage}.xpcasn.msky130_fd_pr__pfet_01v8[vdsat]))
-  if margin lt pcascode_margin_mv
-    let pcascode_margin_mv = margin
-  end
-  let margin = 1e3*(abs(@m.xdut.xip.xcore.x{$stage}.xpcasp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xip.xcore.x{$stage}.xpcasp.msky130_fd_pr__pfet_01v8[vdsat]))
-  if margin lt pcascode_margin_mv
-    let pcascode_margin_mv = margin
-  end
-  let margin = 1e3*(abs(@m.xdut.xip.xcore.x{$stage}.xloadn1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xip.xcore.x{$stage}.xloadn1.msky130_fd_pr__pfet_01v8[vdsat]))
-  if margin lt load_margin_mv
-    let load_margin_mv = margin
-  end
-  let margin = 1e3*(abs(@m.xdut.xip.xcore.x{$stage}.xloadp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xip.xcore.x{$stage}.xloadp1.msky130_fd_pr__pfet_01v8[vdsat]))
-  if margin lt load_margin_mv
-    let load_margin_mv = margin
-  end
-end
-print tail_margin_mv pair_margin_mv ncascode_margin_mv pcascode_margin_mv load_margin_mv
-let least_margin_mv = tail_margin_mv
-foreach name pair_margin_mv ncascode_margin_mv pcascode_margin_mv load_margin_mv
-  if $name lt least_margin_mv
-    let least_margin_mv = $name
-  end
-end
-print least_margin_mv
 let vg_v = v(xdut.vg)
 print vg_v
-ac lin 1 1 1
-let gain = (v(gainoutp) - v(gainoutn))/(v(gainp) - v(gainn))
+
+* LP has no DC load besides OTA4's gates and C1, so V(LP)/V(BP) near DC is OTA2's open-loop gain.
+* Only nets are probed, because the extracted core renames every device.
+ac lin 1 3 3
+let gain = v(xdut.xip.lpp, xdut.xip.lpn)/v(xdut.xip.bpp, xdut.xip.bpn)
 let gain_db = db(gain)
 print gain_db
 .endc

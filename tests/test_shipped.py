@@ -1,6 +1,6 @@
 import pytest
 
-from vitaltrack.shipped import deck_at_code, figures
+from vitaltrack.shipped import deck_at_code, figures, without_subcircuit
 
 
 def test_figures_keep_only_name_number_lines():
@@ -26,3 +26,16 @@ def test_deck_without_a_code_is_refused(tmp_path):
     source.write_text("* title\n.param start=1\n.end\n")
     with pytest.raises(ValueError):
         deck_at_code(source, 3, [])
+
+
+def test_one_subcircuit_is_left_out():
+    text = ".subckt core a b\nr1 a b 1\n.ends\n.subckt bias c\nr2 c 0 2\n.ends bias\n"
+    assert without_subcircuit(text, "core").split() == ".subckt bias c r2 c 0 2 .ends bias".split()
+    assert without_subcircuit(text, "BIAS").split() == ".subckt core a b r1 a b 1 .ends".split()
+
+
+def test_a_missing_or_open_subcircuit_is_refused():
+    with pytest.raises(ValueError):
+        without_subcircuit(".subckt bias c\nr2 c 0 2\n.ends\n", "core")
+    with pytest.raises(ValueError):
+        without_subcircuit(".subckt core a\nr1 a 0 1\n", "core")

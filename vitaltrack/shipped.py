@@ -1,7 +1,10 @@
 """A plain bench deck run at code 16 and at the code that the trim procedure picks at 27 C, in one ngspice session.
 
-Usage: python -m vitaltrack.shipped benches/DECK.sp, as a signoff command bench. The deck takes its code
-from `.param code=16`; each run prints `code = N` and then every figure that the deck prints.
+Usage: python -m vitaltrack.shipped benches/DECK.sp [--schematic CELL], as a signoff command bench. The
+deck takes its code from `.param code=16`; each run prints `code = N` and then every figure that the
+deck prints. With --schematic, the pick runs on signoff's netlist (the drawn cell's extraction) and the
+deck on the same netlist without that cell, so that the deck's own include gives its schematic, whose
+device paths the deck probes.
 """
 
 import os
@@ -38,15 +41,36 @@ def deck_at_code(source, code, preamble):
     return "\n".join(out) + "\n"
 
 
+def without_subcircuit(text, name):
+    """SPICE text with the definition of subcircuit name left out."""
+    out, skipping, found = [], False, False
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            skipping, found = True, True
+        elif skipping and keyword == ".ends":
+            skipping = False
+        elif not skipping:
+            out.append(line)
+    if not found or skipping:
+        raise ValueError(f"the netlist holds no complete subcircuit {name}")
+    return "\n".join(out) + "\n"
+
+
 def figures(lines):
     """'name = number' lines of ngspice's output, as printed."""
     return [f"{match.group(1)} = {match.group(2)}" for match in map(FIGURE.match, lines) if match]
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: python -m vitaltrack.shipped DECK")
-    source = (ROOT / sys.argv[1]).resolve()
+    arguments = sys.argv[1:]
+    schematic = None
+    if len(arguments) == 3 and arguments[1] == "--schematic":
+        schematic = arguments[2]
+    elif len(arguments) != 1:
+        sys.exit("usage: python -m vitaltrack.shipped DECK [--schematic CELL]")
+    source = (ROOT / arguments[0]).resolve()
     environment = os.environ
     try:
         folder = Path(environment["SIGNOFF_DIR"])
@@ -59,6 +83,10 @@ def main():
     board = Board(session, vdd)
     try:
         session.source(write_deck(folder / "pick.sp", preamble))
+        if schematic:
+            cells = folder / f"cells_without_{schematic}.spice"
+            cells.write_text(without_subcircuit(Path(netlist).read_text(), schematic))
+            preamble = [f'.include "{header}"', f'.include "{cells}"']
         _, shipped, _ = board.production_pick()
         print(f"shipped_code = {shipped}")
         for code in dict.fromkeys((trim.MID_CODE, shipped)):
@@ -66,7 +94,7 @@ def main():
             deck.write_text(deck_at_code(source, code, preamble))
             print(f"code = {code}")
             print("\n".join(figures(session.command(f"source {deck}"))), flush=True)
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, ValueError, OSError) as error:
         sys.exit(f"shipped: {error}")
 
 
