@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup typical test unit gds signoff gmid gmtemp offsets process crossings sim clean
+.PHONY: setup typical test unit gds layout-png signoff gmid gmtemp offsets process crossings sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -26,6 +26,11 @@ gds:
 	timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) layout/otacore.tcl < /dev/null \
 		> build/otacore.magic.log 2>&1 || { tail -20 build/otacore.magic.log; exit 1; }
 	@test -s build/gds/otacore.gds || { echo "layout/otacore.tcl wrote no GDS"; exit 1; }
+
+# the README's picture of the drawn core (doc/img/otacore.png), with the kit's KLayout colours
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-png: gds
+	$(KLAYOUT_PYTHON) tools/layoutplot.py build/gds/otacore.gds doc/img/otacore.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -173,13 +173,15 @@ for the review itself.
    * - R3.5
      - The OTA gain row measures a schematic copy beside the IP.
      - A drawn core could pass ota_gain without being simulated.
-     - Gain of OTA2 of the drawn core as V(LP)/V(BP), with the drawn core.
-     - Not built yet (core_layout, pending).
+     - Gain of OTA2 of the drawn core as V(LP)/V(BP), at a few hertz.
+     - ota_gain on the extracted core and core_gain in the otacore configuration (all
+       corners).
    * - R3.6
      - Q sits 2.5 to 3.6 % high at every corner.
      - Margin only.
-     - To centre Q once the core's extracted parasitics are known.
-     - Not built yet (core_layout, pending).
+     - MIM units sized for the extracted wiring (C2 four w=31 l=28.15 units a side, C1 one
+       w=31 l=29.55 unit), which puts Q at 2.000 to 2.011 at 27 C.
+     - q_factor on the extracted core (all corners).
 
 Review of the changed plan
 --------------------------
@@ -216,12 +218,57 @@ Review of the changed plan
    * - R4.4
      - Device-path prints void the ota bench once the core is extracted.
      - Blocks ota_gain on the drawn core.
-     - A separate margins deck on the schematic OTA, and gain as V(LP)/V(BP), with the
-       drawn core.
-     - Not built yet (core_layout, pending).
+     - A margins deck on the schematic core at the code that the drawn core picks, and gain
+       as V(LP)/V(BP).
+     - margins (stack_margins) and headroom benches; ota_gain and core_gain (all corners).
    * - R4.5
      - A plain deck cannot run the shipped pick, and a second pick in control language lands
        one code off.
      - The rows at the shipped code could judge another code.
      - The shipped-code runs call vitaltrack.trim's own pick and print it as shipped_code.
      - The printed shipped_code of each such bench (all corners).
+
+Review of the drawn core
+------------------------
+
+Drawing the core split every OTA into two halves that share only its ports, moved devices
+into other width bins and cut the MIM units. This change was reviewed against the
+specification and the plan. The review read the three commits, the cells, the layout script,
+the extraction and the benches, and ran ngspice decks of its own on the schematic and the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (shown)
+   * - R5.1
+     - At ss with res and cap low, 1.62 V, 125 C and code 4, OTA4's pair kept 47.3 mV at the
+       LP crest (schematic core without wiring), and 49.1 mV on the extracted core with the
+       tone at the LP peak (1.86 MHz). The w=3.36 pair fingers need 11.9 mV more Vgs than the
+       earlier w=6.72 device.
+     - A crossing misses the headroom rule.
+     - None yet. With the extraction's wiring on the schematic core the bench reads 50.8 mV
+       at 2 MHz. Listed with the other crossing misses.
+     - ``make crossings`` (design notes); crossing_headroom in the pending list.
+   * - R5.2
+     - The margin decks' schematic core had no wiring, so its f0 sat 5 to 6 % above the drawn
+       part's at the same code, and the LP crest came out 6.6 % large.
+     - The crest margins judged neither the drawn part nor its worst case.
+     - The schematic core carries the extraction's capacitance on its ports.
+     - headroom and margins benches; f0 within 0.3 % of the extraction at slow, code 25.
+   * - R5.3
+     - ``make offsets`` found no replica device under the new device paths.
+     - The offset budget could not be measured again.
+     - Patterns include the half.
+     - The tool's block split (11 blocks, 24 replica pair fingers).
+   * - R5.4
+     - The README still said that no layout exists, and the table did not say which rows
+       run on the extracted core.
+     - Figures mislabelled.
+     - The results table names the source of each row.
+     - README.

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each failure met while designing, with its cause and the fix. The runs named are schematic
-simulations at the corner given.
+simulations at the corner given, unless they name the drawn core.
 
 OTA and common-mode feedback
 ----------------------------
@@ -158,6 +158,38 @@ Headroom
   regular-Vt diode, with every current from an OTA tail unit on Vg. A step of I.R alone
   followed the current too steeply: 30 kOhm left the pair in triode when hot, 60 kOhm left it
   33 mV at fast, 125 C, code 4, and 90 kOhm took the nfet cascodes out of saturation.
+
+Drawn core
+----------
+
+- **Magic found 520 metal-1 spacing errors at the diode cascodes** (first DRC of
+  layout/otacore.tcl). The script placed the gate bar at w/2, and for the w=3 device Tcl
+  took 3/2 as 1, so the bar sat 0.5 um low between the source and drain strips. The pad
+  heights now divide by 2.0.
+- **200 metal-2 spacing errors beside the vias.** Straps 0.26 um tall met via pads 0.32 and
+  0.4 um tall, which left notches narrower than 0.14 um. Straps are now as tall as the pads.
+- **n-well spacing of 0.5 um between the loads and the diode** (nwell.2a and hvi.5), two
+  wells of the same vdd net drawn by separate generator calls. The script joins them.
+- **Metal-1 area of 0.071 um2 on the n cascode's bottom gate pad** (met1.6). The generator's
+  pad for a 0.35 um gate is under the minimum area, so the script widens it.
+- **The tail kept 42.4 mV at slow, 125 C** (margins bench at the drawn part's code 27). The
+  extracted wiring (220 fF on each BP node, 145 fF on each LP node) lowered f0 at code 16 by
+  about 3.5 %, so the trimmed part ran more current. The MIM units were first cut only as
+  far as Q asked (C2 l=29.1, C1 l=30.55), which left the slow part at code 27. Cutting both
+  a further 3 % (C2 l=28.15, C1 l=30.55 to 29.55) brings it to code 25, where the tail keeps
+  61.0 mV and Q stays at 2.000 to 2.011.
+- **The margins bench first hid that miss.** It picked its code on the schematic core, which
+  has no wiring capacitance and trimmed the slow part to code 25 while the drawn part
+  shipped at 27. The pick now runs on the extraction and the margins on the schematic at
+  that code (vitaltrack.shipped --schematic).
+- **The headroom bench measured a core 5 to 6 % off the drawn part** (schematic f0 2.075 MHz
+  against 1.9725 MHz extracted, slow, code 25). The schematic core had lost its estimated
+  wire loads and kept the MIM units cut for the drawn wiring, so the LP crest at 2 MHz came
+  out 6.6 % large. The schematic core of the margin decks now carries the extraction's
+  capacitance on its ports (a capacitor to an inner net goes to vss), which puts its f0
+  within 0.3 % of the drawn part's (1.9638 against 1.9692 MHz, slow, code 25).
+- **The offset-budget tool found no replica device** after the OTA became two halves, because
+  its patterns named the devices one level up. They now include the half.
 
 Kit
 ---

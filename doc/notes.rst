@@ -1,9 +1,11 @@
 Design notes
 ============
 
-These notes hold the budgets behind the tuning loop, the trim and the headroom, with the runs
-that measured them. Every figure is from the schematic (transistors with junction areas and
-estimated wire loads) unless it says otherwise.
+These notes hold the budgets behind the tuning loop, the trim, the headroom and the drawn
+core, with the runs that measured them. Every figure is from the schematic (transistors with
+junction areas, and estimated wire loads on the blocks that are not drawn) unless it says
+otherwise. The offset, trim-range and crossings tables were measured before the core was
+drawn, at the commits they name.
 
 Offset budget by block
 ----------------------
@@ -121,7 +123,10 @@ the rest of the process and the mismatch. It runs the trim at 27 C on 64 seeds a
      - 27.8 % and 4.6 %, least 14.8 %, so mean - 3 sigma is 13.9 %
 
 The films' spread is drawn at tt only; at slow and fast the corner cards move both films
-together, and trim_margin judges what is left there.
+together, and trim_margin judges what is left there. This run predates the drawn core and
+was not repeated. ``tools/spread.py`` runs the schematic core without the drawn core's wiring,
+whose f0 at a code sits about 6 % above the drawn part's, so on the present circuit its codes
+would sit about 2.6 codes low and its margin to the top tap would read that much too large.
 
 Headroom
 --------
@@ -138,6 +143,65 @@ The own rows stack_margins (every tail, pair, cascode and load of the ten OTAs a
 lp_crest_pair and lp_crest_pfet (OTA4's pair and OTA2's pfets with a 100 mVpp differential
 tone at 2 MHz) hold at least 50 mV at every corner at -40, 27 and 125 C, at code 16 and at the
 code that the corner trims to.
+
+Drawn core
+----------
+
+The four filter OTAs and the six replica units are drawn as one core by
+``layout/otacore.tcl`` (``make gds``), from the kit's own device generators. Each OTA is two
+mirrored halves that share only the OTA's ports (cells/ota.spice). A half is one column,
+22.5 um wide and 67.4 um tall, holding from the bottom: the three tail units (two for the
+pair, one for its common-mode side), the two nfet cascodes, the input pair and the
+common-mode sense pair in isolated p-wells, the two pfet cascodes in their own n-wells, the
+four load fingers (n p p n) and the common-mode diode, and the diode's cascode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - columns
+     - 20 halves and a dummy column at each end, 495 um in all
+   * - devices
+     - 17 a half, 340 in the halves and 34 shorted dummies
+   * - order, left to right
+     - x1a x2a x3a x4a x5a ... x10a, then x10b ... x5b x4b x3b x2b x1b
+   * - distance from the centre
+     - replica halves 11 to 124 um, filter halves 146 to 214 um
+   * - half pitch
+     - 22.5 um, set by the deep n-well (16.2 um) and its 6.3 um spacing
+   * - pfet n-well to deep n-well
+     - 4.5 um
+   * - port-net channel
+     - 16 metal-2 tracks at 0.8 um pitch above the row
+   * - area (signoff figure otacore.area_um2)
+     - 42094 um2
+
+Every OTA has its halves at mirrored places about the centre, so its centroid, and that of
+its pair, loads and tails, is the core's centre, and a linear gradient in either direction
+cancels to first order in each OTA and between the replica and the filter. Inside a half the
+pair's two fingers share one source strip 5.9 um wide, and the mirror image in the other half
+places them the other way round, so the pair is cross-coupled across the core. The load
+fingers are n p p n inside each half. The replica holds the middle twelve columns, where the
+gradient it sees is the mean of the filter's. A dummy column at each end holds the same
+devices shorted to vss or vdd, so every matched row ends in a dummy.
+
+Every device carries its generator's guard ring: a p-tap ring for the nfets, tied to vss or
+to the isolated p-well's own body, and an n-tap ring in every pfet's own n-well, tied to the
+device's body. The two isolated p-wells of a half sit in one deep n-well whose n-well ring
+and divider are tied to vdd. A p-tap ring around the whole core is the one substrate tie and
+meets the vss bus at both ends. Metal 1 stays on the devices, metal 2 runs across (straps and
+the vss, vg, vbn, vcm, vbp and vdd buses), and every net of a half has one metal-3 column.
+The port nets leave each half on metal 3 and meet their tracks above the row. Each
+differential pair runs on adjacent tracks, and the mirror symmetry gives both sides the same
+vias.
+
+The extraction (``signoff extract``, capacitance only) adds about 220 fF to each BP node and
+145 fF to each LP node, of which 41 fF lies between bpp and bpn, 290 fF to op and on, and
+190 fF to vg. We sized the MIM units for it: C2 is four w=31 l=28.15 units a side and C1 one
+w=31 l=29.55 unit, which centres Q at 2.000 to 2.011 at 27 C and brings the trimmed codes to
+16 (tt), 25 (slow) and 4 (fast) (trim bench at the three corners on the extracted core,
+``signoff sim`` with no mismatch).
 
 gm against temperature
 ----------------------
@@ -156,11 +220,12 @@ Crossings
 ---------
 
 Each block's shortest bench ran once, outside CI, with ``make crossings``
-(benches/crossings/crossings.toml) at 95213d9, at -40, 27 and 125 C and at code 16 and the
-trimmed code, at four crossings of the specification's ranges: ss at 1.62 V with typical
-passives (ss_cold), ff at 1.62 V with res and cap low (ff_hot_low), ss at 1.62 V with res
-and cap low (ss_passives_low) and ff at 1.98 V with res and cap high (ff_passives_high).
-The rows are the project's own bars, applied there.
+(benches/crossings/crossings.toml) at 0f7c8c1 with the drawn core, at -40, 27 and 125 C and at
+code 16 and the trimmed code, at four crossings of the specification's ranges: ss at 1.62 V
+with typical passives (ss_cold), ff at 1.62 V with res and cap low (ff_hot_low), ss at 1.62 V
+with res and cap low (ss_passives_low) and ff at 1.98 V with res and cap high
+(ff_passives_high). The rows are the project's own bars, applied there. The headroom bench at
+ss_passives_low ran again once its schematic core carried the extraction's port wiring.
 
 .. list-table::
    :header-rows: 1
@@ -169,10 +234,10 @@ The rows are the project's own bars, applied there.
      - Worst over the crossings
      - Where
    * - pm_tuning
-     - 59.9 deg
+     - 59.1 deg
      - ff_hot_low, -40 C
    * - pm_cmfb
-     - 66.3 deg
+     - 63.9 deg
      - ss_passives_low, -40 C
    * - startup, no_stuck_start
      - 17.5 us, no stuck start
@@ -181,15 +246,17 @@ The rows are the project's own bars, applied there.
      - 61.7 dB
      - ss_passives_low, 125 C
    * - lp_crest_pair, lp_crest_pfet
-     - 53.2 mV and 80.8 mV
-     - ss_passives_low, 125 C
+     - 50.8 mV and 85.3 mV
+     - ss_passives_low, 125 C, code 4
    * - stack_margins
-     - missed: 30.2 mV (tail) and 38.5 mV (nfet cascode)
-     - ss_passives_low, 125 C, code 16, and ff_passives_high, 125 C, code 27
+     - missed: 17.5 mV (tail) and 45.2 mV (nfet cascode)
+     - ss_passives_low, 125 C, code 16, and ff_passives_high, 125 C, code 26
 
 Every block keeps working at the crossings. The two misses are of the 50 mV headroom rule,
 not of a specification row, and stand in the pending list. With res low on slow
 transistors, code 16 asks for more gm than that part's own code (4, where the tail keeps
-134 mV), so the tail runs short. With res high on fast transistors at 125 C, the trimmed
-code 27 raises the current and with it the I.R step of vbn, which squeezes the nfet
-cascode.
+122 mV), so the tail runs short. With res high on fast transistors at 125 C, the trimmed
+code 26 raises the current and with it the I.R step of vbn, which squeezes the nfet
+cascode. OTA4's pair keeps only 0.8 mV over its bar at ss_passives_low, and the split of
+the pair into w=3.36 fingers, which sit in a narrower width bin than the earlier w=6.72
+device, costs it about 12 mV of Vgs there.

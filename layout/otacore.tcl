@@ -120,20 +120,17 @@ array set column {
 }
 array set reach {}
 
-proc pin {net x y} {
+# metal 2 at (x, y) strapped to the net's column
+proc column_pin {net x y} {
     global column reach
-    set c $column($net)
-    via1 $x $y
-    strap $x $c $y
-    via2 $c $y
+    strap $x $column($net) $y
+    via2 $column($net) $y
     lappend reach($net) $y
 }
 
-# a pin on metal 2 that is already there (a bus)
-proc bus_pin {net y} {
-    global column reach
-    via2 $column($net) $y
-    lappend reach($net) $y
+proc pin {net x y} {
+    via1 $x $y
+    column_pin $net $x $y
 }
 
 proc columns {top} {
@@ -166,6 +163,26 @@ proc finger_gate {name x y finger x_via y_via} {
     rect m1 [expr {$left + 0.15}] $bottom [expr {$right - 0.15}] $top
     rect m1 [expr {$x_via - 0.15}] $bottom [expr {$x_via + 0.15}] $y_via
     via1 $x_via $y_via
+}
+
+# a cascode at each side: strips outer (source) and inner (drain), the rings' nets and the
+# height of the gates' via
+proc cascodes {name y outer inner heights rings gate_y} {
+    global x_left x_right
+    lassign $outer outer_left outer_right
+    lassign $inner inner_left inner_right
+    lassign $heights outer_y inner_y
+    lassign $rings ring_left ring_right
+    place otacore_$name $x_left $y
+    place otacore_$name $x_right $y
+    pin $outer_left [strip $name $x_left 0] $outer_y
+    pin $inner_left [strip $name $x_left 1] $inner_y
+    pin $outer_right [strip $name $x_right 1] $outer_y
+    pin $inner_right [strip $name $x_right 0] $inner_y
+    pin $ring_left $x_left [ring $name $y]
+    pin $ring_right $x_right [ring $name $y]
+    gate $name $x_left $y $x_left $gate_y
+    gate $name $x_right $y $x_right $gate_y
 }
 
 # HALF CELL
@@ -206,20 +223,11 @@ via1 $xc [ring tails $y_tails]
 gate tails $xc $y_tails $xc $bus(vg)
 
 # n cascodes: source outside, drain inside
-place otacore_ncas $x_left $y_ncas
-place otacore_ncas $x_right $y_ncas
+cascodes ncas $y_ncas {la lb} {oa ob} {16.5 17.1} {vss vss} $bus(vbn)
 # the generator's bottom gate pad of this short device is under metal 1's minimum area
 foreach x [list $x_left $x_right] {
     rect m1 [expr {$x - 0.36}] [expr {$y_ncas - 1.39}] [expr {$x + 0.36}] [expr {$y_ncas - 1.16}]
 }
-pin la [strip ncas $x_left 0] 16.5
-pin oa [strip ncas $x_left 1] 17.1
-pin lb [strip ncas $x_right 1] 16.5
-pin ob [strip ncas $x_right 0] 17.1
-pin vss $x_left [ring ncas $y_ncas]
-pin vss $x_right [ring ncas $y_ncas]
-gate ncas $x_left $y_ncas $x_left $bus(vbn)
-gate ncas $x_right $y_ncas $x_right $bus(vbn)
 
 # isolated p-wells: deep n-well, n-well ring tied to vdd, and a divider between the pair's
 # well (body tail) and the common-mode sense pair's well (body src)
@@ -234,9 +242,7 @@ rect nwell $well_left $well_bottom [expr {$well_left + 1.43}] $well_top
 rect nwell [expr {$well_right - 1.43}] $well_bottom $well_right $well_top
 rect nwell $well_left 28.18 $well_right 29.18
 tap nsd nsc [expr {$well_left + 1.3}] 21.0 [expr {$well_right - 1.3}] 21.6
-via1 $column(vdd) 21.3
-lappend reach(vdd) 21.3
-via2 $column(vdd) 21.3
+pin vdd $column(vdd) 21.3
 
 # input pair: strips lown tail lowp, gates inp and inn
 place otacore_pair $xc $y_pair
@@ -246,12 +252,8 @@ pin lb [strip pair $xc 2] 25.4
 pin tail $xc [ring pair $y_pair]
 finger_gate pair $xc $y_pair 0 8.3 27.55
 finger_gate pair $xc $y_pair 1 14.2 27.55
-strap $column(ga) 8.3 27.55
-via2 $column(ga) 27.55
-lappend reach(ga) 27.55
-strap 14.2 $column(gb) 27.55
-via2 $column(gb) 27.55
-lappend reach(gb) 27.55
+column_pin ga 8.3 27.55
+column_pin gb 14.2 27.55
 
 # common-mode sense pair: strips vdd src cmo, gates sense and vcm
 place otacore_sense $xc $y_sense
@@ -260,22 +262,11 @@ pin src [strip sense $xc 1] 31.5
 pin cmo [strip sense $xc 2] 30.8
 pin src $xc [ring sense $y_sense]
 finger_gate sense $xc $y_sense 0 10.0 32.6
-strap $column(sense) 10.0 32.6
-via2 $column(sense) 32.6
-lappend reach(sense) 32.6
+column_pin sense 10.0 32.6
 finger_gate sense $xc $y_sense 1 12.4 $bus(vcm)
 
 # p cascodes, each in its own n-well tied to its source
-place otacore_pcas $x_left $y_pcas
-place otacore_pcas $x_right $y_pcas
-pin ha [strip pcas $x_left 0] 40.5
-pin oa [strip pcas $x_left 1] 41.5
-pin hb [strip pcas $x_right 1] 40.5
-pin ob [strip pcas $x_right 0] 41.5
-pin ha $x_left [ring pcas $y_pcas]
-pin hb $x_right [ring pcas $y_pcas]
-gate pcas $x_left $y_pcas $x_left $bus(vbp)
-gate pcas $x_right $y_pcas $x_right $bus(vbp)
+cascodes pcas $y_pcas {ha hb} {oa ob} {40.5 41.5} {ha hb} $bus(vbp)
 
 # loads n p p n and the cmfb diode, on one n-well at vdd
 place otacore_loads $x_loads $y_loads
@@ -294,13 +285,9 @@ pin vdd $x_loads [ring loads $y_loads]
 strap $x_loads $x_diode [ring loads $y_loads]
 via1 $x_diode [ring diode $y_loads]
 gate loads $x_loads $y_loads 6.0 59.0
-strap $column(cmi) 6.0 59.0
-via2 $column(cmi) 59.0
-lappend reach(cmi) 59.0
+column_pin cmi 6.0 59.0
 gate diode $x_diode $y_loads $x_diode 59.0
-strap $x_diode $column(cmo) 59.0
-via2 $column(cmo) 59.0
-lappend reach(cmo) 59.0
+column_pin cmo $x_diode 59.0
 
 # diode cascode in its own n-well tied to its source
 place otacore_diodec $x_diodec $y_diodec
@@ -308,14 +295,12 @@ pin topc [strip diodec $x_diodec 0] 61.5
 pin cmo [strip diodec $x_diodec 1] 62.5
 pin topc $x_diodec [ring diodec $y_diodec]
 gate diodec $x_diodec $y_diodec $x_diodec 65.5
-strap $column(vbp) $x_diodec 65.5
-via2 $column(vbp) 65.5
-lappend reach(vbp) 65.5
+column_pin vbp $x_diodec 65.5
 
 buses
-bus_pin vss $bus(vss)
-bus_pin vdd $bus(vdd)
-bus_pin vbp $bus(vbp)
+foreach net {vss vdd vbp} {
+    column_pin $net $column($net) $bus($net)
+}
 columns $half_height
 
 # DUMMY COLUMN

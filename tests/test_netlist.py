@@ -1,4 +1,6 @@
-from vitaltrack.netlist import devices, uniquified
+import pytest
+
+from vitaltrack.netlist import devices, uniquified, with_port_wiring
 
 CELLS = """.subckt leaf a b
 xm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 $ unit
@@ -24,3 +26,39 @@ def test_every_use_gets_its_own_copy_and_only_kept_devices_draw(tmp_path):
     assert [line.split()[0] for line in quiet] == ["xm1", "xr1", "xr1"]
     kept = lines[lines.index(".subckt leaf__x2 a b") + 1]
     assert kept == "xm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1"
+
+
+EXTRACTED = """* extracted
+.subckt core a b vss
+X0 a n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+C0 a b 2e-15
+C1 a n1 3e-15
+C2 n1 n2 4e-15
+C3 b
++ vss 5e-15
+.ends
+.subckt bias c
+C9 c 0 1e-15
+.ends
+"""
+
+
+def test_port_wiring_keeps_port_caps_and_grounds_inner_ones(tmp_path):
+    cell = tmp_path / "core.spice"
+    cell.write_text(".subckt core a b vss\nx1 a b vss half\n.ends\n")
+    lines = with_port_wiring(cell, "core", EXTRACTED).splitlines()
+    assert lines[0] == ".subckt core a b vss" and lines[1] == "x1 a b vss half"
+    assert "C0_wiring a b 2e-15" in lines and "C1_wiring a vss 3e-15" in lines
+    assert "C3_wiring b vss 5e-15" in lines
+    assert not any(line.startswith("C2") or line.startswith("C9") for line in lines)
+    assert lines[-1] == ".ends core"
+
+
+def test_port_wiring_refuses_other_ports_or_no_extraction(tmp_path):
+    cell = tmp_path / "core.spice"
+    cell.write_text(".subckt core a b gnd\nx1 a b gnd half\n.ends\n")
+    with pytest.raises(ValueError):
+        with_port_wiring(cell, "core", EXTRACTED)
+    cell.write_text(".subckt core a b vss\nx1 a b vss half\n.ends\n")
+    with pytest.raises(ValueError):
+        with_port_wiring(cell, "core", EXTRACTED.replace("core", "other"))

@@ -1,6 +1,6 @@
 import pytest
 
-from vitaltrack.shipped import deck_at_code, figures, without_subcircuit
+from vitaltrack.shipped import deck_at_code, figures
 
 
 def test_figures_keep_only_name_number_lines():
@@ -28,14 +28,16 @@ def test_deck_without_a_code_is_refused(tmp_path):
         deck_at_code(source, 3, [])
 
 
-def test_one_subcircuit_is_left_out():
-    text = ".subckt core a b\nr1 a b 1\n.ends\n.subckt bias c\nr2 c 0 2\n.ends bias\n"
-    assert without_subcircuit(text, "core").split() == ".subckt bias c r2 c 0 2 .ends bias".split()
-    assert without_subcircuit(text, "BIAS").split() == ".subckt core a b r1 a b 1 .ends".split()
 
+def test_schematic_takes_the_place_of_the_extraction(tmp_path, monkeypatch):
+    import vitaltrack.shipped as shipped
 
-def test_a_missing_or_open_subcircuit_is_refused():
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "core.spice").write_text(".subckt core a vss\nx1 a vss half\n.ends\n")
+    monkeypatch.setattr(shipped, "ROOT", tmp_path)
+    netlist = ".subckt core a vss\nX0 a vss vss vss nfet\nC0 a vss 1e-15\n.ends\n.subckt bias c\nr1 c 0 1\n.ends\n"
+    text = shipped.with_schematic(netlist, "core")
+    assert "x1 a vss half" in text and "X0 a vss" not in text
+    assert "C0_wiring a vss 1e-15" in text and ".subckt bias c" in text
     with pytest.raises(ValueError):
-        without_subcircuit(".subckt bias c\nr2 c 0 2\n.ends\n", "core")
-    with pytest.raises(ValueError):
-        without_subcircuit(".subckt core a\nr1 a 0 1\n", "core")
+        shipped.with_schematic(netlist, "other")

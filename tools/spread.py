@@ -44,7 +44,7 @@ def replica_units():
 
 
 def blocks_of_budget():
-    units = [f"xip.xcore.{unit}" for unit in replica_units()]
+    units = [f"xip.xcore.{unit}.x[ab]" for unit in replica_units()]
     return [
         ("replica pair", [f"{unit}.xin?" for unit in units]),
         ("replica loads and pfet cascodes", [f"{unit}.{device}" for unit in units for device in ("xload*", "xpcas*")]),

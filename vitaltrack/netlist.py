@@ -13,14 +13,8 @@ def _lines(path, seen):
     if path in seen:
         return []
     seen.add(path)
-    joined = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and joined:
-            joined[-1] += " " + raw[1:].strip()
-        else:
-            joined.append(raw.rstrip())
     result = []
-    for line in joined:
+    for line in _joined(path.read_text()):
         words = line.split()
         if words and words[0].lower() == ".include":
             result += _lines(path.parent / words[1].strip("\"'"), seen)
@@ -29,22 +23,43 @@ def _lines(path, seen):
     return result
 
 
-def subcircuits(path):
-    """{name: (ports, body lines)} of every .subckt in a file and its includes."""
+def _joined(text):
+    """Lines of SPICE text with continuations joined."""
+    joined = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:].strip()
+        else:
+            joined.append(raw.rstrip())
+    return joined
+
+
+def _parse(lines):
+    """{name: (ports, body lines)} of every .subckt in logical lines."""
     cells, name = {}, None
-    for line in _lines(path, set()):
+    for line in lines:
         words = line.split()
         if not words:
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             name, ports, body = words[1], words[2:], []
-        elif keyword == ".ends":
+        elif keyword == ".ends" and name is not None:
             cells[name] = (ports, body)
             name = None
         elif name is not None:
             body.append(line)
     return cells
+
+
+def subcircuits(path):
+    """{name: (ports, body lines)} of every .subckt in a file and its includes."""
+    return _parse(_lines(path, set()))
+
+
+def subcircuits_of_text(text):
+    """{name: (ports, body lines)} of every .subckt in SPICE text."""
+    return _parse(_joined(text))
 
 
 def _instance(line):
@@ -110,4 +125,32 @@ def devices(path, top):
 
     walk(top, "")
     return found
+
+
+
+def with_port_wiring(path, name, extracted, ground="vss"):
+    """SPICE text of schematic cell name (from path) carrying the wiring capacitance of its extraction.
+
+    Capacitors of the extracted subcircuit name (SPICE text) between two ports are kept as they
+    are; a capacitor from a port to an inner net goes to ground, and one between inner nets is
+    dropped, because the extraction's inner nets have no counterpart in the schematic.
+    """
+    ports, body = subcircuits(path)[name]
+    found = subcircuits_of_text(extracted)
+    if name not in found:
+        raise ValueError(f"the extracted netlist holds no subcircuit {name}")
+    extracted_ports, extracted_body = found[name]
+    if sorted(extracted_ports) != sorted(ports) or ground not in ports:
+        raise ValueError(f"the ports of {name} differ between schematic and extraction, or lack {ground}")
+    loads = []
+    for line in extracted_body:
+        words = line.split()
+        if not words or words[0][0].lower() != "c" or len(words) < 4:
+            continue
+        nodes = [node if node in ports else ground for node in words[1:3]]
+        if nodes[0] != nodes[1]:
+            loads.append(f"{words[0]}_wiring {nodes[0]} {nodes[1]} {words[3]}")
+    if not loads:
+        raise ValueError(f"the extraction of {name} holds no capacitor")
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *body, *loads, f".ends {name}"]) + "\n"
 

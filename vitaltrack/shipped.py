@@ -3,8 +3,8 @@
 Usage: python -m vitaltrack.shipped benches/DECK.sp [--schematic CELL], as a signoff command bench. The
 deck takes its code from `.param code=16`; each run prints `code = N` and then every figure that the
 deck prints. With --schematic, the pick runs on signoff's netlist (the drawn cell's extraction) and the
-deck on the same netlist without that cell, so that the deck's own include gives its schematic, whose
-device paths the deck probes.
+deck on the cell's schematic, whose device paths it probes, carrying the extraction's capacitance on the
+cell's ports.
 """
 
 import os
@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import trim
 from .bench import ROOT, Board, write_deck
+from .netlist import with_port_wiring
 from .ngspice import Session, SimulationError
 
 CODE = re.compile(r"\bcode=\d+")
@@ -41,8 +42,8 @@ def deck_at_code(source, code, preamble):
     return "\n".join(out) + "\n"
 
 
-def without_subcircuit(text, name):
-    """SPICE text with the definition of subcircuit name left out."""
+def with_schematic(text, name):
+    """signoff's netlist text with the extracted subcircuit name replaced by its schematic and wiring."""
     out, skipping, found = [], False, False
     for line in text.splitlines():
         words = line.split()
@@ -55,7 +56,7 @@ def without_subcircuit(text, name):
             out.append(line)
     if not found or skipping:
         raise ValueError(f"the netlist holds no complete subcircuit {name}")
-    return "\n".join(out) + "\n"
+    return with_port_wiring(ROOT / "cells" / f"{name}.spice", name, text) + "\n".join(out) + "\n"
 
 
 def figures(lines):
@@ -84,8 +85,8 @@ def main():
     try:
         session.source(write_deck(folder / "pick.sp", preamble))
         if schematic:
-            cells = folder / f"cells_without_{schematic}.spice"
-            cells.write_text(without_subcircuit(Path(netlist).read_text(), schematic))
+            cells = folder / f"cells_{schematic}_schematic.spice"
+            cells.write_text(with_schematic(Path(netlist).read_text(), schematic))
             preamble = [f'.include "{header}"', f'.include "{cells}"']
         _, shipped, _ = board.production_pick()
         print(f"shipped_code = {shipped}")
