@@ -106,43 +106,48 @@ point is the same.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated
-wire loads, the kit's resistors and capacitors), in one `signoff run
-signoff/vitaltrack.toml` on commit 95213d9, at the tt, slow (ss, 1.62 V, -40 C, res and
-cap high) and fast (ff, 1.98 V, 125 C, res and cap low) corners, each row at the
-temperatures it names. That run ended SIGNOFF OPEN, with model_f0 the only open row and the
-planted fault caught. The loop, gain, start-up and headroom rows count both the code-16
-run and the run at the code that the corner trims to. The worst value over those runs is
-given with where it fell. No layout exists yet, so the rows that ask for extracted
-transistors are met on the schematic only.
+Every figure below is from one `.ci/run` on commit f7e0e5b, that is `signoff run` on
+signoff/otacore.toml and signoff/vitaltrack.toml, at the tt, slow (ss, 1.62 V, -40 C, res
+and cap high) and fast (ff, 1.98 V, 125 C, res and cap low) corners, each row at the
+temperatures it names. otacore ended SIGNOFF PASS (DRC clean in Magic's full rules and
+KLayout's deck, LVS match, layout fault caught) and vitaltrack SIGNOFF OPEN, with model_f0
+the only open row and the planted fault caught. The loop, gain, start-up, margin and headroom
+rows count both the code-16 run and the run at the code that the corner trims to, and the
+worst value over those runs is given with where it fell.
 
-| row | limit | worst value | where | status |
-|---|---|---|---|---|
-| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.973 MHz | slow (code 26) | met |
-| f0_drift, code held, -40 to 125 C | ±3 % | −0.65 % | slow, -40 C | met |
-| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −2.65 % | tt, 125 C | met |
-| q_factor | 1.8 to 2.2 | 2.123 | fast, -40 C | met |
-| pm_tuning | ≥ 55 deg | 56.8 deg | fast, -40 C, code 16 | met |
-| pm_cmfb, every common-mode loop | ≥ 55 deg | 66.0 deg | fast, -40 C | met |
-| startup, Vg within 1 % from every start | ≤ 20 µs | 16.9 µs | slow, -40 C | met |
-| idd | ≤ 330 µA | 245.2 µA | tt, 27 C | met |
-| ota_gain | ≥ 46 dB | 64.1 dB | slow, 125 C | met |
-| function_tt, selectivity at code 16 | ≥ 15 dB | 17.5 dB | tt | met |
-| function, the same at every corner | ≥ 10 dB | 12.4 dB | slow | met |
-| model_f0 | ±1 % | none | | not built, pending |
-| drift_stretch (stretch) | ±1.5 % | −0.65 % | slow, -40 C | met |
-| hd3_stretch (stretch) | ≤ −40 dBc | none | | not built, pending |
-| no_stuck_start (own row) | 0 | 0 | every corner | met |
-| trim_margin (own row), mean − 3 sigma of 30 samples | ≥ 1.1 % | 3.80 % | slow, 27 C | met |
-| stack_margins (own row), every OTA device at rest | ≥ 50 mV | 63.3 mV | slow, 125 C, code 26 | met |
-| lp_crest_pair (own row), OTA4's pair at the LP crest | ≥ 50 mV | 72.6 mV | fast, 125 C, code 5 | met |
-| lp_crest_pfet (own row), OTA2's pfets at the LP crest | ≥ 50 mV | 99.9 mV | slow, -40 C | met |
+The source column says what was simulated. "Extracted" is the drawn core from its Magic
+extraction (capacitance only), with the other blocks as schematics with estimated wire
+loads. "Schematic core" is the margin decks' core, which is the schematic carrying the
+extraction's capacitance on its ports, at the code that the extracted part picks.
 
-At tt and 27 C the trim picks code 17 and the filter's f0 is 1.998 MHz with Q 2.106. The
+| row | limit | worst value | where | source | status |
+|---|---|---|---|---|---|
+| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.969 MHz | slow (code 25) | extracted | met |
+| f0_drift, code held, -40 to 125 C | ±3 % | −0.65 % | slow, -40 C | extracted | met |
+| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −2.06 % | tt, -40 C | extracted | met |
+| q_factor | 1.8 to 2.2 | 2.014 (lowest 1.996) | fast, -40 C | extracted | met |
+| pm_tuning | ≥ 55 deg | 55.9 deg | fast, -40 C, code 16 | extracted | met |
+| pm_cmfb, every common-mode loop | ≥ 55 deg | 62.8 deg | fast, -40 C | extracted | met |
+| startup, Vg within 1 % from every start | ≤ 20 µs | 17.0 µs | slow, -40 C | extracted | met |
+| idd | ≤ 330 µA | 245.2 µA | tt, 27 C | extracted | met |
+| ota_gain, OTA2 as V(LP)/V(BP) | ≥ 46 dB | 64.6 dB | fast, 125 C | extracted | met |
+| core_gain (otacore configuration) | ≥ 46 dB | 64.6 dB | fast, 125 C | extracted | met |
+| function_tt, selectivity at code 16 | ≥ 15 dB | 17.3 dB | tt | extracted | met |
+| function, the same at every corner | ≥ 10 dB | 12.8 dB | slow | extracted | met |
+| model_f0 | ±1 % | none | | model | not built, pending |
+| drift_stretch (stretch) | ±1.5 % | −0.65 % | slow, -40 C | extracted | met |
+| hd3_stretch (stretch) | ≤ −40 dBc | none | | model | not built, pending |
+| no_stuck_start (own row) | 0 | 0 | every corner | extracted | met |
+| trim_margin (own row), mean − 3 sigma of 30 samples | ≥ 1.1 % | 4.03 % | fast, 27 C | extracted | met |
+| stack_margins (own row), every OTA device at rest | ≥ 50 mV | 61.0 mV | slow, 125 C, code 25 | schematic core | met |
+| lp_crest_pair (own row), OTA4's pair at the LP crest | ≥ 50 mV | 72.7 mV | fast, 125 C, code 4 | schematic core | met |
+| lp_crest_pfet (own row), OTA2's pfets at the LP crest | ≥ 50 mV | 106.7 mV | slow, -40 C | schematic core | met |
+
+At tt and 27 C the trim picks code 16 and the filter's f0 is 1.985 MHz with Q 2.006. The
 tuning loop holds Vg at 0.588 V with a static error of 0.07 %. Over the 30 mismatch samples
-at tt, f0 at code 16 spreads 1.97 % sigma before trim, and the drift at 125 C spreads
-0.33 % sigma. The tuning loop's margin at fast and -40 C is the thinnest: the tail units
-grew to w=10 l=1.2 for their matching, which put about 6 pF of gate on Vg.
+at tt, f0 at code 16 spreads 1.74 % sigma before trim, and the drift at 125 C spreads
+0.25 % sigma. The tuning loop's margin at fast and -40 C is the thinnest row: about 6 pF of
+tail gates and 190 fF of the core's wiring sit on Vg.
 
 The rows and parts that are not met or not built yet are in `signoff/pending`,
 each with its reason. `doc/design_review.rst` lists the faults found in the plan and how
