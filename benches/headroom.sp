@@ -1,6 +1,6 @@
 * headroom: margins of OTA2's pfets and OTA4's input pair at the LP crest with the largest allowed tone
-* This bench runs the schematic core, because only it has the device operating points read
-* here and the extraction adds capacitance only.
+* This bench runs the schematic core, with the extraction's capacitance on its ports, because
+* only the schematic has the device operating points read here.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param start=0 ramp=1u code=16 codea={code} codeb={code} tcode=1 acmag=0
 .param a05=0 a2=25m a8=0

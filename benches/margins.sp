@@ -1,6 +1,6 @@
 * margins: Vds - Vdsat of every tail, input pair, cascode and load of the ten OTAs at rest
-* This bench runs the schematic core, because only it has the device operating points read
-* here and the extraction adds capacitance only.
+* This bench runs the schematic core, with the extraction's capacitance on its ports, because
+* only the schematic has the device operating points read here.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 acmag=0 a05=0 a2=0 a8=0
 .include board.inc

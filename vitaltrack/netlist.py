@@ -127,7 +127,6 @@ def devices(path, top):
     return found
 
 
-
 def with_port_wiring(path, name, extracted, ground="vss"):
     """SPICE text of schematic cell name (from path) carrying the wiring capacitance of its extraction.
 
@@ -153,4 +152,3 @@ def with_port_wiring(path, name, extracted, ground="vss"):
     if not loads:
         raise ValueError(f"the extraction of {name} holds no capacitor")
     return "\n".join([f".subckt {name} {' '.join(ports)}", *body, *loads, f".ends {name}"]) + "\n"
-
