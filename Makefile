@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup typical test unit gds layout-png signoff gmid gmtemp offsets process crossings sim clean
+.PHONY: setup setup-plots typical test unit gds layout-png datasheet-plots signoff gmid gmtemp offsets process crossings sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -31,6 +31,16 @@ gds:
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-png: gds
 	$(KLAYOUT_PYTHON) tools/layoutplot.py build/gds/otacore.gds doc/img/otacore.png
+
+# the datasheet's curves (doc/img): trim and model benches at the three corners, with the
+# mismatch samples, on the drawn core
+setup-plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+datasheet-plots: setup-plots gds
+	signoff sim signoff/vitaltrack.toml trim model --corner tt,slow,fast --samples 30 --out build/datasheet \
+		> build/datasheet.log
+	$(PYTHON) tools/datasheet.py build/datasheet/spec doc/img
 
 unit:
 	$(PYTHON) -m pytest -q tests

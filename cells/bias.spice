@@ -10,14 +10,14 @@ xstackp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 * NFET CASCODE GATE
 * vbn is built up from a copy of the OTA tail node, so the input pair keeps its window as thresholds
 * fall and the loop raises the current. Every current here is an OTA tail unit on vg. The regular-Vt
-* diode sits about 0.14 V above the lvt cascode at the same density and gives the fixed part of the step.
+* diode sits above the lvt cascode by the difference of thresholds and gives the fixed part of the step.
 xfollow mirror vcm level level sky130_fd_pr__nfet_01v8_lvt w=20.16 l=5.6 ad=5.846 as=5.846 pd=40.9 ps=40.9 $ pair length, own p-well, a sixth of the pair density
 xsink1 level vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one OTA tail unit for the follower
 xsink2 level vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one OTA tail unit for the diode branch
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, carries the follower's unit
 xsourcen vbn mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit into the diode branch
-xdrop shift level vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, tracks the pair's Vdsat in strong inversion
-xdiode vbn vbn shift vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode length and density, regular Vt
+xdrop shift level vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 15.9 kOhm, tracks the pair's Vdsat in strong inversion
+xdiode vbn vbn shift vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.35 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ cascode length, narrower to lift the fixed part of the step, regular Vt
 
 * WIRE LOADS
 cw_mirror mirror vss 3f $ two gates and the follower drain

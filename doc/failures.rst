@@ -159,6 +159,22 @@ Headroom
   followed the current too steeply: 30 kOhm left the pair in triode when hot, 60 kOhm left it
   33 mV at fast, 125 C, code 4, and 90 kOhm took the nfet cascodes out of saturation.
 
+- **The nfet cascode kept 45.2 mV at ff with res and cap high, 125 C, code 26**, and OTA4's
+  pair only 50.8 mV at the LP crest at ss with res and cap low, 125 C, code 4 (``make
+  crossings``, drawn core). vbn must fall with the current for the first and stay up for the
+  second. Three attempts, each run with the margins and headroom benches at those two
+  crossings:
+
+  - First attempt: the I.R step's resistor from l=20 to l=17. The cascode kept 63.5 mV, but
+    the pair fell to 42.1 mV, because the step fell at the slow part too.
+  - Second attempt: the same, with the step's regular-Vt diode from w=2 to w=1.5 to lift the
+    fixed part. The pair rose to 60.5 mV and the cascode fell back to 47.4 mV.
+  - Third attempt, kept: the resistor at l=15 (15.9 kOhm) and the diode at w=1.45. The
+    cascode keeps 57.6 mV and the pair 56.9 mV.
+
+  None of the three moved the tail at ss with res and cap low, 125 C, code 16 (15.4 to
+  18.1 mV), which stays in the pending list.
+
 Drawn core
 ----------
 
@@ -190,6 +206,25 @@ Drawn core
   within 0.3 % of the drawn part's (1.9638 against 1.9692 MHz, slow, code 25).
 - **The offset-budget tool found no replica device** after the OTA became two halves, because
   its patterns named the devices one level up. They now include the half.
+
+Trim and model
+--------------
+
+- **The pick took the farther code at slow** (trim bench, slow, extracted core, as design
+  review R3.3 foresaw). f0 at code 16 was 1.6270 MHz, and taking f0 as proportional to k
+  chose code 25 (1.9692 MHz, -1.54 %) where code 26 gives 2.0116 MHz (+0.58 %). f0 rises
+  2.14 % a code there, not 2.2 %, because the step's error falls as the current rises. The
+  procedure now inverts the model's law, which takes 26. At code 26 the slow part's tail
+  keeps 52.1 mV at 125 C (margins bench), against 61.0 mV at code 25.
+- **The model's Q sat 1.7 to 2.2 % high at every corner**, with f0 0.1 to 0.2 % low (model
+  bench). The model took OTA2's excess phase from its transadmittance BP to LP alone, which
+  also carries the capacitance between BP and LP of one side, so it read too little phase.
+  The core deck now drives LP too, and the model takes gm as (Y_BL - Y_LB) / 2 and that
+  capacitance from their sum. Q now agrees within 0.2 % (tt, 27 C: 2.009 against 2.006).
+- **.noise of Vg on the whole IP aborted** with VREF's source as the input: ngspice warned
+  that the source has no AC value, and the analysis's operating point then did not
+  converge. With the tone source, which has one, it runs. The input source does not enter
+  the output density.
 
 Kit
 ---

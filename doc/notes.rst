@@ -214,7 +214,110 @@ vcm. At tt and code 16 (signoff sim gmtemp at 95213d9) the probe's gm moves -0.3
 from the bench: its probe returned its common-mode current into the reference string through
 the vcm node, which moved the step and the target. What is left between gm and f0 is the
 temperature dependence of the node capacitances and of the OTAs' finite gain and excess
-phase, which the model is to carry.
+phase, which the model carries (next section).
+
+Model
+-----
+
+``vitaltrack/model.py`` holds the equations and ``vitaltrack/modelbench.py`` (the model
+bench) measures their parameters. Every quantity is of one side of the differential
+half-circuit, so an OTA's gm is both its differential and its half-circuit
+transconductance, and a capacitance is the one a side.
+
+**gm from the loop.** The six replica units see the step V_S and drive R_ref, whose two
+ends also see the units' own differential output resistance r_out. Each unit delivers
++-G(V_S) V_S / 2 at its outputs, so at lock
+
+    V(op, on) = 6 G(V_S) V_S / 2 (R_ref || r_out) = k V_S,
+
+and G(V_S) = k / R with R = 3 (R_ref || r_out), 19.9 kOhm at nominal. The filter OTAs sit at
+the same Vg with no input, so their gm is the slope at zero of the same transfer curve:
+
+    gm = (k / R) (1 + eps),   eps = gm(0) V_S / (2 I(V_S)) - 1,
+
+where I(v) is a unit's half-circuit output current for a differential input v. eps is the
+step's large-signal error. For a pair in moderate inversion it falls as 1 / Vov^2, about as
+1 / gm^2 at a fixed process, so it is largest cold and on fast parts.
+
+**Biquad.** With Y_BP = s C_BP + G_BP + gm (the damping OTA's input is its own output),
+Y_LP = s C_LP + G_LP and a capacitance C_x between BP and LP of one side, the node
+equations are
+
+    Y_BP V_BP + (gm - s C_x) V_LP = gm V_IN
+    -(gm + s C_x) V_BP + Y_LP V_LP = 0,
+
+so V_BP / V_IN = gm Y_LP / D with D = Y_BP Y_LP + gm^2 - s^2 C_x^2. Each gm carries its excess
+phase as a delay, gm e^(-s tau), and the output buffer is one pole into its pads. With
+G = tau = C_x = 0, D = 0 gives f0 = gm / (2 pi sqrt(C_BP C_LP)) and Q = sqrt(C_BP / C_LP).
+A finite OTA gain A0 = gm / g_o raises f0 by about 1 / (2 A0), about 0.01 % here,
+and the delay raises Q by about 2 Q w0 tau, about 8 % at 1.1 degrees. The model finds f0 and
+Q on its response exactly as the benches do on the transistors' (geometric mean of the
+-3 dB edges), over the same frequency points.
+
+**Parameters.** The model bench runs one ngspice session at the corner and temperature of
+the run. It first takes the production pick on the whole IP at 27 C and its f0 and Q at the
+shipped code and the run's temperature (the reference). The block decks of
+``benches/model`` then run at that code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Parameters
+   * - refnet
+     - k = V(T+, T-) / V(S+, S-) at the code, V_S and VCM
+   * - rref
+     - R_ref at the loop's output swing
+   * - core (the extracted core on its own bias, ports held about VCM)
+     - Vg from G(V_S) = k / R by a sweep and secant steps; I(v) of the replica over +-250 mV,
+       which gives eps and the transfer curve; the nodal matrix of BP and LP from two AC
+       drives, which gives gm(jw), tau, C_x, the core's capacitance and conductance on each
+       node and g_o; OTA2's input-referred noise from .noise with LP freed
+   * - loads (buffers, pads and ipcore's MIM and wiring capacitors on BP and LP)
+     - the loads' admittance on BP and LP, the buffer's gain, pole and output noise
+
+The capacitances are read at 2 MHz. The loads deck takes its capacitor lines from
+cells/ipcore.spice as they stand, so a change of the MIM units reaches the model.
+
+**Trim law.** With eps proportional to 1 / f0^2 for a part, f0 at another code follows from
+f0 at code 16 as
+
+    f0(c) = f0(16) (k(c) / k(16)) (1 + eps(c)) / (1 + eps(16)),   eps(c) = eps(16) (f0(16) / f0(c))^2,
+
+which a fixed point solves in a few rounds. f0 then rises by ln r (1 - 2 eps) a code in ln f0,
+about 2 % less than the tap ratio at eps = 1 %, so a pick that takes f0 proportional to k
+lands 0.4 % off after nine codes (design review R3.3). eps(16) at 27 C is taken from the
+model bench at slow and fast (1.076 % at f0(16) = 1.627 MHz and 0.729 % at 2.577 MHz) and
+interpolated in ln f0(16) between them. ``vitaltrack.trim`` inverts this law by bisection
+and takes, of the two codes around the solution, the one whose law f0 is nearer 2.00 MHz.
+
+**gm error from offset.** Every input-referred offset sigma_i of the loop is an error of the
+step or the target, so before trim sigma(gm) / gm = sqrt(sum sigma_i^2) / V_S. With the block
+shares of the offset table above this is 2.14 %, against 1.97 % measured with every device's
+mismatch at once (the blocks are not quite independent through the common Vg).
+
+**Output noise.** An OTA's input-referred noise e_n (V^2/Hz, differential) acts as a current
+gm e_n / 2 a side at its output node. OTA1, OTA3 and OTA4 inject into BP, through Y_LP / D,
+and OTA2 into LP, through -(gm - s C_x) / D, so the differential output density is
+
+    S_out = |H_buf|^2 |gm|^2 e_n^2 (3 |Y_LP / D|^2 + |(gm - s C_x) / D|^2) + S_buf,
+
+integrated from 1 kHz to 100 MHz. At f0 each of OTA1, OTA3 and OTA4 reaches the output at
+unity gain. No resistor sits in the signal path. R_ref, the reference string, the replica and
+the error amplifier all act through Vg, which every OTA shares, so at rest their noise is
+common-mode. With a tone it moves the response by d ln H / d ln gm, which at f0 is a phase
+of 2Q radians for each unit of relative gm and no change of magnitude. The bench takes Vg's
+noise from .noise on the whole IP up to 10 MHz, turns it into relative gm noise with
+d ln G / d Vg of the replica, and prints the noise that it puts on a 100 mVpp tone at f0.
+
+**HD3.** The tone is set for 100 mVpp differential at the output, at the model's f0. The
+fundamental phasor at each OTA's input follows from the linear solution (OTA2 and OTA3 see
+BP, OTA4 sees LP, about twice BP, and OTA1 sees the input). Each OTA's third-harmonic current
+is the Fourier term c3(A) e^(j3 phi) of the replica's measured transfer curve driven by
+2 A cos theta, and these currents go into the node equations at 3 f0 (OTA1, the inverted
+OTA3 and OTA4 at BP, OTA2 at LP). OTA4, at twice the swing, gives most of it.
+
+RESULTS_PLACEHOLDER
 
 Crossings
 ---------

@@ -108,7 +108,7 @@ def run_sample(task):
     board = Board(session, 1.8)
     try:
         session.source(write_deck(folder / "sample.sp", header(folder, seed, mismatch, process), netlist_path, top))
-        f0_mid, code, clamped = board.production_pick()
+        f0_mid, code, clamped = board.production_pick(folder)
         row = {"seed": seed, "f0_code16_hz": f0_mid}
         if trimmed:
             board.set_code(code)

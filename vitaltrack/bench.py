@@ -1,10 +1,13 @@
 """The IP on its board (benches/board.inc) in an ngspice session: trim code, temperature, AC response."""
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import trim
+from .ngspice import Session
 from .response import f0_and_q
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +29,24 @@ def write_deck(path, preamble, netlist=ROOT / "cells/vitaltrack.spice", top="vit
     return Path(path)
 
 
+class Run:
+    """A signoff command bench's run: its folder, header, netlist, supply and temperature."""
+
+    def __init__(self, bench_name):
+        environment = os.environ
+        try:
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.header, self.netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+            self.vdd, self.temperature = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+        except (KeyError, ValueError) as error:
+            sys.exit(f"{bench_name}: the signoff environment is incomplete ({error})")
+        self.preamble = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+
+    def board(self):
+        """An ngspice session logging into the run's folder, and the board on it."""
+        return Board(Session(self.folder / "ngspice.log"), self.vdd)
+
+
 class Board:
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
@@ -37,20 +58,26 @@ class Board:
     def set_temperature(self, celsius):
         self.session.command(f"option temp = {celsius}")
 
-    def response(self):
-        """(f0, Q, peak gain) of V(outp, outn) over V(inp, inn)."""
+    def sweep(self):
+        """(frequency, |V(outp, outn) / V(inp, inn)|) of one AC sweep."""
         self.session.command(SWEEP)
         frequency = self.session.vector("frequency").real
         output = self.session.vector("outp") - self.session.vector("outn")
         source = self.session.vector("inp") - self.session.vector("inn")
-        return f0_and_q(frequency, np.abs(output / source))
+        return frequency, np.abs(output / source)
 
-    def production_pick(self):
-        """The production step: f0 at code 16 and 27 C, and the code that the trim procedure takes from it.
+    def response(self):
+        """(f0, Q, peak gain) of V(outp, outn) over V(inp, inn)."""
+        return f0_and_q(*self.sweep())
+
+    def production_pick(self, folder):
+        """The production step: a sweep at code 16 and 27 C, written as the test floor's file,
+        and the trim procedure run on that file.
 
         Returns (f0 at code 16, code, clamped), and leaves the board at 27 C and code 16.
         """
         self.set_temperature(trim.PICK_TEMP)
         self.set_code(trim.MID_CODE)
-        f0_mid = self.response()[0]
-        return (f0_mid, *trim.pick(f0_mid))
+        path = Path(folder) / "sweep_code16.csv"
+        trim.write_sweep(path, *self.sweep())
+        return trim.procedure(path)

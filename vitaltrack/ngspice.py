@@ -90,6 +90,25 @@ class Session:
     def source(self, path):
         self.command(f"source {path}")
 
+    def plot(self):
+        """Name of the current plot."""
+        self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        return self._library.ngSpice_CurPlot().decode()
+
+    def noise(self, arguments):
+        """Run .noise and return (frequency, input-referred, output) densities in V^2/Hz.
+
+        The spectra land in the plot before the integrated one, which is left current.
+        """
+        self.command(f"noise {arguments}")
+        integrated = self.plot()
+        if not integrated.startswith("noise") or not integrated[5:].isdigit():
+            raise SimulationError(f"noise left the plot {integrated} current")
+        spectra = f"noise{int(integrated[5:]) - 1}"
+        self.command(f"setplot {spectra}")
+        return (self.vector("frequency").real, np.abs(self.vector("inoise_spectrum")) ** 2,
+                np.abs(self.vector("onoise_spectrum")) ** 2)
+
     def vector(self, name):
         info = self._library.ngGet_Vec_Info(name.encode())
         if not info:

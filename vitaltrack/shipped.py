@@ -7,15 +7,14 @@ deck on the cell's schematic, whose device paths it probes, carrying the extract
 cell's ports.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
 
 from . import trim
-from .bench import ROOT, Board, write_deck
+from .bench import ROOT, Run, write_deck
 from .netlist import with_port_wiring
-from .ngspice import Session, SimulationError
+from .ngspice import SimulationError
 
 CODE = re.compile(r"\bcode=\d+")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -72,23 +71,17 @@ def main():
     elif len(arguments) != 1:
         sys.exit("usage: python -m vitaltrack.shipped DECK [--schematic CELL]")
     source = (ROOT / arguments[0]).resolve()
-    environment = os.environ
-    try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-        vdd = float(environment["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"shipped: the signoff environment is incomplete ({error})")
-    preamble = [f'.include "{header}"', f'.include "{netlist}"']
-    session = Session(folder / "ngspice.log")
-    board = Board(session, vdd)
+    run = Run("shipped")
+    folder, header, netlist, preamble = run.folder, run.header, run.netlist, run.preamble
+    board = run.board()
+    session = board.session
     try:
         session.source(write_deck(folder / "pick.sp", preamble))
         if schematic:
             cells = folder / f"cells_{schematic}_schematic.spice"
             cells.write_text(with_schematic(Path(netlist).read_text(), schematic))
             preamble = [f'.include "{header}"', f'.include "{cells}"']
-        _, shipped, _ = board.production_pick()
+        _, shipped, _ = board.production_pick(folder)
         print(f"shipped_code = {shipped}")
         for code in dict.fromkeys((trim.MID_CODE, shipped)):
             deck = folder / f"{source.stem}_code{code}.sp"

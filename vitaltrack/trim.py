@@ -1,6 +1,14 @@
-"""The 5-bit trim law and the pick of a code from one f0 measurement at 27 C."""
+"""The 5-bit trim law and the production procedure that picks a code from one sweep at 27 C.
 
+Usage: python -m vitaltrack.trim SWEEP.csv, for a sweep of V(OUT)/V(IN) taken at code 16.
+"""
+
+import csv
 import math
+import sys
+
+from . import model
+from .response import f0_and_q
 
 CODES = 32
 MID_CODE = 16
@@ -8,41 +16,143 @@ MID_RATIO = 1.027
 STEP = 1.022
 TARGET_HZ = 2.00e6
 PICK_TEMP = 27.0  # the trim is set once, at 27 C
+HEADER = ("frequency_hz", "magnitude")
+
+# The step's large-signal error at code 16 and 27 C against f0 there, from the model bench at the
+# slow and fast corners (signoff sim model at 27 C, extracted core). Between and beyond the two
+# it is taken on the straight line in ln f0, held at the nearer end outside them.
+LAW_POINTS = ((1.6270e6, 0.010758), (2.5773e6, 0.007288))
 
 
 def ratio(code):
     """k = V_T / V_S that the reference network gives at a code."""
     if not 0 <= code < CODES or int(code) != code:
         raise ValueError(f"code {code} is not one of 0 to {CODES - 1}")
+    return _ratio(code)
+
+
+def _ratio(code):
     return MID_RATIO * STEP ** (code - MID_CODE)
 
 
-def wanted_code(f0_measured, code_measured=MID_CODE, target=TARGET_HZ):
-    """The code, not rounded, that brings f0 to the target, taking f0 proportional to k."""
-    if not (isinstance(f0_measured, (int, float)) and math.isfinite(f0_measured) and f0_measured > 0):
-        raise ValueError(f"f0 of {f0_measured!r} is not a positive frequency")
-    ratio(code_measured)
-    return code_measured + math.log(target / f0_measured) / math.log(STEP)
+def _checked_f0(f0):
+    if not (isinstance(f0, (int, float)) and math.isfinite(f0) and f0 > 0):
+        raise ValueError(f"f0 of {f0!r} is not a positive frequency")
+    return float(f0)
 
 
-def end_margin_pct(f0_measured, code_measured=MID_CODE, target=TARGET_HZ):
+def step_error_at_mid(f0_mid, points=LAW_POINTS):
+    """The step's error at code 16 for a part whose f0 at code 16 is f0_mid."""
+    (f0_low, error_low), (f0_high, error_high) = points
+    share = math.log(_checked_f0(f0_mid) / f0_low) / math.log(f0_high / f0_low)
+    share = min(max(share, 0.0), 1.0)
+    return error_low + share * (error_high - error_low)
+
+
+def f0_law(code, f0_mid, points=LAW_POINTS):
+    """The model's f0 at a code, not necessarily whole, for a part with f0_mid at code 16."""
+    return model.f0_at_code(f0_mid, _ratio(MID_CODE), _ratio(code), step_error_at_mid(f0_mid, points))
+
+
+def wanted_code(f0_mid, points=LAW_POINTS, target=TARGET_HZ):
+    """The code, not rounded, at which the law gives the target: bisection, since f0 rises with code."""
+    _checked_f0(f0_mid)
+    low, high = -40.0, CODES + 40.0
+    if not f0_law(low, f0_mid, points) < target < f0_law(high, f0_mid, points):
+        raise ValueError(f"f0 of {f0_mid / 1e6:.4f} MHz at code {MID_CODE} is far outside the trim range")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if f0_law(middle, f0_mid, points) < target else (low, middle)
+    return (low + high) / 2
+
+
+def end_margin_pct(f0_mid, points=LAW_POINTS, target=TARGET_HZ):
     """Distance in ln k, as a percentage, from the wanted ratio to the nearer end tap."""
-    wanted = wanted_code(f0_measured, code_measured, target)
+    wanted = wanted_code(f0_mid, points, target)
     return 100 * math.log(STEP) * min(wanted, CODES - 1 - wanted)
 
 
-def pick(f0_measured, code_measured=MID_CODE, target=TARGET_HZ):
-    """The code whose f0 is nearest the target, taking f0 proportional to k.
+def pick(f0_mid, points=LAW_POINTS, target=TARGET_HZ):
+    """The code whose f0 by the law is nearest the target, for f0_mid measured at code 16.
 
     Returns (code, clamped): clamped is True where the wanted code lies outside 0 to 31.
     """
-    wanted = wanted_code(f0_measured, code_measured, target)
-    code = round(wanted)
-    clamped = not 0 <= code < CODES
-    return min(max(code, 0), CODES - 1), clamped
+    wanted = wanted_code(f0_mid, points, target)
+    clamped = not -0.5 <= wanted <= CODES - 0.5
+    if clamped:
+        return (0 if wanted < 0 else CODES - 1), True
+    candidates = {min(max(math.floor(wanted), 0), CODES - 1), min(max(math.ceil(wanted), 0), CODES - 1)}
+    code = min(candidates, key=lambda c: abs(math.log(f0_law(c, f0_mid, points) / target)))
+    return code, False
 
 
 def bits(code):
     """TRIM[4:0] as a list, bit 0 first."""
     ratio(code)
     return [(code >> bit) & 1 for bit in range(5)]
+
+
+# SWEEP FILE
+
+def read_sweep(path):
+    """(frequency, magnitude) of a sweep file; anything but the documented format is refused."""
+    try:
+        with open(path, newline="") as handle:
+            rows = [(number, row) for number, row in enumerate(csv.reader(handle), 1)
+                    if row and not row[0].lstrip().startswith("#")]
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise ValueError(f"{path}: cannot be read ({error})") from error
+    if not rows:
+        raise ValueError(f"{path}: the file is empty")
+    number, header = rows[0]
+    if tuple(field.strip() for field in header) != HEADER:
+        raise ValueError(f"{path}, line {number}: the header must be '{','.join(HEADER)}'")
+    frequency, magnitude = [], []
+    for place, (number, row) in enumerate(rows[1:], 2):
+        if len(row) < 2 and place == len(rows):
+            raise ValueError(f"{path}, line {number}: the record ends in the middle of a row")
+        if len(row) != 2:
+            raise ValueError(f"{path}, line {number}: {len(row)} field(s) where two are wanted")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: '{','.join(row)}' is not two numbers") from None
+        frequency.append(values[0])
+        magnitude.append(values[1])
+    if not frequency:
+        raise ValueError(f"{path}: the file holds no data")
+    return frequency, magnitude
+
+
+def procedure(path):
+    """The production step: (f0 at code 16, code, clamped) from a sweep file."""
+    frequency, magnitude = read_sweep(path)
+    try:
+        f0_mid = f0_and_q(frequency, magnitude)[0]
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return (f0_mid, *pick(f0_mid))
+
+
+def write_sweep(path, frequency, magnitude):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(HEADER)
+        writer.writerows((f"{f:.9g}", f"{m:.9g}") for f, m in zip(frequency, magnitude))
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: python -m vitaltrack.trim SWEEP.csv")
+    try:
+        f0_mid, code, clamped = procedure(sys.argv[1])
+    except ValueError as error:
+        sys.exit(f"trim: {error}")
+    print(f"f0 at code {MID_CODE}: {f0_mid / 1e6:.4f} MHz")
+    print(f"code: {code} (TRIM[4:0] = {code:05b})")
+    if clamped:
+        sys.exit("trim: the part needs a code beyond the trim range; it cannot reach 2.00 MHz")
+
+
+if __name__ == "__main__":
+    main()

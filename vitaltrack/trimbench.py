@@ -1,37 +1,35 @@
 """Trim bench: AC of the whole IP at 27 C, the code pick, then AC at 27 C and at the bench's
 temperature with that code held, all in one ngspice session so that a mismatch sample is kept."""
 
-import os
+import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import trim
-from .bench import Board, write_deck
-from .ngspice import Session, SimulationError
+from .bench import Run, write_deck
+from .ngspice import SimulationError
+from .response import f0_and_q
 
 
 def main():
-    environment = os.environ
+    run = Run("trim bench")
+    folder, header, temperature = run.folder, run.header, run.temperature
+    board = run.board()
     try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-        vdd, temperature = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"trim bench: the signoff environment is incomplete ({error})")
-    session = Session(folder / "ngspice.log")
-    board = Board(session, vdd)
-    try:
-        session.source(write_deck(folder / "trim.sp", [f'.include "{header}"', f'.include "{netlist}"']))
-        f0_mid, code, clamped = board.production_pick()
+        board.session.source(write_deck(folder / "trim.sp", run.preamble))
+        f0_mid, code, clamped = board.production_pick(folder)
         # neighbours only on the nominal part; a mismatch sample needs its own code alone
         sampled = "MC_MM_SWITCH=1" in Path(header).read_text()
         neighbours = {}
         for other in (code,) if sampled else (code - 1, code + 1, code):
             if 0 <= other < trim.CODES:
                 board.set_code(other)
-                neighbours[other] = board.response()
+                sweep = board.sweep()
+                if other == code:
+                    trim.write_sweep(folder / "sweep_shipped.csv", *sweep)
+                neighbours[other] = f0_and_q(*sweep)
         f0_27, q_27, gain_27 = neighbours[code]
         f0_hot, q_hot, gain_hot = neighbours[code]
         if temperature != trim.PICK_TEMP:
@@ -45,6 +43,9 @@ def main():
     print(f"end_margin_pct = {trim.end_margin_pct(f0_mid):.4f}")
     for other, (f0, q, _) in sorted(neighbours.items()):
         print(f"f0_code{other}_mhz = {f0 / 1e6:.6f}")
+    if not sampled:
+        nearest = min(neighbours, key=lambda other: abs(math.log(neighbours[other][0] / trim.TARGET_HZ)))
+        print(f"pick_miss = {int(nearest != code)}")
     print(f"q_27c = {q_27:.5f}")
     print(f"f0_mhz = {f0_27 / 1e6:.6f}")
     print(f"drift_pct = {(f0_hot / f0_27 - 1) * 100:.4f}")

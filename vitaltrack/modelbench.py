@@ -1,0 +1,325 @@
+"""Model bench: the model's parameters from the block benches, then model f0 against the whole IP's.
+
+One ngspice session runs, at the corner and temperature of the run: the whole IP on its board
+(the production pick at 27 C, then f0 and Q at the shipped code), and the block decks of
+benches/model at that code. Every deck takes signoff's header and netlist.
+"""
+
+import math
+import sys
+from dataclasses import replace
+
+import numpy as np
+
+from . import model, trim
+from .bench import ROOT, Run, write_deck
+from .netlist import subcircuits
+from .ngspice import SimulationError
+
+DECKS = ROOT / "benches/model"
+NOISE_SWEEP = "dec 10 1k 100meg"
+AC_SWEEP = "dec 20 1k 100meg"
+OUTPUT_VPP = 0.1  # the specification's HD3 condition, differential
+LOOP_NOISE_SWEEP = "dec 5 1k 10meg"
+LOOP_NOISE_TOP_HZ = 10e6  # Vg noise above this is filtered by the tails' gate capacitance
+EXCESS_PHASE_HZ = 2e6
+LOAD_NODES = ("bpp", "bpn", "lpp", "lpn", "outp", "outn")
+CURVE_SPAN = 0.25  # differential input, either side of zero
+CURVE_STEP = 0.002
+
+# OFFSET BUDGET BY BLOCK
+# Input-referred offset sigma of each block, in volts at the 50 mV step: the spread of f0 at code 16
+# with that block's mismatch alone (make offsets, 30 seeds, tt, 27 C, at 19f428a) times the step.
+OFFSET_BUDGET_V = {
+    "replica input pair": 0.0120 * 0.05,
+    "replica loads and pfet cascodes": 0.0145 * 0.05,
+    "replica tail and nfet cascodes": 0.0024 * 0.05,
+    "error amplifier pairs": 0.0072 * 0.05,
+    "error amplifier fold, tails and bias": 0.0052 * 0.05,
+    "refnet ratio": 0.0023 * 0.05,
+    "filter OTAs (replica-to-filter tracking)": 0.0038 * 0.05,
+    "R_ref, replica cmfb, capacitors, bias, buffers": 0.0008 * 0.05,
+}
+
+
+def ipcore_loads(path=ROOT / "cells/ipcore.spice"):
+    """ipcore's capacitors on BP, LP and the outputs, as a subcircuit for the loads deck."""
+    ports, body = subcircuits(path)["ipcore"]
+    ground = ports[ports.index("vss")]
+    lines = []
+    for line in body:
+        words = line.split("$")[0].split()
+        if len(words) < 4:
+            continue
+        capacitor = words[0][0].lower() == "c" or any("cap_mim" in word for word in words)
+        if capacitor and set(words[1:3]) <= {*LOAD_NODES, ground} and set(words[1:3]) & set(LOAD_NODES):
+            lines.append(" ".join(words))
+    if not any("cap_mim" in line for line in lines):
+        raise ValueError("ipcore holds no MIM capacitor on BP or LP")
+    return "\n".join([f".subckt ipcore_loads {' '.join(LOAD_NODES)} {ground}", *lines, ".ends"]) + "\n"
+
+
+class Bench:
+    def __init__(self, session, folder, preamble):
+        self.session, self.folder, self.preamble = session, folder, preamble
+
+    def load(self, name, **parameters):
+        """Source a deck of benches/model with the header, the netlist and the parameters given."""
+        lines = (DECKS / f"{name}.sp").read_text().splitlines()
+        missing = set(parameters)
+        for index, line in enumerate(lines):
+            if line.lower().startswith(".param"):
+                words = line.split()
+                for place, word in enumerate(words[1:], 1):
+                    key = word.split("=")[0]
+                    if key in parameters:
+                        words[place] = f"{key}={parameters[key]:.9g}"
+                        missing.discard(key)
+                lines[index] = " ".join(words)
+        if missing:
+            raise ValueError(f"{name}.sp sets no parameter {', '.join(sorted(missing))}")
+        deck = self.folder / f"model_{name}.sp"
+        deck.write_text("\n".join([lines[0], *self.preamble, *lines[1:]]) + "\n")
+        self.session.source(deck)
+
+    def op(self, *names):
+        self.session.command("op")
+        return [float(self.session.vector(name)[0].real) for name in names]
+
+    def vector(self, name):
+        return self.session.vector(name)
+
+
+# BLOCK BENCHES
+
+def reference(bench, code):
+    """k, V_S and VCM of the string at a code."""
+    bench.load("refnet", code=code)
+    vcm, sp, sn, tp, tn = bench.op("vcm", "sp", "sn", "tp", "tn")
+    return (tp - tn) / (sp - sn), sp - sn, vcm
+
+
+def string_resistance(bench, vcm, swing):
+    bench.load("rref", vcm=vcm, swing=swing)
+    current, = bench.op("vop#branch")
+    return swing / abs(current)
+
+
+class Core:
+    """The OTA core with its ports held, on its own bias at a forced Vg."""
+
+    UNITS = 6
+
+    def __init__(self, bench, vcm, step):
+        self.bench, self.step = bench, step
+        bench.load("core", vcm=vcm, step=step)
+
+    def set(self, source, value):
+        self.bench.session.command(f"alter {source} dc = {value:.9g}")
+
+    def replica_current(self):
+        """Half-circuit output current of one replica unit."""
+        op, on = self.bench.op("vop#branch", "von#branch")
+        return (op - on) / 2 / self.UNITS
+
+    def large_signal_gm(self, vg):
+        self.set("vvg", vg)
+        return 2 * self.replica_current() / self.step
+
+    def lock(self, wanted):
+        """Vg at which the replica's G(V_S) is the wanted value: a coarse sweep, then secant steps."""
+        session = self.bench.session
+        session.command("dc vvg 0.3 1.3 0.01")
+        vg = self.bench.vector("v-sweep").real
+        gm = 2 * (self.bench.vector("vop#branch").real - self.bench.vector("von#branch").real) / 2 / self.UNITS / self.step
+        above = np.nonzero(gm >= wanted)[0]
+        if len(above) == 0 or above[0] == 0:
+            raise SimulationError(f"the replica never reaches G = {wanted * 1e6:.2f} uS between 0.3 and 1.3 V")
+        low, high = vg[above[0] - 1], vg[above[0]]
+        f_low, f_high = self.large_signal_gm(low) - wanted, self.large_signal_gm(high) - wanted
+        for _ in range(30):
+            middle = high - f_high * (high - low) / (f_high - f_low)
+            f_middle = self.large_signal_gm(middle) - wanted
+            if abs(f_middle) < 1e-7 * wanted:
+                return middle
+            low, f_low, high, f_high = high, f_high, middle, f_middle
+        raise SimulationError("the Vg search did not converge")
+
+    def sweep(self, span, step):
+        """(v_id, half-circuit current of one replica unit) swept about zero; leaves the step in."""
+        points = int(round(span / step))
+        self.bench.session.command(f"dc vstep {-points * step:.6f} {points * step:.6f} {step}")
+        drive = self.bench.vector("v-sweep").real
+        current = (self.bench.vector("vop#branch").real - self.bench.vector("von#branch").real) / 2 / self.UNITS
+        self.set("vstep", self.step)
+        return drive, current
+
+    def small_signal_gm(self):
+        """gm(0) of one replica unit: the slope at zero of a fifth-order fit over +-30 mV."""
+        drive, current = self.sweep(0.03, 0.002)
+        return 2 * np.polyfit(drive, current, 5)[-2]
+
+    def loop(self, k, r_string, r_out):
+        """The loop at k: Vg such that G(V_S) = k / R, then the step's error there. Returns (loop, Vg)."""
+        loop = model.Loop(k=k, r_string=r_string, r_out=r_out, units=self.UNITS, step_error=0.0)
+        vg = self.lock(model.large_signal_gm(loop))
+        error = model.step_error(self.small_signal_gm(), self.replica_current(), self.step)
+        return replace(loop, step_error=error), vg
+
+    def log_slope(self, vg, change=0.002):
+        """d ln G / d Vg of the replica at vg; leaves Vg there."""
+        above, below = self.large_signal_gm(vg + change), self.large_signal_gm(vg - change)
+        self.set("vvg", vg)
+        return (above - below) / (2 * change) / self.large_signal_gm(vg)
+
+    def transfer_curve(self):
+        """The replica unit's transfer curve over the span that HD3 needs."""
+        return self.sweep(CURVE_SPAN, CURVE_STEP)
+
+    def admittances(self):
+        """(frequency, Y_BB, Y_LB, Y_BL, Y_LL) over AC_SWEEP: the nodal matrix of the core's BP and LP
+        halves, each the current into the core over the drive."""
+        session = self.bench.session
+        results = {}
+        for drive in ("vdbp", "vdlp"):
+            for source in ("vdbp", "vdlp"):
+                session.command(f"alter @{source}[acmag] = {1 if source == drive else 0}")
+            session.command(f"ac {AC_SWEEP}")
+            results[drive] = {node: self.bench.vector(f"e{node}p#branch") - self.bench.vector(f"e{node}n#branch")
+                              for node in ("bp", "lp")}
+        session.command("alter @vdlp[acmag] = 0")
+        frequency = self.bench.vector("frequency").real
+        # a branch current flows from the core into the drive
+        return (frequency, -results["vdbp"]["bp"], -results["vdbp"]["lp"], -results["vdlp"]["bp"],
+                -results["vdlp"]["lp"])
+
+    def input_noise(self):
+        """OTA2's input-referred differential noise, V^2/Hz, with LP freed."""
+        session = self.bench.session
+        for resistor in ("rlpp", "rlpn"):
+            session.command(f"alter {resistor} = 1e12")
+        frequency, density, _ = session.noise(f"v(lpp, lpn) vdbp {NOISE_SWEEP}")
+        for resistor in ("rlpp", "rlpn"):
+            session.command(f"alter {resistor} = 1e-3")
+        return frequency, density
+
+
+def loads(bench, vcm):
+    """Half-circuit admittance of BP's and LP's loads (MIM, wiring, buffer input), the buffer's
+    response and its output noise."""
+    bench.load("loads", vcm=vcm)
+    bench.session.command(f"ac {AC_SWEEP}")
+    frequency = bench.vector("frequency").real
+    y_bp = -(bench.vector("ebpp#branch") - bench.vector("ebpn#branch"))
+    y_lp = -(bench.vector("elpp#branch") - bench.vector("elpn#branch"))
+    buffer = (bench.vector("outp") - bench.vector("outn")) / (bench.vector("bpp") - bench.vector("bpn"))
+    bench.session.command("alter @vdlp[acmag] = 0")
+    noise_frequency, _, noise = bench.session.noise(f"v(outp, outn) vdbp {NOISE_SWEEP}")
+    return frequency, y_bp, y_lp, buffer, noise_frequency, noise
+
+
+def at(frequency, values, wanted):
+    """Complex value at a frequency, interpolated in log f."""
+    where = np.log(frequency)
+    return complex(np.interp(math.log(wanted), where, values.real), np.interp(math.log(wanted), where, values.imag))
+
+
+def main():
+    run = Run("model bench")
+    folder, temperature, preamble = run.folder, run.temperature, run.preamble
+    board = run.board()
+    session = board.session
+    try:
+        (folder / "ipcore_loads.spice").write_text(ipcore_loads())
+        preamble.append(f'.include "{folder / "ipcore_loads.spice"}"')
+
+        # WHOLE IP, TRANSISTORS
+        session.source(write_deck(folder / "whole.sp", preamble))
+        _, code, _ = board.production_pick(folder)
+        board.set_code(code)
+        board.set_temperature(temperature)
+        f0_ip, q_ip, _ = board.response()
+        vg_ip, = Bench(session, folder, preamble).op("xdut.vg")
+        # the tone source is the noise input because it has an AC value; its choice moves no density
+        vg_frequency, _, vg_noise = session.noise(f"v(xdut.vg) vtonep1 {LOOP_NOISE_SWEEP}")
+
+        # BLOCKS AT THE SAME CODE AND TEMPERATURE
+        bench = Bench(session, folder, preamble)
+        k_mid, _, _ = reference(bench, trim.MID_CODE)
+        k, step, vcm = reference(bench, code)
+        r_string = string_resistance(bench, vcm, k * step)
+        core = Core(bench, vcm, step)
+        # the replica's output resistance loads R_ref, so the lock is found twice
+        loop, vg = core.loop(k, r_string, math.inf)
+        g_out = core.admittances()[4][0].real
+        loop, vg = core.loop(k, r_string, 2 / (Core.UNITS * g_out))
+        gm_slope = core.log_slope(vg)
+        frequency, y_bb, y_lb, y_bl, y_ll = core.admittances()
+        drive, current = core.transfer_curve()
+        noise_frequency, ota_noise = core.input_noise()
+        loop_mid, _ = core.loop(k_mid, r_string, loop.r_out)
+        load_frequency, y_bp_loads, y_lp_loads, buffer, buffer_noise_frequency, buffer_noise = loads(bench, vcm)
+    except (SimulationError, ValueError, OSError) as error:
+        sys.exit(f"model bench: {error}")
+
+    # PARAMETERS
+    omega = 2 * math.pi * EXCESS_PHASE_HZ
+    gm_2mhz = at(frequency, (y_bl - y_lb) / 2, EXCESS_PHASE_HZ)
+    cross = -at(frequency, (y_bl + y_lb) / 2, EXCESS_PHASE_HZ).imag / omega
+    core_bp = at(frequency, y_bb, EXCESS_PHASE_HZ) - gm_2mhz
+    core_lp = at(frequency, y_ll, EXCESS_PHASE_HZ)
+    loads_bp, loads_lp = at(load_frequency, y_bp_loads, EXCESS_PHASE_HZ), at(load_frequency, y_lp_loads, EXCESS_PHASE_HZ)
+    buffer_2mhz = at(load_frequency, buffer, EXCESS_PHASE_HZ)
+    biquad = model.Biquad(
+        gm=model.loop_gm(loop),
+        c_bp=(core_bp.imag + loads_bp.imag) / omega,
+        c_lp=(core_lp.imag + loads_lp.imag) / omega,
+        c_cross=cross,
+        g_bp=core_bp.real + loads_bp.real,
+        g_lp=core_lp.real + loads_lp.real,
+        delay=-math.atan2(gm_2mhz.imag, gm_2mhz.real) / omega,
+        buffer_gain=abs(buffer[0]),
+        buffer_pole_hz=EXCESS_PHASE_HZ / math.tan(-math.atan2(buffer_2mhz.imag, buffer_2mhz.real)),
+    )
+    try:
+        f0_model, q_model, _ = model.centre(biquad)
+        hd3 = model.hd3(biquad, drive, current, f0_model, OUTPUT_VPP)
+    except ValueError as error:
+        sys.exit(f"model bench: {error}")
+    band = (noise_frequency >= model.NOISE_BAND_HZ[0]) & (noise_frequency <= model.NOISE_BAND_HZ[1])
+    density = model.output_noise_density(biquad, noise_frequency[band], ota_noise[band],
+                                         np.interp(noise_frequency[band], buffer_noise_frequency, buffer_noise))
+
+    print(f"code = {code}")
+    print(f"k = {k:.6f}")
+    print(f"step_mv = {step * 1e3:.4f}")
+    print(f"r_ref_kohm = {r_string / 1e3:.5f}")
+    print(f"vg_model_v = {vg:.5f}")
+    print(f"vg_ip_v = {vg_ip:.5f}")
+    print(f"step_error_pct = {loop.step_error * 100:.4f}")
+    print(f"step_error_mid_pct = {loop_mid.step_error * 100:.4f}")
+    print(f"gm_us = {biquad.gm * 1e6:.4f}")
+    print(f"gm_core_us = {gm_2mhz.real * 1e6:.4f}")
+    print(f"ota_gain_db = {20 * math.log10(biquad.gm / g_out):.2f}")
+    print(f"c_bp_pf = {biquad.c_bp * 1e12:.5f}")
+    print(f"c_lp_pf = {biquad.c_lp * 1e12:.5f}")
+    print(f"c_cross_ff = {biquad.c_cross * 1e15:.3f}")
+    print(f"excess_phase_deg = {math.degrees(omega * biquad.delay):.4f}")
+    print(f"f0_ideal_mhz = {model.ideal_f0(biquad) / 1e6:.6f}")
+    print(f"f0_model_mhz = {f0_model / 1e6:.6f}")
+    print(f"f0_ip_mhz = {f0_ip / 1e6:.6f}")
+    print(f"f0_err_pct = {(f0_model / f0_ip - 1) * 100:.4f}")
+    print(f"q_model = {q_model:.5f}")
+    print(f"q_ip = {q_ip:.5f}")
+    print(f"q_err_pct = {(q_model / q_ip - 1) * 100:.4f}")
+    print(f"gm_offset_sigma_pct = {model.gm_error_sigma(OFFSET_BUDGET_V, 0.05) * 100:.3f}")
+    print(f"noise_uv = {model.integrated(noise_frequency[band], density) * 1e6:.3f}")
+    loop_band = (vg_frequency >= model.NOISE_BAND_HZ[0]) & (vg_frequency <= LOOP_NOISE_TOP_HZ)
+    gm_noise = gm_slope * model.integrated(vg_frequency[loop_band], vg_noise[loop_band])
+    print(f"gm_noise_ppm = {gm_noise * 1e6:.3f}")
+    print(f"loop_noise_uv = {model.loop_share(biquad, f0_model, gm_noise, OUTPUT_VPP) * 1e6:.4f}")
+    print(f"hd3_dbc = {hd3:.2f}")
+
+
+if __name__ == "__main__":
+    main()

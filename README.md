@@ -89,20 +89,47 @@ the MIM units are sized. The picture is made by `make layout-png` (`tools/layout
 
 ## Trim
 
-The trim is set once at 27 C. The production test sweeps the response at code 16,
-`vitaltrack.response` finds f0 and Q in the sweep, and `vitaltrack.trim` picks the code
-whose ratio brings f0 nearest to 2.00 MHz, taking f0 as proportional to k. Truncated or
-garbled sweeps are refused. The tests in `tests/` run both steps on synthetic responses
-with known answers, in both frequency orders. Inverting the model's f0(code) law in place
-of the proportional one comes with the model and stands in the pending list.
+The trim is set once at 27 C. The production test sweeps V(OUT)/V(IN) at code 16 and runs
 
-The loop, gain, start-up, margin and headroom benches run through `vitaltrack.shipped`,
-which makes the same pick at 27 C in the same ngspice session and then runs the plain deck
-at code 16 and at the picked code. Each run prints `shipped_code` and `code`, and both codes'
-figures are judged. The margin and headroom decks read device operating points, which only
-the schematic has, so the pick runs on the drawn core and the deck on the schematic core at
-that code (`--schematic otacore`). The extraction adds capacitance only, so the operating
-point is the same.
+    python -m vitaltrack.trim SWEEP.csv
+
+which prints f0 at code 16 and the code to set. The sweep file is plain CSV:
+
+| part | content |
+|---|---|
+| comment lines | any number, each starting with `#`, anywhere |
+| header | the one line `frequency_hz,magnitude` |
+| rows | frequency in Hz, then the magnitude of V(OUT)/V(IN) as a ratio (not dB), one point a row |
+| order | ascending or descending frequency |
+| coverage | at least 20 points, the peak and both -3 dB edges inside the sweep |
+
+`vitaltrack.response` finds f0 as the geometric mean of the -3 dB edges, and
+`vitaltrack.trim` inverts the model's f0(code) law: f0 follows k (1 + eps), where eps, the
+error of the loop's step, falls as the square of f0 with the code (design notes, Model). The
+procedure refuses an empty, truncated, garbled or non-numeric file, a sweep without both
+edges and one whose peak lies at its end, each with a message that names the line or the
+fault, and it exits non-zero. Its tests (`tests/test_trim.py`) run on the files of
+`tests/cases`, written by `tests/make_cases.py`: responses with a known code (0, 1, 16, 30
+and 31) under the slow and the fast corner's law, one response in both frequency orders, and
+each kind of bad record.
+
+Every bench that needs the shipped code takes it the same way: the trim bench and
+`vitaltrack.shipped` sweep the IP at code 16 and 27 C, write the sweep file and run the
+procedure on it, in the same ngspice session. The loop, gain, start-up, margin and headroom
+decks then run at code 16 and at that code, and each run prints `shipped_code` and `code`.
+The margin and headroom decks read device operating points, which only the schematic has, so
+the pick runs on the drawn core and the deck on the schematic core at that code
+(`--schematic otacore`).
+
+## Model
+
+`vitaltrack/model.py` gives f0 and Q from the loop (k, R_ref, the step's large-signal error)
+and the biquad's node equations (capacitances with the node parasitics, finite OTA gain,
+excess phase and the output buffer), the gm error from offset, the integrated output noise
+and HD3 at 100 mVpp. The model bench (`vitaltrack.modelbench`) measures its parameters with
+the block decks of `benches/model` at the corner and temperature of the run, on the drawn
+core, and holds the model's f0 against the whole IP's at the same code. The design notes
+derive each equation.
 
 ## Results
 
