@@ -87,3 +87,57 @@ Operating conditions
      - set at 27 C, held for life
 
 RESULTS_PLACEHOLDER
+
+Trim procedure
+--------------
+
+The trim is set once, at 27 C, from one sweep taken at code 16:
+
+1. Apply TRIM = 10000 (code 16) and let the loop settle (20 us from power-up at most).
+2. Sweep V(OUT)/V(IN) through the passband, with at least 20 points covering the peak and
+   both -3 dB edges, and write the sweep file below.
+3. Run ``python -m vitaltrack.trim SWEEP.csv``. It prints f0 at code 16 and the code, and
+   exits non-zero for a record it cannot use or a part outside the trim range.
+4. Apply the code for the life of the part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the file
+     - Content
+   * - comment lines
+     - any number, each starting with ``#``
+   * - header
+     - the one line ``frequency_hz,magnitude``
+   * - rows
+     - frequency in Hz, then the magnitude of V(OUT)/V(IN) as a ratio, one point a row
+   * - order
+     - ascending or descending frequency
+
+The procedure takes f0 as the geometric mean of the -3 dB edges and inverts the model's
+f0(code) law, in which the loop's step error falls as the current rises with the code
+(design notes, Model). An empty, truncated, garbled or non-numeric file, a sweep without both
+edges and a sweep whose peak lies at its end are refused with a message that names the line
+or the fault.
+
+Application notes
+-----------------
+
+- **VREF.** The reference string draws 5 uA. The step and the target are both taken from the
+  string, so VREF sets the 50 mV step and the common mode but not k, and its +-2 % and its
+  noise move gm mainly through the step's error. Drive it from 1 kOhm or less.
+- **IBIAS.** The IP sinks 10 uA into a diode-connected nfet. It biases the error amplifier, the
+  buffers, the VCM buffer and the pfet cascode gate, but not gm, which the loop sets.
+- **VCM.** The pin is a buffered copy of the string's midpoint. Its load may be up to 100 pF
+  and 1 uA, and it must not be tied to another supply; the step and the target are taken from
+  the string, not from the pin, so its load does not move f0.
+- **Inputs.** INP and INN must sit at VCM, each driven from 1 kOhm or less. The passband gain,
+  buffers included, is about +0.5 dB, and 100 mVpp differential is the largest input for
+  which the filter's headroom is kept at every corner.
+- **Outputs.** OUTP and OUTN are source followers with 20 uA sinks, common mode about 0.45 V,
+  for 5 pF each. A larger load lowers the buffers' pole (BUFFER_POLE into 5 pF) and tilts
+  the passband.
+- **Trim pins.** Static CMOS levels, held for the life of the part.
+- **Pads and layout.** Only the OTA core is drawn (42094 um2). The MIM units of C1 and C2 are
+  sized for the core's extracted wiring (about 220 fF on each BP node and 145 fF on each LP
+  node), so the wiring from the core to the MIM array and the buffers must stay short.

@@ -161,9 +161,11 @@ for the review itself.
      - The pick takes f0 as proportional to k and chose code 28 (-1.3 %) at slow where 29
        gave +0.6 %.
      - Eats the margin of f0_27c.
-     - To invert the model's f0(code) law, which comes with the model. Not fixed yet.
-     - The trim bench prints f0 at the chosen code and both neighbours (all corners); listed
-       as pending.
+     - The procedure inverts the model's f0(code) law, in which the step's error falls as
+       the current rises with the code. On the drawn core the slow part now takes code 26
+       (+0.58 %) where the proportional pick took 25 (-1.54 %).
+     - Own row pick_nearest: the trim bench prints f0 at the chosen code and both neighbours,
+       and the chosen one must be the nearest (all corners); the procedure's tests.
    * - R3.4
      - Every loop, gain and start-up bench ran at code 16 only.
      - Rows could pass at code 16 and miss on the shipped part.
@@ -252,9 +254,10 @@ extracted core.
        tone at the LP peak (1.86 MHz). The w=3.36 pair fingers need 11.9 mV more Vgs than the
        earlier w=6.72 device.
      - A crossing misses the headroom rule.
-     - None yet. With the extraction's wiring on the schematic core the bench reads 50.8 mV
-       at 2 MHz. Listed with the other crossing misses.
-     - ``make crossings`` (design notes); crossing_headroom in the pending list.
+     - The I.R step of vbn cut to 15.9 kOhm and its regular-Vt diode narrowed to w=1.45, so
+       the step falls faster with the current and its fixed part rises (third of three
+       recorded attempts). The pair keeps 56.9 mV there.
+     - ``make crossings`` (design notes).
    * - R5.2
      - The margin decks' schematic core had no wiring, so its f0 sat 5 to 6 % above the drawn
        part's at the same code, and the LP crest came out 6.6 % large.
@@ -272,3 +275,65 @@ extracted core.
      - Figures mislabelled.
      - The results table names the source of each row.
      - README.
+
+Review of the model and the trim procedure
+------------------------------------------
+
+The model, its bench, the trim procedure with its tests and the second circuit fault were
+reviewed against the specification and the design notes. The review read the commit, ran
+the unit tests, applied the planted fault and ran short ngspice decks of its own on copies
+of the model bench's header and netlist at tt, 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (shown)
+   * - R6.1
+     - A comment line holding a quote swallowed the data rows up to the next quote: with 18
+       rows lost, a 2.00 MHz sweep trimmed to code 17 instead of 16.
+     - A wrong code shipped without a message.
+     - Comment lines are dropped before the CSV reader.
+     - The procedure's tests (quoted_comment.csv).
+   * - R6.2
+     - Shuffled rows, two parts' sweeps in one file and a last row cut without a line end
+       were accepted; a byte-order mark was refused as a bad header.
+     - A garbled record could trim a part.
+     - The frequency must rise or fall through the whole file, the file must end with a line
+       end, and a byte-order mark is accepted.
+     - The procedure's tests (shuffled, cut_last_row and byte_order_mark cases).
+   * - R6.3
+     - Every known-code case sat on the centre of its code, where f0 proportional to k also
+       picks right, so the cases did not test the law.
+     - The law's inversion was untested but for one case.
+     - Each known-code part sits 0.3 of a code off centre, on the side where the
+       proportional pick rounds to the next code.
+     - The procedure's tests (the slow-law cases miss with the proportional pick).
+   * - R6.4
+     - The design failures note on the model's Q had the direction of the phase error
+       reversed, and the notes called the BP-LP cross term a capacitance although it reads
+       -18 fF.
+     - Documents wrong.
+     - Both texts corrected.
+     - Design notes, Model; design failures, Trim and model.
+   * - R6.5
+     - The loop's noise on a tone applied the slow-modulation sensitivity (2Q) up to 10 MHz,
+       where the filter passes little of the sidebands: 277 uV printed where the sidebands
+       give 190 uV (model bench, tt, 27 C).
+     - Figure overstated by about 45 %.
+     - The model passes each modulation frequency's sidebands through the node equations.
+     - Model test of the slow limit and the fall-off; the bench's loop_noise_uv.
+   * - R6.6
+     - The gm error from offset printed one constant at every corner.
+     - A figure that no run measured.
+     - The block offsets are divided by the measured step of the run.
+     - The bench's gm_offset_sigma_pct.
+   * - R6.7
+     - The mismatch plot's bins stopped at the +-4 % limits and dropped any sample beyond them.
+     - The plot could hide a miss.
+     - The bins span the samples.
+     - tools/datasheet.py.

@@ -240,13 +240,15 @@ step's large-signal error. For a pair in moderate inversion it falls as 1 / Vov^
 1 / gm^2 at a fixed process, so it is largest cold and on fast parts.
 
 **Biquad.** With Y_BP = s C_BP + G_BP + gm (the damping OTA's input is its own output),
-Y_LP = s C_LP + G_LP and a capacitance C_x between BP and LP of one side, the node
+Y_LP = s C_LP + G_LP and a cross term C_x of the nodal matrix between BP and LP, the node
 equations are
 
     Y_BP V_BP + (gm - s C_x) V_LP = gm V_IN
     -(gm + s C_x) V_BP + Y_LP V_LP = 0,
 
-so V_BP / V_IN = gm Y_LP / D with D = Y_BP Y_LP + gm^2 - s^2 C_x^2. Each gm carries its excess
+so V_BP / V_IN = gm Y_LP / D with D = Y_BP Y_LP + gm^2 - s^2 C_x^2. C_x is the coupling from
+BP to LP of the same side less that to the other side, and reads -18 fF on the drawn core, so
+the coupling across the sides outweighs. Each gm carries its excess
 phase as a delay, gm e^(-s tau), and the output buffer is one pole into its pads. With
 G = tau = C_x = 0, D = 0 gives f0 = gm / (2 pi sqrt(C_BP C_LP)) and Q = sqrt(C_BP / C_LP).
 A finite OTA gain A0 = gm / g_o raises f0 by about 1 / (2 A0), about 0.01 % here,
@@ -269,10 +271,11 @@ shipped code and the run's temperature (the reference). The block decks of
    * - rref
      - R_ref at the loop's output swing
    * - core (the extracted core on its own bias, ports held about VCM)
-     - Vg from G(V_S) = k / R by a sweep and secant steps; I(v) of the replica over +-250 mV,
-       which gives eps and the transfer curve; the nodal matrix of BP and LP from two AC
-       drives, which gives gm(jw), tau, C_x, the core's capacitance and conductance on each
-       node and g_o; OTA2's input-referred noise from .noise with LP freed
+     - Vg from G(V_S) = k / R by a sweep and secant steps; eps from the replica's current at
+       the step and its slope at zero (a fifth-order fit over +-30 mV); the transfer curve
+       I(v) over +-250 mV for HD3; the nodal matrix of BP and LP from two AC drives, which
+       gives gm(jw) = (Y_BL - Y_LB) / 2, tau, C_x, the core's capacitance and conductance on
+       each node and g_o; d ln G / d Vg; OTA2's input-referred noise from .noise with LP freed
    * - loads (buffers, pads and ipcore's MIM and wiring capacitors on BP and LP)
      - the loads' admittance on BP and LP, the buffer's gain, pole and output noise
 
@@ -292,12 +295,15 @@ interpolated in ln f0(16) between them. ``vitaltrack.trim`` inverts this law by 
 and takes, of the two codes around the solution, the one whose law f0 is nearer 2.00 MHz.
 
 **gm error from offset.** Every input-referred offset sigma_i of the loop is an error of the
-step or the target, so before trim sigma(gm) / gm = sqrt(sum sigma_i^2) / V_S. With the block
-shares of the offset table above this is 2.14 %, against 1.97 % measured with every device's
-mismatch at once (the blocks are not quite independent through the common Vg).
+step or the target, so before trim sigma(gm) / gm = sqrt(sum sigma_i^2) / V_S. The bench takes
+each block's share of the offset table above as an offset at the 50 mV step with which it was
+measured, and divides by the step of the run. At 27 C this gives 2.14 %, against 1.97 %
+measured with every device's mismatch at once, since the blocks are not quite independent
+through the common Vg. Two of the shares (filter tracking, capacitors) are not loop offsets
+but are kept so that the sum covers the whole spread.
 
-**Output noise.** An OTA's input-referred noise e_n (V^2/Hz, differential) acts as a current
-gm e_n / 2 a side at its output node. OTA1, OTA3 and OTA4 inject into BP, through Y_LP / D,
+**Output noise.** An OTA's input-referred differential noise, of density e_n^2 (V^2/Hz), acts
+as a current gm e_n / 2 a side at its output node. OTA1, OTA3 and OTA4 inject into BP, through Y_LP / D,
 and OTA2 into LP, through -(gm - s C_x) / D, so the differential output density is
 
     S_out = |H_buf|^2 |gm|^2 e_n^2 (3 |Y_LP / D|^2 + |(gm - s C_x) / D|^2) + S_buf,
@@ -305,10 +311,13 @@ and OTA2 into LP, through -(gm - s C_x) / D, so the differential output density 
 integrated from 1 kHz to 100 MHz. At f0 each of OTA1, OTA3 and OTA4 reaches the output at
 unity gain. No resistor sits in the signal path. R_ref, the reference string, the replica and
 the error amplifier all act through Vg, which every OTA shares, so at rest their noise is
-common-mode. With a tone it moves the response by d ln H / d ln gm, which at f0 is a phase
-of 2Q radians for each unit of relative gm and no change of magnitude. The bench takes Vg's
-noise from .noise on the whole IP up to 10 MHz, turns it into relative gm noise with
-d ln G / d Vg of the replica, and prints the noise that it puts on a 100 mVpp tone at f0.
+common-mode. With a tone, a relative gm noise d(t) makes every OTA current gm (1 + d) times its
+input, so d injects d times the tone's OTA currents at BP and LP, and each modulation
+frequency fm leaves sidebands at f0 +- fm through the node equations. For slow d this is a
+phase of 2Q radians per unit of d, and the sidebands fall off beyond the half-bandwidth
+f0 / 2Q (to 2 % at 3 MHz). The bench takes Vg's noise from .noise on the whole IP up to
+10 MHz, turns it into relative gm noise with d ln G / d Vg of the replica, and prints the
+noise that it puts on a 100 mVpp tone at f0.
 
 **HD3.** The tone is set for 100 mVpp differential at the output, at the model's f0. The
 fundamental phasor at each OTA's input follows from the linear solution (OTA2 and OTA3 see
@@ -323,12 +332,12 @@ Crossings
 ---------
 
 Each block's shortest bench ran once, outside CI, with ``make crossings``
-(benches/crossings/crossings.toml) at 0f7c8c1 with the drawn core, at -40, 27 and 125 C and at
-code 16 and the trimmed code, at four crossings of the specification's ranges: ss at 1.62 V
-with typical passives (ss_cold), ff at 1.62 V with res and cap low (ff_hot_low), ss at 1.62 V
-with res and cap low (ss_passives_low) and ff at 1.98 V with res and cap high
-(ff_passives_high). The rows are the project's own bars, applied there. The headroom bench at
-ss_passives_low ran again once its schematic core carried the extraction's port wiring.
+(benches/crossings/crossings.toml) at -40, 27 and 125 C and at code 16 and the trimmed code,
+at four crossings of the specification's ranges: ss at 1.62 V with typical passives
+(ss_cold), ff at 1.62 V with res and cap low (ff_hot_low), ss at 1.62 V with res and cap low
+(ss_passives_low) and ff at 1.98 V with res and cap high (ff_passives_high). The rows are
+the project's own bars, applied there. The table is from the run at 9ffe260 (drawn core, the
+model's pick, the resized vbn step).
 
 .. list-table::
    :header-rows: 1
@@ -346,20 +355,26 @@ ss_passives_low ran again once its schematic core carried the extraction's port 
      - 17.5 us, no stuck start
      - ss_passives_low, -40 C
    * - ota_gain
-     - 61.7 dB
+     - 61.6 dB
      - ss_passives_low, 125 C
-   * - lp_crest_pair, lp_crest_pfet
-     - 50.8 mV and 85.3 mV
-     - ss_passives_low, 125 C, code 4
+   * - lp_crest_pair
+     - 56.9 mV
+     - ss_passives_low, 125 C, code 3
+   * - lp_crest_pfet
+     - 85.1 mV
+     - ss_passives_low, 125 C, code 16
    * - stack_margins
-     - missed: 17.5 mV (tail) and 45.2 mV (nfet cascode)
-     - ss_passives_low, 125 C, code 16, and ff_passives_high, 125 C, code 26
+     - missed: 17.1 mV (tail)
+     - ss_passives_low, 125 C, code 16
 
-Every block keeps working at the crossings. The two misses are of the 50 mV headroom rule,
-not of a specification row, and stand in the pending list. With res low on slow
-transistors, code 16 asks for more gm than that part's own code (4, where the tail keeps
-122 mV), so the tail runs short. With res high on fast transistors at 125 C, the trimmed
-code 26 raises the current and with it the I.R step of vbn, which squeezes the nfet
-cascode. OTA4's pair keeps only 0.8 mV over its bar at ss_passives_low, and the split of
-the pair into w=3.36 fingers, which sit in a narrower width bin than the earlier w=6.72
-device, costs it about 12 mV of Vgs there.
+Every block keeps working at the crossings. The one miss is of the 50 mV headroom rule, not
+of a specification row, and stands in the pending list. With res low on slow transistors,
+code 16 asks for more gm than that part's own code (3, where the tail keeps 130 mV), so the
+tail runs short at 125 C. Such a part runs at code 16 only in the production sweep, at 27 C,
+where its tail keeps 108 mV.
+
+The run at 0f7c8c1, before the vbn step was resized, also missed at ff_passives_high, 125 C,
+code 26, where the nfet cascode kept 45.2 mV, and left OTA4's pair 50.8 mV at the LP crest at
+ss_passives_low, 125 C. The I.R step now falls faster with the current and its fixed part is
+higher (design failures, Headroom, three attempts), which leaves the cascode 57.6 mV and the
+pair 56.9 mV.

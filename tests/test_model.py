@@ -79,11 +79,15 @@ def test_gm_error_from_offsets():
     assert model.gm_error_sigma({"a": 3e-3, "b": 4e-3}, 0.05) == pytest.approx(0.1)
 
 
-def test_loop_share_at_f0_is_the_phase_of_2q():
+def test_loop_share_is_a_phase_of_2q_for_slow_gm_noise():
     biquad = ideal()
     f0 = model.ideal_f0(biquad)
-    assert model.loop_share(biquad, f0, 1e-3, 0.1) == pytest.approx(0.1 / (2 * math.sqrt(2)) * 4 * 1e-3, rel=1e-3)
-    assert model.loop_share(biquad, f0, 2e-3, 0.1) == pytest.approx(2 * model.loop_share(biquad, f0, 1e-3, 0.1))
+    slow, fast = np.array([1.0, 2.0]), np.array([5e6, 5e6 + 1.0])
+    density = np.array([1e-6, 1e-6])  # 1e-3 rms of relative gm in the band
+    expected = 0.1 / (2 * math.sqrt(2)) * 4 * 1e-3
+    assert model.loop_share(biquad, f0, slow, density, 0.1) == pytest.approx(expected, rel=1e-3)
+    assert model.loop_share(biquad, f0, slow, 4 * density, 0.1) == pytest.approx(2 * expected, rel=1e-3)
+    assert model.loop_share(biquad, f0, fast, density, 0.1) < 0.1 * expected
 
 
 def test_law_without_step_error_is_proportional():

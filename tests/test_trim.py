@@ -23,6 +23,18 @@ def test_procedure_finds_the_known_code(law, code):
     assert (picked, clamped) == (code, False)
 
 
+@pytest.mark.parametrize("code", [0, 1, 30, 31])
+def test_known_codes_need_the_law(code):
+    f0_mid = trim.procedure(CASES / f"slow_law_code{code:02d}.csv")[0]
+    proportional = round(16 + math.log(trim.TARGET_HZ / f0_mid) / math.log(trim.STEP))
+    assert proportional != code
+
+
+@pytest.mark.parametrize("name", ["quoted_comment.csv", "byte_order_mark.csv"])
+def test_comments_and_a_byte_order_mark_change_nothing(name):
+    assert trim.procedure(CASES / name)[1] == 16
+
+
 def test_same_code_from_either_frequency_order():
     ascending = trim.procedure(CASES / "ascending.csv")
     descending = trim.procedure(CASES / "descending.csv")
@@ -40,6 +52,8 @@ def test_same_code_from_either_frequency_order():
     ("single_edge.csv", "3 dB"),
     ("peak_at_end.csv", "peak lies at an end"),
     ("missing.csv", "cannot be read"),
+    ("shuffled.csv", "rise or fall"),
+    ("cut_last_row.csv", "no final line end"),
 ])
 def test_bad_records_are_refused(name, message):
     with pytest.raises(ValueError, match=message):

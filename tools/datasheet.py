@@ -80,7 +80,8 @@ def mismatch(runs, out):
         if len(errors) < 2:
             raise FileNotFoundError(f"no mismatch samples at tt, {temperature} C in {runs / 'trim'}")
         mean, sigma = np.mean(errors), np.std(errors, ddof=1)
-        axes.hist(errors, bins=np.arange(-4, 4.01, 0.25), alpha=0.6, color=colour,
+        edges = np.arange(min(-4.0, np.floor(min(errors))), max(4.0, np.ceil(max(errors))) + 0.01, 0.25)
+        axes.hist(errors, bins=edges, alpha=0.6, color=colour,
                   label=f"{temperature} C: {len(errors)} samples, mean {mean:+.2f} %, sigma {sigma:.2f} %")
     axes.axvline(-4, color="k", linewidth=0.8)
     axes.axvline(4, color="k", linewidth=0.8)

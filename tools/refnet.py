@@ -19,7 +19,7 @@ TN_VOLT = 0.960
 STEP_WIDTH = 5.73
 TARGET_WIDTH = 4.0
 SWITCH_N = (1.0, 0.35)          # nfet_01v8_lvt w, l
-SWITCH_P = (2.0, 0.15)          # pfet_01v8 w, l
+SWITCH_P = (2.0, 0.35)          # pfet_01v8_lvt w, l
 
 
 def body_scale():
@@ -117,8 +117,9 @@ def netlist(short_count, long_count, short_length):
         add(mos(f"XMinvp{bit}", f"trimb{bit}", f"trim{bit}", "vdd", "vdd", "pfet_01v8", 0.84, 0.5))
     add("")
     add("* SWITCH TREE")
-    add("* Both sides of each gate sit near threshold with 1.0 V taps at 1.62 V, slow and cold. The")
-    add("* n side is lvt because nfet_01v8 is fully off there. No DC current flows through the tree.")
+    add("* Both sides of each gate sit near threshold with 1.0 V taps at 1.62 V, slow and cold, so both")
+    add("* are lvt: with regular-Vt pfets a mismatch sample's tree held the target tap only through")
+    add("* leakage there. No DC current flows through the tree.")
     inputs = [f"tap{index}" for index in range(32)]
     for level in range(5):
         outputs = [f"branch{level + 1}_{index}" for index in range(len(inputs) // 2)] if level < 4 else ["tp"]
@@ -129,8 +130,8 @@ def netlist(short_count, long_count, short_length):
             n_gate, p_gate = (f"trim{level}", f"trimb{level}") if selected else (f"trimb{level}", f"trim{level}")
             add(mos(f"XMn{name}", source, n_gate, output, "vss", "nfet_01v8_lvt", *SWITCH_N,
                     "lvt, l=0.35 minimum" if name == "0_0" else ""))
-            add(mos(f"XMp{name}", source, p_gate, output, "vdd", "pfet_01v8", *SWITCH_P,
-                    "w=2 settles a code step in 0.27 us at slow cold" if name == "0_0" else ""))
+            add(mos(f"XMp{name}", source, p_gate, output, "vdd", "pfet_01v8_lvt", *SWITCH_P,
+                    "lvt, l=0.35 minimum" if name == "0_0" else ""))
         inputs = outputs
     add("")
     add("* WIRE LOADS")

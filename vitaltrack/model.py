@@ -140,17 +140,41 @@ def output_noise_density(biquad, frequency, ota_noise, buffer_noise):
     return filter_noise * np.abs(buffer_response(biquad, frequency)) ** 2 + buffer_noise
 
 
-def loop_share(biquad, frequency, gm_noise_rms, output_vpp):
-    """rms output noise that the loop's gm noise puts on a tone at frequency of output_vpp.
+def tone(biquad, f0, output_vpp):
+    """Half-circuit phasors (input, BP, LP) of a tone at f0 of output_vpp differential at the output."""
+    s = 2j * np.pi * f0
+    gm = transconductance(biquad, s)
+    _, y_lp = node_admittances(biquad, s)
+    _, y_lb = cross_admittances(biquad, s)
+    bp = output_vpp / 4 / abs(buffer_response(biquad, f0))
+    return bp * determinant(biquad, s) / (gm * y_lp), bp, -y_lb * bp / y_lp
 
-    The loop's noise reaches every OTA's tail alike. It leaves the differential output at rest
-    and moves the response of a tone by d ln H / d ln gm. At f0 that is a phase of 2Q radians
-    for each unit of relative gm, with no change of magnitude.
+
+def bp_response(biquad, frequency, into_bp, into_lp):
+    """V_BP of currents injected at BP and LP, from the node equations."""
+    s = 2j * np.pi * np.asarray(frequency)
+    _, y_lp = node_admittances(biquad, s)
+    y_bl, _ = cross_admittances(biquad, s)
+    return (into_bp * y_lp - y_bl * into_lp) / determinant(biquad, s)
+
+
+def loop_share(biquad, f0, modulation_hz, gm_noise, output_vpp):
+    """rms differential output noise that relative gm noise puts on a tone at f0 of output_vpp.
+
+    gm_noise is the density (1/Hz) of d = dgm / gm at modulation_hz. Every OTA carries
+    gm (1 + d) times its input, so d injects d times the tone's OTA currents at BP and LP, and
+    each modulation frequency fm leaves sidebands at f0 +- fm through the node equations. For a
+    slow d this is a phase of 2Q radians per unit of d at f0, with no change of magnitude.
     """
-    step = 1e-4
-    moved = band_pass(replace(biquad, gm=biquad.gm * (1 + step)), frequency)
-    sensitivity = abs(moved / band_pass(biquad, frequency) - 1) / step
-    return output_vpp / (2 * math.sqrt(2)) * sensitivity * gm_noise_rms
+    source, bp, lp = tone(biquad, f0, output_vpp)
+    gm = transconductance(biquad, 2j * np.pi * f0)
+    into_bp, into_lp = gm * (source - bp - lp), gm * bp
+    modulation = np.asarray(modulation_hz)
+    power = 0.0
+    for side in (f0 + modulation, f0 - modulation):
+        power = power + np.abs(bp_response(biquad, side, into_bp, into_lp) * buffer_response(biquad, side)) ** 2
+    # d cos(wm t) puts d/2 on each sideband; the factor 2 is the differential output
+    return 2 * integrated(modulation, np.asarray(gm_noise) / 4 * power)
 
 
 def integrated(frequency, density):
@@ -177,23 +201,12 @@ def hd3(biquad, curve_v, curve_a, f0, output_vpp):
     c3(A) e^(j 3 phi). They are injected into the node equations at 3 f0: OTA1 and OTA3 and OTA4 at
     BP (the last two inverted), OTA2 at LP.
     """
-    s1 = 2j * np.pi * f0
-    gm1 = transconductance(biquad, s1)
-    _, y_lp1 = node_admittances(biquad, s1)
-    _, y_lb1 = cross_admittances(biquad, s1)
-    bp = output_vpp / 4 / abs(buffer_response(biquad, f0))  # half-circuit peak
-    lp = -y_lb1 * bp / y_lp1
-    source = bp * determinant(biquad, s1) / (gm1 * y_lp1)
+    source, bp, lp = tone(biquad, f0, output_vpp)
 
     def third(phasor):
         return harmonic_current(curve_v, curve_a, abs(phasor)) * np.exp(3j * np.angle(phasor))
 
-    into_bp = third(source) - third(bp) - third(lp)
-    into_lp = third(bp)
-    s3 = 3 * s1
-    _, y_lp3 = node_admittances(biquad, s3)
-    y_bl3, _ = cross_admittances(biquad, s3)
-    bp3 = (into_bp * y_lp3 - y_bl3 * into_lp) / determinant(biquad, s3)
+    bp3 = bp_response(biquad, 3 * f0, third(source) - third(bp) - third(lp), third(bp))
     ratio = abs(bp3) * abs(buffer_response(biquad, 3 * f0)) / (abs(bp) * abs(buffer_response(biquad, f0)))
     return 20 * math.log10(ratio)
 

@@ -20,16 +20,16 @@ DECKS = ROOT / "benches/model"
 NOISE_SWEEP = "dec 10 1k 100meg"
 AC_SWEEP = "dec 20 1k 100meg"
 OUTPUT_VPP = 0.1  # the specification's HD3 condition, differential
-LOOP_NOISE_SWEEP = "dec 5 1k 10meg"
-LOOP_NOISE_TOP_HZ = 10e6  # Vg noise above this is filtered by the tails' gate capacitance
+LOOP_NOISE_SWEEP = "dec 5 1k 10meg"  # the sidebands of gm noise above 3 MHz reach the output at 2 % or less
 EXCESS_PHASE_HZ = 2e6
 LOAD_NODES = ("bpp", "bpn", "lpp", "lpn", "outp", "outn")
 CURVE_SPAN = 0.25  # differential input, either side of zero
 CURVE_STEP = 0.002
 
 # OFFSET BUDGET BY BLOCK
-# Input-referred offset sigma of each block, in volts at the 50 mV step: the spread of f0 at code 16
-# with that block's mismatch alone (make offsets, 30 seeds, tt, 27 C, at 19f428a) times the step.
+# Each block's share of the spread of f0 at code 16 with its mismatch alone (make offsets, 30 seeds,
+# tt, 27 C, at 19f428a), taken as an offset in volts at the 50 mV step it was measured with. The
+# last two rows are not loop offsets but gm tracking and capacitors, kept so that the sum is whole.
 OFFSET_BUDGET_V = {
     "replica input pair": 0.0120 * 0.05,
     "replica loads and pfet cascodes": 0.0145 * 0.05,
@@ -45,7 +45,9 @@ OFFSET_BUDGET_V = {
 def ipcore_loads(path=ROOT / "cells/ipcore.spice"):
     """ipcore's capacitors on BP, LP and the outputs, as a subcircuit for the loads deck."""
     ports, body = subcircuits(path)["ipcore"]
-    ground = ports[ports.index("vss")]
+    ground = "vss"
+    if ground not in ports:
+        raise ValueError("ipcore has no vss port")
     lines = []
     for line in body:
         words = line.split("$")[0].split()
@@ -118,20 +120,23 @@ class Core:
         self.bench.session.command(f"alter {source} dc = {value:.9g}")
 
     def replica_current(self):
-        """Half-circuit output current of one replica unit."""
-        op, on = self.bench.op("vop#branch", "von#branch")
-        return (op - on) / 2 / self.UNITS
+        """Half-circuit output current of one replica unit, from an operating point or the last sweep."""
+        return differential(self.bench, "vop#branch", "von#branch").real / 2 / self.UNITS
+
+    def replica_current_at_rest(self):
+        self.bench.session.command("op")
+        return float(self.replica_current()[0])
 
     def large_signal_gm(self, vg):
         self.set("vvg", vg)
-        return 2 * self.replica_current() / self.step
+        return 2 * self.replica_current_at_rest() / self.step
 
     def lock(self, wanted):
         """Vg at which the replica's G(V_S) is the wanted value: a coarse sweep, then secant steps."""
         session = self.bench.session
         session.command("dc vvg 0.3 1.3 0.01")
         vg = self.bench.vector("v-sweep").real
-        gm = 2 * (self.bench.vector("vop#branch").real - self.bench.vector("von#branch").real) / 2 / self.UNITS / self.step
+        gm = 2 * self.replica_current() / self.step
         above = np.nonzero(gm >= wanted)[0]
         if len(above) == 0 or above[0] == 0:
             raise SimulationError(f"the replica never reaches G = {wanted * 1e6:.2f} uS between 0.3 and 1.3 V")
@@ -149,8 +154,7 @@ class Core:
         """(v_id, half-circuit current of one replica unit) swept about zero; leaves the step in."""
         points = int(round(span / step))
         self.bench.session.command(f"dc vstep {-points * step:.6f} {points * step:.6f} {step}")
-        drive = self.bench.vector("v-sweep").real
-        current = (self.bench.vector("vop#branch").real - self.bench.vector("von#branch").real) / 2 / self.UNITS
+        drive, current = self.bench.vector("v-sweep").real, self.replica_current()
         self.set("vstep", self.step)
         return drive, current
 
@@ -163,13 +167,12 @@ class Core:
         """The loop at k: Vg such that G(V_S) = k / R, then the step's error there. Returns (loop, Vg)."""
         loop = model.Loop(k=k, r_string=r_string, r_out=r_out, units=self.UNITS, step_error=0.0)
         vg = self.lock(model.large_signal_gm(loop))
-        error = model.step_error(self.small_signal_gm(), self.replica_current(), self.step)
+        error = model.step_error(self.small_signal_gm(), self.replica_current_at_rest(), self.step)
         return replace(loop, step_error=error), vg
 
     def log_slope(self, vg, change=0.002):
         """d ln G / d Vg of the replica at vg; leaves Vg there."""
         above, below = self.large_signal_gm(vg + change), self.large_signal_gm(vg - change)
-        self.set("vvg", vg)
         return (above - below) / (2 * change) / self.large_signal_gm(vg)
 
     def transfer_curve(self):
@@ -185,7 +188,7 @@ class Core:
             for source in ("vdbp", "vdlp"):
                 session.command(f"alter @{source}[acmag] = {1 if source == drive else 0}")
             session.command(f"ac {AC_SWEEP}")
-            results[drive] = {node: self.bench.vector(f"e{node}p#branch") - self.bench.vector(f"e{node}n#branch")
+            results[drive] = {node: differential(self.bench, f"e{node}p#branch", f"e{node}n#branch")
                               for node in ("bp", "lp")}
         session.command("alter @vdlp[acmag] = 0")
         frequency = self.bench.vector("frequency").real
@@ -210,12 +213,17 @@ def loads(bench, vcm):
     bench.load("loads", vcm=vcm)
     bench.session.command(f"ac {AC_SWEEP}")
     frequency = bench.vector("frequency").real
-    y_bp = -(bench.vector("ebpp#branch") - bench.vector("ebpn#branch"))
-    y_lp = -(bench.vector("elpp#branch") - bench.vector("elpn#branch"))
-    buffer = (bench.vector("outp") - bench.vector("outn")) / (bench.vector("bpp") - bench.vector("bpn"))
+    # a branch current flows from the loads into the drive
+    y_bp = -differential(bench, "ebpp#branch", "ebpn#branch")
+    y_lp = -differential(bench, "elpp#branch", "elpn#branch")
+    buffer = differential(bench, "outp", "outn") / differential(bench, "bpp", "bpn")
     bench.session.command("alter @vdlp[acmag] = 0")
     noise_frequency, _, noise = bench.session.noise(f"v(outp, outn) vdbp {NOISE_SWEEP}")
     return frequency, y_bp, y_lp, buffer, noise_frequency, noise
+
+
+def differential(bench, positive, negative):
+    return bench.vector(positive) - bench.vector(negative)
 
 
 def at(frequency, values, wanted):
@@ -239,12 +247,12 @@ def main():
         board.set_code(code)
         board.set_temperature(temperature)
         f0_ip, q_ip, _ = board.response()
-        vg_ip, = Bench(session, folder, preamble).op("xdut.vg")
+        bench = Bench(session, folder, preamble)
+        vg_ip, = bench.op("xdut.vg")
         # the tone source is the noise input because it has an AC value; its choice moves no density
         vg_frequency, _, vg_noise = session.noise(f"v(xdut.vg) vtonep1 {LOOP_NOISE_SWEEP}")
 
         # BLOCKS AT THE SAME CODE AND TEMPERATURE
-        bench = Bench(session, folder, preamble)
         k_mid, _, _ = reference(bench, trim.MID_CODE)
         k, step, vcm = reference(bench, code)
         r_string = string_resistance(bench, vcm, k * step)
@@ -304,6 +312,8 @@ def main():
     print(f"c_bp_pf = {biquad.c_bp * 1e12:.5f}")
     print(f"c_lp_pf = {biquad.c_lp * 1e12:.5f}")
     print(f"c_cross_ff = {biquad.c_cross * 1e15:.3f}")
+    print(f"buffer_gain_db = {20 * math.log10(biquad.buffer_gain):.3f}")
+    print(f"buffer_pole_mhz = {biquad.buffer_pole_hz / 1e6:.3f}")
     print(f"excess_phase_deg = {math.degrees(omega * biquad.delay):.4f}")
     print(f"f0_ideal_mhz = {model.ideal_f0(biquad) / 1e6:.6f}")
     print(f"f0_model_mhz = {f0_model / 1e6:.6f}")
@@ -312,12 +322,12 @@ def main():
     print(f"q_model = {q_model:.5f}")
     print(f"q_ip = {q_ip:.5f}")
     print(f"q_err_pct = {(q_model / q_ip - 1) * 100:.4f}")
-    print(f"gm_offset_sigma_pct = {model.gm_error_sigma(OFFSET_BUDGET_V, 0.05) * 100:.3f}")
+    print(f"gm_offset_sigma_pct = {model.gm_error_sigma(OFFSET_BUDGET_V, step) * 100:.3f}")
     print(f"noise_uv = {model.integrated(noise_frequency[band], density) * 1e6:.3f}")
-    loop_band = (vg_frequency >= model.NOISE_BAND_HZ[0]) & (vg_frequency <= LOOP_NOISE_TOP_HZ)
-    gm_noise = gm_slope * model.integrated(vg_frequency[loop_band], vg_noise[loop_band])
-    print(f"gm_noise_ppm = {gm_noise * 1e6:.3f}")
-    print(f"loop_noise_uv = {model.loop_share(biquad, f0_model, gm_noise, OUTPUT_VPP) * 1e6:.4f}")
+    loop_band = vg_frequency >= model.NOISE_BAND_HZ[0]
+    gm_noise = gm_slope ** 2 * vg_noise[loop_band]
+    print(f"gm_noise_ppm = {model.integrated(vg_frequency[loop_band], gm_noise) * 1e6:.3f}")
+    print(f"loop_noise_uv = {model.loop_share(biquad, f0_model, vg_frequency[loop_band], gm_noise, OUTPUT_VPP) * 1e6:.4f}")
     print(f"hd3_dbc = {hd3:.2f}")
 
 

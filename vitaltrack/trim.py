@@ -6,6 +6,7 @@ Usage: python -m vitaltrack.trim SWEEP.csv, for a sweep of V(OUT)/V(IN) taken at
 import csv
 import math
 import sys
+from pathlib import Path
 
 from . import model
 from .response import f0_and_q
@@ -97,26 +98,34 @@ def bits(code):
 def read_sweep(path):
     """(frequency, magnitude) of a sweep file; anything but the documented format is refused."""
     try:
-        with open(path, newline="") as handle:
-            rows = [(number, row) for number, row in enumerate(csv.reader(handle), 1)
-                    if row and not row[0].lstrip().startswith("#")]
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        text = Path(path).read_text(encoding="utf-8-sig")
+    except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"{path}: cannot be read ({error})") from error
-    if not rows:
+    if not text.strip():
         raise ValueError(f"{path}: the file is empty")
-    number, header = rows[0]
-    if tuple(field.strip() for field in header) != HEADER:
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: the record ends in the middle of a row (no final line end)")
+    # comments go before the CSV reader, so that a quote in one cannot swallow rows
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise ValueError(f"{path}: the file holds only comments")
+    number, header = lines[0]
+    if tuple(field.strip() for field in header.split(",")) != HEADER:
         raise ValueError(f"{path}, line {number}: the header must be '{','.join(HEADER)}'")
     frequency, magnitude = [], []
-    for place, (number, row) in enumerate(rows[1:], 2):
-        if len(row) < 2 and place == len(rows):
+    for place, (number, line) in enumerate(lines[1:], 2):
+        row = next(csv.reader([line]))
+        if len(row) < 2 and place == len(lines):
             raise ValueError(f"{path}, line {number}: the record ends in the middle of a row")
         if len(row) != 2:
             raise ValueError(f"{path}, line {number}: {len(row)} field(s) where two are wanted")
         try:
             values = [float(field) for field in row]
         except ValueError:
-            raise ValueError(f"{path}, line {number}: '{','.join(row)}' is not two numbers") from None
+            raise ValueError(f"{path}, line {number}: '{line}' is not two numbers") from None
+        if len(frequency) > 1 and (values[0] - frequency[-1]) * (frequency[-1] - frequency[-2]) <= 0:
+            raise ValueError(f"{path}, line {number}: the frequency must rise or fall through the whole file")
         frequency.append(values[0])
         magnitude.append(values[1])
     if not frequency:
