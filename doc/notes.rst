@@ -75,7 +75,8 @@ Trim range
 ----------
 
 The taps are k = 1.027 x 1.022^(code - 16), so k runs from 0.725 (code 0) to 1.423 (code 31),
-and a code moves f0 by about 2.2 %. Quantisation then leaves f0 within +-1.1 % at every code.
+and a code moves f0 by about 2.14 % (Model, below). Quantisation then leaves f0 within
++-1.1 % at every code.
 The range must hold, at 27 C:
 
 .. list-table::

@@ -12,6 +12,7 @@ try:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 except ImportError:
     sys.exit("datasheet: matplotlib is missing (make setup-plots)")
 
@@ -48,6 +49,9 @@ def response(runs, out):
         code = int(figures(folder)["code"])
         axes.semilogx(frequency[order] / 1e6, 20 * np.log10(magnitude[order]), color=COLOURS[corner],
                       label=f"{corner}, code {code}")
+    ticks = [0.6, 1, 1.5, 2, 3, 4, 6]
+    axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("V(OUT) / V(IN) (dB)")
     axes.set_title("Response after trim, 27 C, extracted core")

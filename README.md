@@ -19,7 +19,8 @@ and drive R_ref (2 × 19.9 kΩ / 6 of res_high_po), so that their offsets averag
 two-stage error amplifier compares the replica's output with a target tap of the same
 string and moves the common tail gate Vg until the two are equal. This sets gm = k/R_ref
 in each replica unit and, through Vg, in every filter OTA. The trim picks the target tap,
-k = 1.027 × 1.022^(code − 16), so each code step moves f0 by about 2.2 %.
+k = 1.027 × 1.022^(code − 16), so the taps are 2.2 % apart, and f0 moves about 2.14 % a
+code because the step's error falls as the current rises.
 
 The step is taken across res_high_po and the target across res_generic_po. The share of
 head resistance in the step resistor sets the temperature coefficient of k, and we chose
@@ -183,9 +184,10 @@ the budgets and the runs outside CI.
 
 ## Running
 
-The project needs ngspice (45 was used), Magic (8.3) with the sky130A PDK under `PDK_ROOT`,
-netgen and KLayout for the checks of the drawn core, Python 3 with NumPy and pytest, and
-`signoff`, the sign-off command of this project's flow.
+The project needs ngspice (45 was used, with its shared library), Magic (8.3) with the
+sky130A PDK under `PDK_ROOT`, netgen and KLayout for the checks of the drawn core, Python 3
+with NumPy and pytest, and `signoff`, the sign-off command of this project's flow. The
+datasheet's plots also need matplotlib (`make setup-plots`).
 
     make typical      # the whole IP at tt, 27 C: f0, Q, Vg and supply current
     make gds          # the drawn core, build/gds/otacore.gds
@@ -200,4 +202,6 @@ While working, one bench at one corner runs with `make sim BENCH=job CORNER=tt`,
 runs stay outside CI and are recorded in the design notes: `make offsets` (the spread of
 f0 before trim with the mismatch of one block at a time), `make process` (the trim over a
 process-and-mismatch set at tt) and `make crossings` (each block's shortest bench at the
-crossings of the specification's ranges).
+crossings of the specification's ranges). `make datasheet-plots` runs the trim and model
+benches at the three corners, with 30 mismatch samples at each, and draws the datasheet's
+curves into `doc/img` (`tools/datasheet.py`). `doc/datasheet.rst` is the datasheet.
