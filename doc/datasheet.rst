@@ -86,7 +86,140 @@ Operating conditions
    * - trim
      - set at 27 C, held for life
 
-RESULTS_PLACEHOLDER
+Performance
+-----------
+
+Over the operating conditions, after trim at 27 C. Each figure is the worst over the corners
+and temperatures that its row runs, from one CI run (``.ci/run`` on 161fe18, signoff run,
+tt, slow and fast corners). "Extracted" is the drawn core from its extraction with the other
+blocks as schematics, "schematic core" the schematic OTA core with the extraction's port
+capacitance, and "model" the Python model with its parameters from the block decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Specification
+     - Worst value
+     - Where
+     - Source
+   * - f0 at 27 C
+     - 1.96 to 2.04 MHz
+     - 1.985 to 2.012 MHz
+     - tt (code 16), slow (code 26)
+     - extracted
+   * - f0 drift from 27 C, -40 to 125 C
+     - +-3 %
+     - -0.67 %
+     - slow, -40 C
+     - extracted
+   * - f0 error at -40 and 125 C, 30 mismatch samples, mean +- 3 sigma
+     - +-4 %
+     - -2.71 %
+     - tt, -40 C
+     - extracted
+   * - Q
+     - 1.8 to 2.2
+     - 1.996 to 2.013
+     - slow 125 C, fast -40 C
+     - extracted
+   * - tuning-loop phase margin
+     - 55 deg or more
+     - 55.7 deg
+     - fast, -40 C, code 16
+     - extracted
+   * - common-mode loop phase margin
+     - 55 deg or more
+     - 62.9 deg
+     - fast, -40 C
+     - extracted
+   * - start-up, Vg within 1 %
+     - 20 us or less
+     - 16.0 us
+     - slow, -40 C
+     - extracted
+   * - supply current, 1.8 V, 27 C
+     - 330 uA or less
+     - 245.2 uA
+     - tt
+     - extracted
+   * - OTA DC gain
+     - 46 dB or more
+     - 64.1 dB
+     - slow, 125 C
+     - extracted
+   * - selectivity, 2 MHz over 0.5 and 8 MHz, code 16
+     - 10 dB or more (15 dB at tt)
+     - 12.8 dB (17.3 dB at tt)
+     - slow
+     - extracted
+   * - model f0 against the transistors
+     - +-1 %
+     - -0.20 %
+     - fast, 125 C
+     - model and extracted
+   * - HD3 at 100 mVpp differential output
+     - below -40 dBc (stretch)
+     - -46.8 dBc
+     - slow, -40 C
+     - model
+   * - trim range left, mean - 3 sigma of 30 samples
+     - 1.1 % or more (own row)
+     - 2.87 %
+     - fast, 27 C
+     - extracted
+
+The model adds the figures that no CI row holds. At tt and 27 C (the model bench in the same
+run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - output noise, differential, 1 kHz to 100 MHz
+     - 157 uV rms (129 to 195 uV over the corners and temperatures)
+   * - noise that the loop's gm noise puts on a 100 mVpp tone at f0
+     - 190 uV rms (154 to 220 uV)
+   * - HD3 at 100 mVpp differential output
+     - -51.5 dBc (-43.4 dBc at fast, -40 C)
+   * - gm spread from offset before trim, from the offset budget
+     - 2.14 % sigma
+   * - output buffer, gain and pole into 5 pF
+     - -0.14 dB, 15.0 MHz (11.8 MHz at 125 C)
+
+The loop's share is a phase noise on the tone, within about f0 / 2Q of it. The design notes,
+section Model, give every corner and derive the equations.
+
+HD3 and the noise are figures of the model. Its HD3 comes from the OTAs' measured transfer
+curve and its noise from each OTA's .noise, both through the biquad's equations; no transient
+of the transistors resolves them in CI.
+
+Curves
+------
+
+The curves are made by ``make datasheet-plots`` (``tools/datasheet.py``), which runs the trim
+and model benches at the three corners with 30 mismatch samples at each. The ones below are
+from its run at 1cd3f22, on the extracted core.
+
+.. image:: img/response.png
+
+The response after trim at 27 C. The three corners trim to codes 16 (tt), 26 (slow) and 4
+(fast), with f0 at 1.985, 2.012 and 2.000 MHz.
+
+.. image:: img/f0_temperature.png
+
+f0 against temperature with the code set at 27 C, from the transistors (dots) and from the
+model (crosses). The shaded band is the specification's +-2 % about 2.00 MHz.
+
+.. image:: img/f0_mismatch.png
+
+f0 error at -40 and 125 C over 30 mismatch samples at tt, each trimmed at 27 C.
+
+.. image:: img/otacore.png
+
+The drawn core (``make layout-png``), 495 um wide, 42094 um2, with the replica's six units in
+the middle and a dummy column at each end.
 
 Trim procedure
 --------------
@@ -135,7 +268,7 @@ Application notes
   buffers included, is about +0.5 dB, and 100 mVpp differential is the largest input for
   which the filter's headroom is kept at every corner.
 - **Outputs.** OUTP and OUTN are source followers with 20 uA sinks, common mode about 0.45 V,
-  for 5 pF each. A larger load lowers the buffers' pole (BUFFER_POLE into 5 pF) and tilts
+  for 5 pF each. A larger load lowers the buffers' pole (15 MHz into 5 pF at tt) and tilts
   the passband.
 - **Trim pins.** Static CMOS levels, held for the life of the part.
 - **Pads and layout.** Only the OTA core is drawn (42094 um2). The MIM units of C1 and C2 are

@@ -202,7 +202,8 @@ The extraction (``signoff extract``, capacitance only) adds about 220 fF to each
 190 fF to vg. We sized the MIM units for it: C2 is four w=31 l=28.15 units a side and C1 one
 w=31 l=29.55 unit, which centres Q at 2.000 to 2.011 at 27 C and brings the trimmed codes to
 16 (tt), 25 (slow) and 4 (fast) (trim bench at the three corners on the extracted core,
-``signoff sim`` with no mismatch).
+``signoff sim`` with no mismatch, with f0 taken as proportional to k). The model's law, which
+the procedure now inverts, takes code 26 at slow, the nearer to 2.00 MHz.
 
 gm against temperature
 ----------------------
@@ -327,7 +328,129 @@ is the Fourier term c3(A) e^(j3 phi) of the replica's measured transfer curve dr
 2 A cos theta, and these currents go into the node equations at 3 f0 (OTA1, the inverted
 OTA3 and OTA4 at BP, OTA2 at LP). OTA4, at twice the swing, gives most of it.
 
-RESULTS_PLACEHOLDER
+The model bench's figures at the three corners (CI run on 161fe18, signoff run; ``make
+datasheet-plots`` at 1cd3f22 printed the same; extracted core for the transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Code
+     - f0, transistors (MHz)
+     - f0, model (MHz)
+     - Error (%)
+     - Q, transistors
+     - Q, model
+     - eps (%)
+     - HD3 (dBc)
+     - Noise (uV rms)
+     - Loop noise on the tone (uV rms)
+   * - tt, -40 C
+     - 16
+     - 1.9751
+     - 1.9718
+     - -0.16
+     - 2.008
+     - 2.012
+     - 2.13
+     - -44.9
+     - 134
+     - 195
+   * - tt, 27 C
+     - 16
+     - 1.9847
+     - 1.9810
+     - -0.18
+     - 2.006
+     - 2.009
+     - 0.94
+     - -51.5
+     - 157
+     - 190
+   * - tt, 125 C
+     - 16
+     - 1.9819
+     - 1.9780
+     - -0.19
+     - 2.004
+     - 2.006
+     - 0.37
+     - -59.5
+     - 188
+     - 180
+   * - slow, -40 C
+     - 26
+     - 1.9982
+     - 1.9944
+     - -0.19
+     - 2.003
+     - 2.007
+     - 1.62
+     - -46.8
+     - 129
+     - 177
+   * - slow, 27 C
+     - 26
+     - 2.0116
+     - 2.0082
+     - -0.17
+     - 2.000
+     - 2.002
+     - 0.68
+     - -53.9
+     - 151
+     - 170
+   * - slow, 125 C
+     - 26
+     - 2.0096
+     - 2.0077
+     - -0.09
+     - 1.996
+     - 1.997
+     - 0.24
+     - -63.0
+     - 182
+     - 154
+   * - fast, -40 C
+     - 4
+     - 1.9946
+     - 1.9920
+     - -0.13
+     - 2.013
+     - 2.017
+     - 2.70
+     - -43.4
+     - 139
+     - 220
+   * - fast, 27 C
+     - 4
+     - 1.9999
+     - 1.9968
+     - -0.16
+     - 2.011
+     - 2.014
+     - 1.24
+     - -49.6
+     - 163
+     - 218
+   * - fast, 125 C
+     - 4
+     - 1.9955
+     - 1.9916
+     - -0.20
+     - 2.010
+     - 2.013
+     - 0.52
+     - -56.9
+     - 195
+     - 209
+
+The model sits 0.09 to 0.20 % below the transistors at every point, against the
+specification's +-1 %. We have not traced that residual further. HD3 is worst cold, where the
+loop's overdrive is lowest, as the step's error also shows, and stays below -43 dBc. The loop's gm noise puts about as much noise on a full-scale tone at
+f0 as the filter's own output noise. The model's block decks draw their own mismatch in a
+mismatch run, in another order than the whole IP's, so the model is held against the
+transistors on nominal parts only.
 
 Crossings
 ---------

@@ -134,53 +134,63 @@ derive each equation.
 
 ## Results
 
-Every figure below is from one `.ci/run` on commit f7e0e5b, that is `signoff run` on
+Every figure below is from one `.ci/run` on commit 161fe18, that is `signoff run` on
 signoff/otacore.toml and signoff/vitaltrack.toml, at the tt, slow (ss, 1.62 V, -40 C, res
 and cap high) and fast (ff, 1.98 V, 125 C, res and cap low) corners, each row at the
-temperatures it names. otacore ended SIGNOFF PASS (DRC clean in Magic's full rules and
-KLayout's deck, LVS match, layout fault caught) and vitaltrack SIGNOFF OPEN, with model_f0
-the only open row and the planted fault caught. The loop, gain, start-up, margin and headroom
-rows count both the code-16 run and the run at the code that the corner trims to, and the
-worst value over those runs is given with where it fell.
+temperatures it names. Both configurations ended SIGNOFF PASS: otacore with DRC clean in
+Magic's full rules and KLayout's deck, LVS matched and the layout fault caught, vitaltrack
+with all 18 rows met and both circuit faults caught. The run took 17 min 54 s. The loop,
+gain, start-up, margin and headroom rows count both the code-16 run and the run at the code
+that the corner trims to, and the worst value over those runs is given with where it fell.
 
 The source column says what was simulated. "Extracted" is the drawn core from its Magic
 extraction (capacitance only), with the other blocks as schematics with estimated wire
 loads. "Schematic core" is the margin decks' core, which is the schematic carrying the
-extraction's capacitance on its ports, at the code that the extracted part picks.
+extraction's capacitance on its ports, at the code that the extracted part picks. "Model"
+is vitaltrack.model with its parameters from the block decks on the extracted core.
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
-| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.969 MHz | slow (code 25) | extracted | met |
-| f0_drift, code held, -40 to 125 C | ±3 % | −0.65 % | slow, -40 C | extracted | met |
-| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −2.06 % | tt, -40 C | extracted | met |
-| q_factor | 1.8 to 2.2 | 2.014 (lowest 1.996) | fast, -40 C | extracted | met |
-| pm_tuning | ≥ 55 deg | 55.9 deg | fast, -40 C, code 16 | extracted | met |
-| pm_cmfb, every common-mode loop | ≥ 55 deg | 62.8 deg | fast, -40 C | extracted | met |
-| startup, Vg within 1 % from every start | ≤ 20 µs | 17.0 µs | slow, -40 C | extracted | met |
+| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.985 MHz (highest 2.012) | tt (code 16) | extracted | met |
+| f0_drift, code held, -40 to 125 C | ±3 % | −0.67 % | slow, -40 C | extracted | met |
+| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −2.71 % | tt, -40 C | extracted | met |
+| q_factor | 1.8 to 2.2 | 2.013 (lowest 1.996) | fast, -40 C | extracted | met |
+| pm_tuning | ≥ 55 deg | 55.7 deg | fast, -40 C, code 16 | extracted | met |
+| pm_cmfb, every common-mode loop | ≥ 55 deg | 62.9 deg | fast, -40 C, code 4 | extracted | met |
+| startup, Vg within 1 % from every start | ≤ 20 µs | 16.0 µs | slow, -40 C | extracted | met |
 | idd | ≤ 330 µA | 245.2 µA | tt, 27 C | extracted | met |
-| ota_gain, OTA2 as V(LP)/V(BP) | ≥ 46 dB | 64.6 dB | fast, 125 C | extracted | met |
+| ota_gain, OTA2 as V(LP)/V(BP) | ≥ 46 dB | 64.1 dB | slow, 125 C, code 26 | extracted | met |
 | core_gain (otacore configuration) | ≥ 46 dB | 64.6 dB | fast, 125 C | extracted | met |
 | function_tt, selectivity at code 16 | ≥ 15 dB | 17.3 dB | tt | extracted | met |
 | function, the same at every corner | ≥ 10 dB | 12.8 dB | slow | extracted | met |
-| model_f0 | ±1 % | none | | model | not built, pending |
-| drift_stretch (stretch) | ±1.5 % | −0.65 % | slow, -40 C | extracted | met |
-| hd3_stretch (stretch) | ≤ −40 dBc | none | | model | not built, pending |
+| model_f0, model against transistors | ±1 % | −0.20 % | fast, 125 C | model and extracted | met |
+| drift_stretch (stretch) | ±1.5 % | −0.67 % | slow, -40 C | extracted | met |
+| hd3_stretch (stretch), 100 mVpp output | ≤ −40 dBc | −46.8 dBc | slow, -40 C | model | met |
 | no_stuck_start (own row) | 0 | 0 | every corner | extracted | met |
-| trim_margin (own row), mean − 3 sigma of 30 samples | ≥ 1.1 % | 4.03 % | fast, 27 C | extracted | met |
-| stack_margins (own row), every OTA device at rest | ≥ 50 mV | 61.0 mV | slow, 125 C, code 25 | schematic core | met |
-| lp_crest_pair (own row), OTA4's pair at the LP crest | ≥ 50 mV | 72.7 mV | fast, 125 C, code 4 | schematic core | met |
-| lp_crest_pfet (own row), OTA2's pfets at the LP crest | ≥ 50 mV | 106.7 mV | slow, -40 C | schematic core | met |
+| trim_margin (own row), mean − 3 sigma of 30 samples | ≥ 1.1 % | 2.87 % | fast, 27 C | extracted | met |
+| pick_nearest (own row), design review R3.3 | 0 | 0 | every corner | extracted | met |
+| stack_margins (own row), every OTA device at rest | ≥ 50 mV | 51.4 mV | slow, 125 C, code 26 | schematic core | met |
+| lp_crest_pair (own row), OTA4's pair at the LP crest | ≥ 50 mV | 73.8 mV | fast, 125 C, code 4 | schematic core | met |
+| lp_crest_pfet (own row), OTA2's pfets at the LP crest | ≥ 50 mV | 103.6 mV | slow, -40 C, code 26 | schematic core | met |
 
 At tt and 27 C the trim picks code 16 and the filter's f0 is 1.985 MHz with Q 2.006. The
 tuning loop holds Vg at 0.588 V with a static error of 0.07 %. Over the 30 mismatch samples
-at tt, f0 at code 16 spreads 1.74 % sigma before trim, and the drift at 125 C spreads
-0.25 % sigma. The tuning loop's margin at fast and -40 C is the thinnest row: about 6 pF of
-tail gates and 190 fF of the core's wiring sit on Vg.
+at tt, f0 at code 16 spreads 1.98 % sigma before trim, and after trim the error at -40 C is
+−0.56 % mean with 0.72 % sigma. The tuning loop's margin at fast, -40 C is the thinnest row:
+about 6 pF of tail gates and 190 fF of the core's wiring sit on Vg. The slow part now trims
+to code 26, where the model's law puts it nearest 2.00 MHz, and its tail keeps 51.4 mV at
+125 C.
 
-The rows and parts that are not met or not built yet are in `signoff/pending`,
-each with its reason. `doc/design_review.rst` lists the faults found in the plan and how
-each is covered, `doc/failures.rst` the design failures met so far, and `doc/notes.rst`
-the budgets and the runs outside CI.
+The model's own figures at every corner (f0 and Q against the transistors, HD3, output noise
+and the loop's share) are in the design notes, section Model, and the datasheet
+(`doc/datasheet.rst`) gives the IP's figures for its users.
+
+The one open item is in `signoff/pending`: at the crossing of slow transistors with low
+resistors and capacitors, 125 C, code 16 (a state that such a part reaches only in the
+production sweep at 27 C), the tail keeps 17.1 mV against the 50 mV headroom rule.
+`doc/design_review.rst` lists the faults found in the plan and how each is covered,
+`doc/failures.rst` the design failures met so far, and `doc/notes.rst` the budgets and the
+runs outside CI.
 
 ## Running
 
