@@ -107,12 +107,13 @@ which prints f0 at code 16 and the code to set. The sweep file is plain CSV:
 `vitaltrack.response` finds f0 as the geometric mean of the -3 dB edges, and
 `vitaltrack.trim` inverts the model's f0(code) law: f0 follows k (1 + eps), where eps, the
 error of the loop's step, falls as the square of f0 with the code (design notes, Model). The
-procedure refuses an empty, truncated, garbled or non-numeric file, a sweep without both
-edges and one whose peak lies at its end, each with a message that names the line or the
-fault, and it exits non-zero. Its tests (`tests/test_trim.py`) run on the files of
-`tests/cases`, written by `tests/make_cases.py`: responses with a known code (0, 1, 16, 30
-and 31) under the slow and the fast corner's law, one response in both frequency orders, and
-each kind of bad record.
+procedure refuses an empty, truncated, garbled, unordered or non-numeric file, a sweep
+without both edges and one whose peak lies at its end, each with a message that names the
+line or the fault, and it exits non-zero. Its tests (`tests/test_trim.py`) run on the files
+of `tests/cases`, written by `tests/make_cases.py`: responses with a known code (0, 1, 16, 30
+and 31) under the slow and the fast corner's law, each 0.3 of a code off centre on the side
+where a pick proportional to k would miss, one response in both frequency orders, comments
+and a byte-order mark that must change nothing, and each kind of bad record.
 
 Every bench that needs the shipped code takes it the same way: the trim bench and
 `vitaltrack.shipped` sweep the IP at code 16 and 27 C, write the sweep file and run the
