@@ -215,23 +215,22 @@ Trim and model
   chose code 25 (1.9692 MHz, -1.54 %) where code 26 gives 2.0116 MHz (+0.58 %). f0 rises
   2.14 % a code there, not 2.2 %, because the step's error falls as the current rises. The
   procedure now inverts the model's law, which takes 26. At code 26 the slow part's tail
-  keeps 52.1 mV at 125 C (margins bench), against 61.0 mV at code 25.
+  keeps 51.4 mV at 125 C (margins bench in the CI run on 161fe18), against 61.0 mV at code 25.
 - **The model's Q sat 1.7 to 2.2 % high at every corner**, with f0 0.1 to 0.2 % low (model
   bench). The model took OTA2's excess phase from its transadmittance BP to LP alone, which
   also carries the coupling between BP and LP (-18 fF as a cross term of the nodal matrix),
-  so it read too much phase.
-  The core deck now drives LP too, and the model takes gm as (Y_BL - Y_LB) / 2 and that
-  capacitance from their sum. Q now agrees within 0.2 % (tt, 27 C: 2.009 against 2.006).
+  so it read too much phase. The core deck now drives LP too, and the model takes gm as
+  (Y_BL - Y_LB) / 2 and the cross term from their sum. Q now agrees within 0.2 % (tt, 27 C: 2.009 against 2.006).
 - **.noise of Vg on the whole IP aborted** with VREF's source as the input: ngspice warned
   that the source has no AC value, and the analysis's operating point then did not
   converge. With the tone source, which has one, it runs. The input source does not enter
   the output density.
-
 - **Two of thirty mismatch samples at slow, -40 C drifted -14.5 % and -21.3 %** (make
   datasheet-plots at 9ffe260, which runs the trim bench's samples at every corner). The
   target tap sits near 1.0 V, and at 1.62 V, slow and cold, both sides of each trim-tree
   switch were near threshold. In those samples the selected path conducted too little to
-  hold tp, which sagged 13 mV along the tree (tap 1.0038 V, tp 0.9905 V). The pfets of the
+  hold tp, which sagged 13 mV along the tree (operating point of the sample at code 26:
+  tap 1.0038 V, tp 0.9905 V). The pfets of the
   tree are now pfet_01v8_lvt at l=0.35, and the two samples trim to -0.94 % and -1.79 %.
   The specification runs this row at tt only, so CI had not run these samples.
 
