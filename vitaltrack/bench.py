@@ -29,6 +29,32 @@ def write_deck(path, preamble, netlist=ROOT / "cells/vitaltrack.spice", top="vit
     return Path(path)
 
 
+def deck_text(source, preamble, **parameters):
+    """A deck's text with preamble after its title, its .lib lines dropped, its .include paths made
+    absolute and the given .param values set. A parameter that the deck does not set is refused."""
+    source = Path(source)
+    lines = source.read_text().splitlines()
+    out, missing = [lines[0], *preamble], set(parameters)
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib":
+            continue
+        if keyword == ".include":
+            line = f'.include "{(source.parent / words[1].strip(chr(34) + chr(39))).resolve()}"'
+        elif keyword == ".param" and set(parameters) & {word.split("=")[0] for word in words[1:]}:
+            for place, word in enumerate(words[1:], 1):
+                key = word.split("=")[0]
+                if key in parameters:
+                    words[place] = f"{key}={parameters[key]:.9g}"
+                    missing.discard(key)
+            line = " ".join(words)
+        out.append(line)
+    if missing:
+        raise ValueError(f"{source} sets no .param {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"
+
+
 class Run:
     """A signoff command bench's run: its folder, header, netlist, supply and temperature."""
 

@@ -58,7 +58,7 @@ class Biquad:
     gm: float  # every OTA, S
     c_bp: float  # BP node to ground, per side, F
     c_lp: float  # LP node to ground, per side, F
-    c_cross: float  # between BP and LP of one side, in the core's wiring, F
+    c_cross: float  # cross term of the nodal matrix between BP and LP: same side less the other, F
     g_bp: float  # BP node conductance besides the damping OTA, S
     g_lp: float  # LP node conductance, S
     delay: float  # excess delay of each OTA's gm, s
@@ -130,12 +130,8 @@ def output_noise_density(biquad, frequency, ota_noise, buffer_noise):
     a current gm e/2 a side. OTA1, OTA3 and OTA4 inject into BP, through Y_LP / D, and OTA2 into
     LP, through -Y_BL / D. buffer_noise is the buffers' own output noise.
     """
-    s = 2j * np.pi * np.asarray(frequency)
-    _, y_lp = node_admittances(biquad, s)
-    d = determinant(biquad, s)
-    gm = transconductance(biquad, s)
-    y_bl, _ = cross_admittances(biquad, s)
-    into_bp, into_lp = y_lp / d, -y_bl / d
+    gm = transconductance(biquad, 2j * np.pi * np.asarray(frequency))
+    into_bp, into_lp = bp_response(biquad, frequency, 1, 0), bp_response(biquad, frequency, 0, 1)
     filter_noise = np.abs(gm) ** 2 * ota_noise * (3 * np.abs(into_bp) ** 2 + np.abs(into_lp) ** 2)
     return filter_noise * np.abs(buffer_response(biquad, frequency)) ** 2 + buffer_noise
 

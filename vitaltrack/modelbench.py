@@ -12,13 +12,14 @@ from dataclasses import replace
 import numpy as np
 
 from . import model, trim
-from .bench import ROOT, Run, write_deck
+from .bench import ROOT, Run, deck_text, write_deck
 from .netlist import subcircuits
 from .ngspice import SimulationError
 
 DECKS = ROOT / "benches/model"
 NOISE_SWEEP = "dec 10 1k 100meg"
 AC_SWEEP = "dec 20 1k 100meg"
+OUTPUT_CONDUCTANCE_SWEEP = "lin 1 1k 1k"  # the first point of AC_SWEEP
 OUTPUT_VPP = 0.1  # the specification's HD3 condition, differential
 LOOP_NOISE_SWEEP = "dec 5 1k 10meg"  # the sidebands of gm noise above 3 MHz reach the output at 2 % or less
 EXCESS_PHASE_HZ = 2e6
@@ -67,21 +68,8 @@ class Bench:
 
     def load(self, name, **parameters):
         """Source a deck of benches/model with the header, the netlist and the parameters given."""
-        lines = (DECKS / f"{name}.sp").read_text().splitlines()
-        missing = set(parameters)
-        for index, line in enumerate(lines):
-            if line.lower().startswith(".param"):
-                words = line.split()
-                for place, word in enumerate(words[1:], 1):
-                    key = word.split("=")[0]
-                    if key in parameters:
-                        words[place] = f"{key}={parameters[key]:.9g}"
-                        missing.discard(key)
-                lines[index] = " ".join(words)
-        if missing:
-            raise ValueError(f"{name}.sp sets no parameter {', '.join(sorted(missing))}")
         deck = self.folder / f"model_{name}.sp"
-        deck.write_text("\n".join([lines[0], *self.preamble, *lines[1:]]) + "\n")
+        deck.write_text(deck_text(DECKS / f"{name}.sp", self.preamble, **parameters))
         self.session.source(deck)
 
     def op(self, *names):
@@ -179,15 +167,15 @@ class Core:
         """The replica unit's transfer curve over the span that HD3 needs."""
         return self.sweep(CURVE_SPAN, CURVE_STEP)
 
-    def admittances(self):
-        """(frequency, Y_BB, Y_LB, Y_BL, Y_LL) over AC_SWEEP: the nodal matrix of the core's BP and LP
+    def admittances(self, sweep=AC_SWEEP):
+        """(frequency, Y_BB, Y_LB, Y_BL, Y_LL) over the sweep: the nodal matrix of the core's BP and LP
         halves, each the current into the core over the drive."""
         session = self.bench.session
         results = {}
         for drive in ("vdbp", "vdlp"):
             for source in ("vdbp", "vdlp"):
                 session.command(f"alter @{source}[acmag] = {1 if source == drive else 0}")
-            session.command(f"ac {AC_SWEEP}")
+            session.command(f"ac {sweep}")
             results[drive] = {node: differential(self.bench, f"e{node}p#branch", f"e{node}n#branch")
                               for node in ("bp", "lp")}
         session.command("alter @vdlp[acmag] = 0")
@@ -259,7 +247,7 @@ def main():
         core = Core(bench, vcm, step)
         # the replica's output resistance loads R_ref, so the lock is found twice
         loop, vg = core.loop(k, r_string, math.inf)
-        g_out = core.admittances()[4][0].real
+        g_out = core.admittances(OUTPUT_CONDUCTANCE_SWEEP)[4][0].real
         loop, vg = core.loop(k, r_string, 2 / (Core.UNITS * g_out))
         gm_slope = core.log_slope(vg)
         frequency, y_bb, y_lb, y_bl, y_ll = core.admittances()

@@ -56,6 +56,7 @@ class Session:
         self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
         # the callbacks must outlive the session
         self._callbacks = (_PRINT(self._print), _PRINT(lambda *_: 0), _EXIT(self._exit), _RUNNING(lambda *_: 0))
         printer, status, leave, running = self._callbacks
@@ -92,7 +93,6 @@ class Session:
 
     def plot(self):
         """Name of the current plot."""
-        self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
         return self._library.ngSpice_CurPlot().decode()
 
     def noise(self, arguments):

@@ -12,33 +12,16 @@ import sys
 from pathlib import Path
 
 from . import trim
-from .bench import ROOT, Run, write_deck
+from .bench import ROOT, Run, deck_text, write_deck
 from .netlist import with_port_wiring
 from .ngspice import SimulationError
 
-CODE = re.compile(r"\bcode=\d+")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
 def deck_at_code(source, code, preamble):
     """The deck's text with the kit's models replaced by preamble, paths made absolute and the code set."""
-    folder = source.parent
-    lines = source.read_text().splitlines()
-    out = [lines[0], *preamble]
-    found = False
-    for line in lines[1:]:
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".lib":
-            continue
-        if keyword == ".include":
-            line = f'.include "{(folder / words[1].strip(chr(34) + chr(39))).resolve()}"'
-        elif keyword == ".param" and CODE.search(line):
-            line, found = CODE.sub(f"code={code}", line), True
-        out.append(line)
-    if not found:
-        raise ValueError(f"{source} sets no .param code=N")
-    return "\n".join(out) + "\n"
+    return deck_text(source, preamble, code=code)
 
 
 def with_schematic(text, name):

@@ -25,6 +25,11 @@ HEADER = ("frequency_hz", "magnitude")
 LAW_POINTS = ((1.6270e6, 0.010758), (2.5773e6, 0.007288))
 
 
+def miss(f0, target=TARGET_HZ):
+    """How far f0 lies from the target, in ln f."""
+    return abs(math.log(f0 / target))
+
+
 def ratio(code):
     """k = V_T / V_S that the reference network gives at a code."""
     if not 0 <= code < CODES or int(code) != code:
@@ -83,7 +88,7 @@ def pick(f0_mid, points=LAW_POINTS, target=TARGET_HZ):
     if clamped:
         return (0 if wanted < 0 else CODES - 1), True
     candidates = {min(max(math.floor(wanted), 0), CODES - 1), min(max(math.ceil(wanted), 0), CODES - 1)}
-    code = min(candidates, key=lambda c: abs(math.log(f0_law(c, f0_mid, points) / target)))
+    code = min(candidates, key=lambda c: miss(f0_law(c, f0_mid, points), target))
     return code, False
 
 

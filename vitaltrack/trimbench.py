@@ -1,7 +1,6 @@
 """Trim bench: AC of the whole IP at 27 C, the code pick, then AC at 27 C and at the bench's
 temperature with that code held, all in one ngspice session so that a mismatch sample is kept."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -44,7 +43,7 @@ def main():
     for other, (f0, q, _) in sorted(neighbours.items()):
         print(f"f0_code{other}_mhz = {f0 / 1e6:.6f}")
     if not sampled:
-        nearest = min(neighbours, key=lambda other: abs(math.log(neighbours[other][0] / trim.TARGET_HZ)))
+        nearest = min(neighbours, key=lambda other: trim.miss(neighbours[other][0]))
         print(f"pick_miss = {int(nearest != code)}")
     print(f"q_27c = {q_27:.5f}")
     print(f"f0_mhz = {f0_27 / 1e6:.6f}")
