@@ -30,7 +30,8 @@ and the other 2 pF a side, so f0 = gm/(2 pi 4 pF) and Q = 2. Six replica OTAs se
 step taken from the reference string and drive R_ref. The error amplifier compares their
 output with a target tap of the same string and moves the common tail gate Vg until the two
 are equal, which sets gm = k/R_ref in every OTA. The trim selects the target tap,
-k = 1.027 x 1.022^(code - 16), so a code moves f0 by about 2.14 %.
+k = 1.027 x 1.022^(code - 16), so a code moves f0 by about 2.14 % (trim bench on the
+extracted core, CI run on 161fe18).
 
 Pins
 ----
@@ -265,12 +266,12 @@ Application notes
   and 1 uA, and it must not be tied to another supply; the step and the target are taken from
   the string, not from the pin, so its load does not move f0.
 - **Inputs.** INP and INN must sit at VCM, each driven from 1 kOhm or less. The passband gain,
-  buffers included, is about +0.5 dB, and 100 mVpp differential is the largest input for
+  buffers included, is about +0.5 dB (trim bench on the extracted core, CI run on 161fe18), and 100 mVpp differential is the largest input for
   which the filter's headroom is kept at every corner.
 - **Outputs.** OUTP and OUTN are source followers with 20 uA sinks, common mode about 0.45 V,
   for 5 pF each. A larger load lowers the buffers' pole (15 MHz into 5 pF at tt) and tilts
   the passband.
 - **Trim pins.** Static CMOS levels, held for the life of the part.
-- **Pads and layout.** Only the OTA core is drawn (42094 um2). The MIM units of C1 and C2 are
-  sized for the core's extracted wiring (about 220 fF on each BP node and 145 fF on each LP
-  node), so the wiring from the core to the MIM array and the buffers must stay short.
+- **Pads and layout.** Only the OTA core is drawn (42094 um2, otacore's LVS in the CI run on
+  161fe18). The MIM units of C1 and C2 are sized for the core's extracted wiring (about 220 fF
+  on each BP node and 145 fF on each LP node, from its extraction, design notes), so the wiring from the core to the MIM array and the buffers must stay short.

@@ -292,7 +292,9 @@ f0 at code 16 as
 which a fixed point solves in a few rounds. f0 then rises by ln r (1 - 2 eps) a code in ln f0,
 about 2 % less than the tap ratio at eps = 1 %, so a pick that takes f0 proportional to k
 lands 0.4 % off after nine codes (design review R3.3). eps(16) at 27 C is taken from the
-model bench at slow and fast (1.076 % at f0(16) = 1.627 MHz and 0.729 % at 2.577 MHz) and
+model bench at slow and fast (1.076 % at f0(16) = 1.627 MHz and 0.729 % at 2.577 MHz, from
+``signoff sim`` before the vbn step and the trim tree's pfets were last resized; the CI run on
+161fe18 gives 1.0745 % and 0.7292 %) and
 interpolated in ln f0(16) between them. ``vitaltrack.trim`` inverts this law by bisection
 and takes, of the two codes around the solution, the one whose law f0 is nearer 2.00 MHz.
 

@@ -20,8 +20,9 @@ PICK_TEMP = 27.0  # the trim is set once, at 27 C
 HEADER = ("frequency_hz", "magnitude")
 
 # The step's large-signal error at code 16 and 27 C against f0 there, from the model bench at the
-# slow and fast corners (signoff sim model at 27 C, extracted core). Between and beyond the two
-# it is taken on the straight line in ln f0, held at the nearer end outside them.
+# slow and fast corners (signoff sim model at 27 C, extracted core, before the vbn step and the trim
+# tree's pfets were last resized; the CI run on 161fe18 gives 1.0745 % and 0.7292 %). Between the
+# two it is taken on the straight line in ln f0, held at the nearer end outside them.
 LAW_POINTS = ((1.6270e6, 0.010758), (2.5773e6, 0.007288))
 
 
