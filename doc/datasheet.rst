@@ -266,10 +266,12 @@ Application notes
   and 1 uA, and it must not be tied to another supply; the step and the target are taken from
   the string, not from the pin, so its load does not move f0.
 - **Inputs.** INP and INN must sit at VCM, each driven from 1 kOhm or less. The passband gain,
-  buffers included, is about +0.5 dB (trim bench on the extracted core, CI run on 161fe18), and 100 mVpp differential is the largest input for
-  which the filter's headroom is kept at every corner.
+  buffers included, is about +0.5 dB (trim bench on the extracted core, CI run on 161fe18),
+  and 100 mVpp differential is the largest input for which the filter's headroom is kept at
+  every corner (headroom bench, schematic core).
 - **Outputs.** OUTP and OUTN are source followers with 20 uA sinks, common mode about 0.45 V,
-  for 5 pF each. A larger load lowers the buffers' pole (15 MHz into 5 pF at tt) and tilts
+  for 5 pF each. A larger load lowers the buffers' pole (15 MHz into 5 pF at tt, model bench,
+  CI run on 161fe18) and tilts
   the passband.
 - **Trim pins.** Static CMOS levels, held for the life of the part.
 - **Pads and layout.** Only the OTA core is drawn (42094 um2, otacore's LVS in the CI run on
