@@ -12,9 +12,12 @@ setup:
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "PDK_ROOT holds no sky130A"; exit 1; }
 
-# The whole IP at typical: f0, Q, Vg and supply current
-typical: setup
-	$(PYTHON) -m vitaltrack.typical
+# The whole IP at typical on the drawn core's extraction, the netlist that the rows judge: f0, Q,
+# Vg and supply current
+typical: setup gds
+	mkdir -p build/typical && rm -f build/typical/otacore.spice
+	signoff extract signoff/otacore.toml otacore --out build/typical/extract --to build/typical
+	$(PYTHON) -m vitaltrack.typical build/typical/otacore.spice
 
 test: setup unit gds signoff
 

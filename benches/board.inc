@@ -1,6 +1,6 @@
 * The IP's surroundings on the sensor chip: the bandgap through 1 kOhm, the bias current with
 * 10 MOhm beside it, 5 pF pads, the VCM pin's allowed load, static trim levels and tones from the VCM pin.
-* Parameters: vdd, vref, start (share of vdd at t = 0), ramp, codea, codeb, tcode, acmag, a05, a2, a8.
+* Parameters: vdd, vref, start (share of vdd at t = 0), ramp, codea, codeb, tcode, qmode, acmag, a05, a2, a8.
 .func bit(c, d) {floor(c/d) - 2*floor(c/(2*d))}
 
 * SUPPLY, REFERENCE AND BIAS
@@ -22,6 +22,12 @@ rtrim1 trim1_source trim1 1k
 rtrim2 trim2_source trim2 1k
 rtrim3 trim3_source trim3 1k
 rtrim4 trim4_source trim4 1k
+
+* Q SETTING PINS
+vqsel0 qsel0_source 0 dc {vdd*bit(qmode, 1)} pwl(0 {start*vdd*bit(qmode, 1)} {ramp} {vdd*bit(qmode, 1)})
+vqsel1 qsel1_source 0 dc {vdd*bit(qmode, 2)} pwl(0 {start*vdd*bit(qmode, 2)} {ramp} {vdd*bit(qmode, 2)})
+rqsel0 qsel0_source qsel0 1k
+rqsel1 qsel1_source qsel1 1k
 
 * PADS AND THE VCM PIN'S ALLOWED LOAD
 cpadp outp 0 5p

@@ -1,12 +1,12 @@
 * startup: Vg settling from power-up, from Vg at VDD, and after a trim code step while running
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=0 ramp=5u code=16 codea={abs(code - 1)} codeb={code} tcode=40u acmag=0 vgstart=0
+.param start=0 ramp=5u code=16 codea={abs(code - 1)} codeb={code} tcode=40u qmode=0 acmag=0 vgstart=0
 .param a05=0 a2=0 a8=0
 .include board.inc
 .include ../cells/vitaltrack.spice
 
-xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0 vitaltrack
-.ic v(xdut.vg)={vgstart*vdd}
+xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 vdd 0 vitaltrack
+.ic v(xdut.vg)={vgstart*vdd} v(xdut.xip.vgf)={vgstart*vdd}
 
 .control
 set num_threads=1
@@ -15,27 +15,45 @@ let step = 10n
 set stuck = 0
 
 * POWER-UP FROM ALL NODES AT 0, THEN ONE CODE STEP TO THE CODE UNDER TEST AT 40 US
-save xdut.vg xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
+* Each window is judged on the loop's vg and on the filter OTAs' tail node vgf, and the lock at its end.
+save xdut.vg xdut.xip.vgf xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
 tran 10n 80u 0 10n uic
-linearize xdut.vg xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
+linearize xdut.vg xdut.xip.vgf xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
 let lock = v(xdut.xip.op, xdut.xip.on)/v(xdut.xip.tp, xdut.xip.tn)
-let vg = v(xdut.vg)
-let index = vector(length(vg))
 let split = floor(40u/const.step)
-let first = vg[0, split - 1]
-let final = first[split - 1]
-let outside = abs(first - final) gt 0.01*final
-let settle_powerup_us = (vecmax(outside*index[0, split - 1]) + 1)*const.step*1e6
-let second = vg[split, length(vg) - 1]
-let final = second[length(second) - 1]
-let outside = abs(second - final) gt 0.01*final
-let settle_code_us = (vecmax(outside*index[0, length(second) - 1]) + 1)*const.step*1e6
+let index = vector(split)
+let lock_powerup = lock[split - 1]
+if abs(lock_powerup - 1) gt 0.01
+  set stuck = 1
+end
+let settle_powerup_us = 0
+let settle_code_us = 0
+foreach node xdut.vg xdut.xip.vgf
+  let wave = v($node)
+  let first = wave[0, split - 1]
+  let final = first[split - 1]
+  let outside = abs(first - final) gt 0.01*final
+  let settle = (vecmax(outside*index) + 1)*const.step*1e6
+  if settle gt settle_powerup_us
+    let settle_powerup_us = settle
+  end
+  let second = wave[split, length(wave) - 1]
+  let final = second[length(second) - 1]
+  let outside = abs(second - final) gt 0.01*final
+  let settle = (vecmax(outside*vector(length(second))) + 1)*const.step*1e6
+  if settle gt settle_code_us
+    let settle_code_us = settle
+  end
+end
 let lock_ratio = lock[length(lock) - 1]
 if abs(lock_ratio - 1) gt 0.01
   set stuck = 1
   let settle_code_us = 1000
 end
-print settle_powerup_us settle_code_us lock_ratio
+if abs(lock_powerup - 1) gt 0.01
+  let settle_powerup_us = 1000
+end
+print settle_powerup_us lock_powerup settle_code_us lock_ratio
 set powerup = "$&settle_powerup_us"
 set code = "$&settle_code_us"
 
@@ -45,15 +63,20 @@ alterparam codea={code}
 alterparam tcode=1
 alterparam vgstart=1
 reset
-save xdut.vg xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
+save xdut.vg xdut.xip.vgf xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
 tran 10n 40u 0 10n uic
-linearize xdut.vg xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
+linearize xdut.vg xdut.xip.vgf xdut.xip.op xdut.xip.on xdut.xip.tp xdut.xip.tn
 let lock = v(xdut.xip.op, xdut.xip.on)/v(xdut.xip.tp, xdut.xip.tn)
-let vg = v(xdut.vg)
-let index = vector(length(vg))
-let final = vg[length(vg) - 1]
-let outside = abs(vg - final) gt 0.01*final
-let settle_high_us = (vecmax(outside*index) + 1)*const.step*1e6
+let settle_high_us = 0
+foreach node xdut.vg xdut.xip.vgf
+  let wave = v($node)
+  let final = wave[length(wave) - 1]
+  let outside = abs(wave - final) gt 0.01*final
+  let settle = (vecmax(outside*vector(length(wave))) + 1)*const.step*1e6
+  if settle gt settle_high_us
+    let settle_high_us = settle
+  end
+end
 let lock_ratio = lock[length(lock) - 1]
 if abs(lock_ratio - 1) gt 0.01
   set stuck = 1

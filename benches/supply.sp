@@ -1,11 +1,11 @@
 * supply: current from VDD in a settled transient at code 16
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=0 ramp=1u codea=16 codeb=16 tcode=1 acmag=0
+.param start=0 ramp=1u codea=16 codeb=16 tcode=1 qmode=0 acmag=0
 .param a05=0 a2=0 a8=0
 .include board.inc
 .include ../cells/vitaltrack.spice
 
-xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0 vitaltrack
+xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 vdd 0 vitaltrack
 
 .control
 set num_threads=1

@@ -1,11 +1,11 @@
 * tuneloop: gain of the gm tuning loop, opened between the error amplifier and the tail gates
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 acmag=0
+.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 qmode=0 acmag=0
 .param a05=0 a2=0 a8=0
 .include board.inc
 .include ../cells/ipcore.spice
 
-xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0
+xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 vdd 0
 + vgo vg cmbp cmbp cmlp cmlp cmrep cmrep ipcore
 
 * INJECTION (Middlebrook): voltage in series, then current into the driver side
@@ -18,11 +18,17 @@ op
 let error = (v(xdut.op) - v(xdut.on))/(v(xdut.tp) - v(xdut.tn)) - 1
 let static_error_pct = 100*error
 let vg_v = v(vg)
-print vg_v static_error_pct
+let vglp_offset_uv = 1e6*(v(vg) - v(xdut.vgf))
+print vg_v static_error_pct vglp_offset_uv
 ac dec 40 100 100meg
 let driver1 = v(vgo)
 let load1 = v(vg)
 set first = $curplot
+
+* LOW-PASS TO THE FILTER TAILS, OUTSIDE THE LOOP
+let lowpass = mag(v(xdut.vgf)/v(vg))
+meas ac vglp_corner_hz when lowpass=0.7071 fall=1
+print vglp_corner_hz
 alter vinject acmag = 0
 alter iinject acmag = 1
 ac dec 40 100 100meg

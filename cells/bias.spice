@@ -12,8 +12,8 @@ xstackp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 * fall and the loop raises the current. Every current here is an OTA tail unit on vg. The regular-Vt
 * diode sits above the lvt cascode by the difference of thresholds and gives the fixed part of the step.
 xfollow mirror vcm level level sky130_fd_pr__nfet_01v8_lvt w=20.16 l=5.6 ad=5.846 as=5.846 pd=40.9 ps=40.9 $ pair length, own p-well, a sixth of the pair density
-xsink1 level vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one OTA tail unit for the follower
-xsink2 level vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one OTA tail unit for the diode branch
+xsink1 level vg vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one OTA tail unit for the follower
+xsink2 level vg vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one OTA tail unit for the diode branch
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, carries the follower's unit
 xsourcen vbn mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit into the diode branch
 xdrop shift level vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 15.9 kOhm, tracks the pair's Vdsat in strong inversion

@@ -6,7 +6,7 @@
 * TAIL
 * Mirrors in this cell and in the OTA use one unit width each because the
 * kit's bins shift the current per micron by about 20 % between widths.
-xtail source vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one OTA tail unit, 2.5 uA
+xtail source vg vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one OTA tail unit, 2.5 uA
 
 * SENSE PAIR
 xsense vdd sense source source sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ gm/ID 12 at 1.25 uA, own well

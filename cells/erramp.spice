@@ -65,7 +65,7 @@ xsource vg vps vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58
 * 3.2 times the nominal unit current, the excess pulls Vg down. This keeps the loop out
 * of the state where Vg sits at VDD, the OTAs' outputs collapse and V(op, on) falls
 * below V_T, which the loop would otherwise read as too little gm.
-xlsense lsense vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same unit as an OTA tail
+xlsense lsense vg vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ same unit as an OTA tail
 xldiode lsense lsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of the sensed current
 xlmirror lexcess lsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
 xlsink lexcess nbias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 8 uA threshold, four bias units
@@ -76,7 +76,7 @@ xlclamp vg lexcess vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xlkick vpf lexcess vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at balance like the clamp
 
 * COMPENSATION
-xnull first zero vss sky130_fd_pr__res_high_po w=0.69 l=50 $ 24 kOhm, zero on the output pole
+xnull first zero vss sky130_fd_pr__res_high_po w=0.69 l=65 $ 31 kOhm, zero below the output pole for 62 deg at fast, -40 C
 xcc1 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 8.5 pF in five plates, unity gain near 0.5 MHz
 xcc2 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc3 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29

@@ -5,36 +5,42 @@
 .include erramp.spice
 .include buffer.spice
 .include vcmbuf.spice
+.include vglp.spice
 
-.subckt ipcore inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd vss
+.subckt ipcore inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 vdd vss
 + vgo vg cmo_bp cmi_bp cmo_lp cmi_lp cmo_rep cmi_rep
 * Every feedback loop leaves this cell as a pair of ports (driver, load) and is closed in vitaltrack,
 * so a bench can open any one of them for its loop gain.
 
 * BIAS AND REFERENCES
-xbias ibias vcmref vg vbn vbp vdd vss bias
+xbias ibias vcmref vgf vbn vbp vdd vss bias
 xref vref trim0 trim1 trim2 trim3 trim4 vcmref sp sn tp tn vdd vss refnet
 xvcm vcmref vcm ibias vdd vss vcmbuf
 
 * FILTER AND REPLICA
-xcore inp inn bpp bpn lpp lpn sp sn op on vcmref vg vbn vbp cmo_bp cmi_bp cmo_lp cmi_lp cmo_rep cmi_rep vdd vss otacore
+xcore inp inn bpp bpn lpp lpn sp sn op on vcmref vg vgf vbn vbp cmo_bp cmi_bp cmo_lp cmi_lp cmo_rep cmi_rep qsel0 qsel1 vdd vss otacore
+xlp vg vgf vss vglp
 xrref op on vss rref
 xerr op on tp tn vgo ibias vdd vss erramp
 xbuf bpp bpn outp outn ibias vdd vss buffer
 
 * C2, DAMPED INTEGRATOR
-xc2p1 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15 $ four 1.77 pF units a side, 8 pF with the drawn core's wiring and the OTAs
-xc2p2 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
-xc2p3 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
-xc2p4 bpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
-xc2n1 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
-xc2n2 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
-xc2n3 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
-xc2n4 bpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.15
+* The lead resistor cancels the phase lag of the OTAs at f0, so Q follows the damping's gm alone
+* and the Q settings keep their ratios of 2 and 1/2.
+xleadp bpp c2p vss sky130_fd_pr__res_high_po w=5.73 l=6.6 $ 450 Ohm, w0 R C2 equals the lift of 1/Q from the excess phase
+xleadn bpn c2n vss sky130_fd_pr__res_high_po w=5.73 l=6.6 $ 450 Ohm
+xc2p1 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05 $ four 1.77 pF units a side, 8 pF with the drawn core's wiring and the OTAs
+xc2p2 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
+xc2p3 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
+xc2p4 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
+xc2n1 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
+xc2n2 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
+xc2n3 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
+xc2n4 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
 
 * C1, LOSSLESS INTEGRATOR
-xc1p lpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=29.55 $ one 1.85 pF unit, 2 pF with the drawn core's wiring and the OTAs
-xc1n lpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=29.55
+xc1p lpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=27.15 $ one 1.85 pF unit, 2 pF with the drawn core's wiring and the OTAs
+xc1n lpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=27.15
 
 * REPLICA LOAD
 * One unit a side for each replica OTA, so that the replica's common-mode loop sees the load of OTA2's.
@@ -54,6 +60,8 @@ xcrn6 on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * WIRE LOADS
 cw_bpp bpp vss 30f $ core to MIM array and buffer
 cw_bpn bpn vss 30f
+cw_c2p c2p vss 10f $ lead resistor to the C2 plates
+cw_c2n c2n vss 10f
 cw_lpp lpp vss 15f
 cw_lpn lpn vss 15f
 cw_op op vss 15f $ core to rref, erramp and MIM
@@ -64,6 +72,9 @@ cw_tp tp vss 10f
 cw_tn tn vss 10f
 cw_vcmref vcmref vss 20f
 cw_vg vg vss 20f
+cw_vgf vgf vss 20f $ low-pass to the core
+cw_qsel0 qsel0 vss 10f
+cw_qsel1 qsel1 vss 10f
 cw_vgo vgo vss 5f
 cw_vbn vbn vss 15f
 cw_vbp vbp vss 15f

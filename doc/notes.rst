@@ -148,13 +148,15 @@ code that the corner trims to.
 Drawn core
 ----------
 
-The four filter OTAs and the six replica units are drawn as one core by
-``layout/otacore.tcl`` (``make gds``), from the kit's own device generators. Each OTA is two
-mirrored halves that share only the OTA's ports (cells/ota.spice). A half is one column,
-22.5 um wide and 67.4 um tall, holding from the bottom: the three tail units (two for the
-pair, one for its common-mode side), the two nfet cascodes, the input pair and the
-common-mode sense pair in isolated p-wells, the two pfet cascodes in their own n-wells, the
-four load fingers (n p p n) and the common-mode diode, and the diode's cascode.
+The four filter OTAs, the six replica units and the Q setting's logic are drawn as one core by
+``layout/otacore.tcl`` (``make gds``), from the kit's own device generators. Every OTA is made
+of halves that share only the OTA's ports: OTA2, OTA4 and the replica units are two halves
+each (cells/ota.spice), and OTA1 and OTA3 are four single halves. A half is one column,
+22.5 um wide and 74.3 um tall, holding from the bottom: the three tail units (two for the
+pair, one for its common-mode side), the two nfet cascodes with their dump devices, the input
+pair and the common-mode sense pair in isolated p-wells, the two pfet cascodes in their own
+n-wells, the four load fingers (n p p n) and the common-mode diode, and the diode's cascode.
+Each cascode and its dump device are one two-finger device that shares the low node's strip.
 
 .. list-table::
    :header-rows: 1
@@ -162,48 +164,66 @@ four load fingers (n p p n) and the common-mode diode, and the diode's cascode.
    * - Item
      - Value
    * - columns
-     - 20 halves and a dummy column at each end, 495 um in all
+     - 24 halves and a dummy column at each end, 585 um in all
    * - devices
-     - 17 a half, 340 in the halves and 34 shorted dummies
+     - 19 a half, 456 in the halves, 32 in the Q logic and 38 shorted dummies
    * - order, left to right
-     - x1a x2a x3a x4a x5a ... x10a, then x10b ... x5b x4b x3b x2b x1b
+     - x1c x3c x2a x4a x5a ... x10a x1b x3a, then x3b x1a x10b ... x5b x4b x2b x3d x1d
    * - distance from the centre
-     - replica halves 11 to 124 um, filter halves 146 to 214 um
+     - x3a and x3b 11 um, x1a and x1b 34 um, replica halves 56 to 169 um, x4 191 um,
+       x2 214 um, x3c and x3d 236 um, x1c and x1d 259 um
    * - half pitch
      - 22.5 um, set by the deep n-well (16.2 um) and its 6.3 um spacing
    * - pfet n-well to deep n-well
      - 4.5 um
    * - port-net channel
-     - 16 metal-2 tracks at 0.8 um pitch above the row
+     - 22 metal-2 tracks at 0.8 um pitch above the row
+   * - Q logic
+     - 25.6 um wide, beyond the right dummy
    * - area (signoff figure otacore.area_um2)
-     - 42094 um2
+     - 59161 um2
 
 Every OTA has its halves at mirrored places about the centre, so its centroid, and that of
 its pair, loads and tails, is the core's centre, and a linear gradient in either direction
-cancels to first order in each OTA and between the replica and the filter. Inside a half the
-pair's two fingers share one source strip 5.9 um wide, and the mirror image in the other half
-places them the other way round, so the pair is cross-coupled across the core. The load
-fingers are n p p n inside each half. The replica holds the middle twelve columns, where the
-gradient it sees is the mean of the filter's. A dummy column at each end holds the same
-devices shorted to vss or vdd, so every matched row ends in a dummy.
+cancels to first order in each OTA and between the replica and the filter. This holds for
+OTA1 and OTA3 in every Q setting, since the halves that the setting switches together are
+mirrored pairs: x1a with x1b and x1c with x1d, and the same in OTA3. At Q = 4 only x1a and x3a
+drive their outputs, so they sit next to the centre, where a gradient moves them least.
+Inside a half the pair's two fingers share one source strip 5.9 um wide, and the mirror image
+in the other half places them the other way round, so the pair is cross-coupled across the
+core. The load fingers are n p p n inside each half. A dummy column at each end holds the
+same devices shorted to vss or vdd, so every matched row ends in a dummy.
 
 Every device carries its generator's guard ring: a p-tap ring for the nfets, tied to vss or
 to the isolated p-well's own body, and an n-tap ring in every pfet's own n-well, tied to the
 device's body. The two isolated p-wells of a half sit in one deep n-well whose n-well ring
 and divider are tied to vdd. A p-tap ring around the whole core is the one substrate tie and
 meets the vss bus at both ends. Metal 1 stays on the devices, metal 2 runs across (straps and
-the vss, vg, vbn, vcm, vbp and vdd buses), and every net of a half has one metal-3 column.
-The port nets leave each half on metal 3 and meet their tracks above the row. Each
+the vss, vg, vgf, vbn, vcm, vbp and vdd buses), and every net of a half has one metal-3
+column. The port nets leave each half on metal 3 and meet their tracks above the row. Each
 differential pair runs on adjacent tracks, and the mirror symmetry gives both sides the same
 vias.
 
-The extraction (``signoff extract``, capacitance only) adds about 220 fF to each BP node and
-145 fF to each LP node, of which 41 fF lies between bpp and bpn, 290 fF to op and on, and
-190 fF to vg. We sized the MIM units for it: C2 is four w=31 l=28.15 units a side and C1 one
-w=31 l=29.55 unit, which centres Q at 2.000 to 2.011 at 27 C and brings the trimmed codes to
-16 (tt), 25 (slow) and 4 (fast) (trim bench at the three corners on the extracted core,
-``signoff sim`` with no mismatch, with f0 taken as proportional to k). The model's law, which
-the procedure now inverts, takes code 26 at slow, the nearer to 2.00 MHz.
+The tail gate and the three cascode gate lines (casn, casp and dump) have metal-3 columns of
+their own, and the core sets them half by half. The tail column takes a via onto the vgf bus
+in a filter half and onto the vg bus in a replica half. In a half that always drives, the
+gate-line columns take vias onto the vbn and vbp buses and onto the cascodes' vss strap. In
+groups b and c they run up to their own tracks (casn_b to dump_c), which continue to the Q
+logic. The logic's nfets and pfets stand in two stacks of 3.2 um rows, with the net columns
+on either side of the stacks. The pfet rows sit 1.55 um above the nfet rows, so that the
+straps that reach the columns between the stacks from both sides never meet.
+
+The extraction (``signoff extract``, capacitance only) adds 310 fF to bpp and 294 fF to bpn,
+of which 52 fF lies between them, 161 fF and 160 fF to lpp and lpn (43 fF between them),
+305 fF and 301 fF to op and on (46 fF between them), 170 fF to vg and 208 fF to vgf. The
+wiring totals 6303 fF (signoff figure otacore.wiring_fF). The MIM units were sized on the
+20-half core, which added about 220 fF to each BP node and 145 fF to each LP node: C2 is
+four w=31 l=28.15 units a side and C1 one w=31 l=29.55 unit, which centred Q at 2.000 to
+2.011 at 27 C and brought the trimmed codes to 16 (tt), 25 (slow) and 4 (fast) (trim bench
+at the three corners on that extracted core, ``signoff sim`` with no mismatch, with f0 taken
+as proportional to k). The model's law, which the procedure inverts, took code 26 at slow,
+the nearer to 2.00 MHz. The trim bench has not been run on the 24-half core, whose BP nodes
+carry about 80 fF more a side.
 
 gm against temperature
 ----------------------

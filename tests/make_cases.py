@@ -21,9 +21,9 @@ KNOWN_CODES = (0, 1, 16, 30, 31)
 OFF_CENTRE = 0.3
 
 
-def band_pass(frequency, f0, q=2.0):
+def band_pass(frequency, f0, q=2.0, gain=1.0):
     s = 1j * np.asarray(frequency) / f0
-    return np.abs((s / q) / (s * s + s / q + 1))
+    return np.abs(gain * (s / q) / (s * s + s / q + 1))
 
 
 def f0_mid_for(code, law):
@@ -78,6 +78,22 @@ def main():
     write("single_edge.csv", rows_of(upper, band_pass(upper, 2.0e6)), note="the sweep starts above the lower -3 dB edge")
     low = SWEEP_HZ[SWEEP_HZ < 2.0e6]
     write("peak_at_end.csv", rows_of(low, band_pass(low, 2.6e6)), note="the sweep stops below the peak")
+
+    # SHAPES NO PART GIVES
+    decibels = 20 * np.log10(band_pass(SWEEP_HZ, 2.0e6))
+    write("decibels_positive.csv", rows_of(SWEEP_HZ, 20 + decibels), note="magnitude in dB, 20 dB at the peak")
+    write("decibels_negative.csv", rows_of(SWEEP_HZ, 0.5 + decibels), note="magnitude in dB, +0.5 dB at the peak")
+    # read as a ratio, a peak of 10.24 falls to 1/sqrt(2) of itself 3 dB down, so Q reads 2
+    narrow = SWEEP_HZ[(SWEEP_HZ > 1.2e6) & (SWEEP_HZ < 3.4e6)]
+    write("decibels_narrow.csv", rows_of(narrow, 10.24 + 20 * np.log10(band_pass(narrow, 2.0e6))),
+          note="magnitude in dB, 10.24 dB at the peak, all positive over a narrow sweep")
+    for q in (1, 4):
+        write(f"mode_q{q}.csv", rows_of(SWEEP_HZ, band_pass(SWEEP_HZ, 2.0e6, q)),
+              note=f"a part swept in the Q = {q} mode")
+
+    # KNOWN GOOD
+    write("typical_part.csv", rows_of(SWEEP_HZ, band_pass(SWEEP_HZ, 1.985e6, 2.006, 1.06)),
+          note="f0 1.985 MHz, Q 2.006 and a peak of 1.06 at code 16, as the trim bench gives at tt")
 
 
 if __name__ == "__main__":

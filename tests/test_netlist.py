@@ -1,6 +1,6 @@
 import pytest
 
-from vitaltrack.netlist import devices, uniquified, with_port_wiring
+from vitaltrack.netlist import devices, uniquified, with_port_wiring, with_subcircuit
 
 CELLS = """.subckt leaf a b
 xm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 $ unit
@@ -62,3 +62,27 @@ def test_port_wiring_refuses_other_ports_or_no_extraction(tmp_path):
     cell.write_text(".subckt core a b vss\nx1 a b vss half\n.ends\n")
     with pytest.raises(ValueError):
         with_port_wiring(cell, "core", EXTRACTED.replace("core", "other"))
+
+
+def test_extracted_subcircuit_replaces_the_schematic(tmp_path):
+    (tmp_path / "core.spice").write_text(".subckt core a b vss\nx1 a b vss half\n.ends\n")
+    top = tmp_path / "top.spice"
+    top.write_text(".include core.spice\n.subckt top p q\nxcore p q 0 core\n.ends\n")
+    lines = with_subcircuit(top, "core", EXTRACTED).splitlines()
+    headers = [line for line in lines if line.lower().startswith(".subckt")]
+    assert headers == [".subckt core a b vss", ".subckt top p q"]
+    start = lines.index(".subckt core a b vss")
+    assert lines[start + 1] == "X0 a n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1"
+    assert lines[start + 5:start + 7] == ["C3 b vss 5e-15", ".ends core"]
+    assert "x1 a b vss half" not in lines and "xcore p q 0 core" in lines
+    assert not any(line.startswith(".include") or line.startswith("C9") for line in lines)
+
+
+def test_extracted_subcircuit_needs_the_schematic_ports_in_order(tmp_path):
+    cell = tmp_path / "core.spice"
+    cell.write_text(".subckt core b a vss\nx1 a b vss half\n.ends\n")
+    with pytest.raises(ValueError, match="ports of core differ"):
+        with_subcircuit(cell, "core", EXTRACTED)
+    cell.write_text(".subckt core a b vss\nx1 a b vss half\n.ends\n")
+    with pytest.raises(ValueError, match="missing"):
+        with_subcircuit(cell, "core", EXTRACTED.replace("core", "other"))

@@ -54,10 +54,46 @@ def test_same_code_from_either_frequency_order():
     ("missing.csv", "cannot be read"),
     ("shuffled.csv", "rise or fall"),
     ("cut_last_row.csv", "no final line end"),
+    ("decibels_positive.csv", r"peak of 20 .* not V\(OUT\)/V\(IN\) as a ratio"),
+    ("decibels_narrow.csv", r"peak of 10\.24 .* in dB"),
+    ("decibels_negative.csv", r"line 4: the magnitude -15\.27\d* is negative"),
+    ("mode_q1.csv", r"Q of 1\.00\d .* Q = 1 mode"),
+    ("mode_q4.csv", r"Q of 3\.99\d .* Q = 4 mode"),
 ])
 def test_bad_records_are_refused(name, message):
     with pytest.raises(ValueError, match=message):
         trim.procedure(CASES / name)
+
+
+def test_refused_record_exits_non_zero(monkeypatch):
+    monkeypatch.setattr("sys.argv", ["trim", str(CASES / "decibels_positive.csv")])
+    with pytest.raises(SystemExit) as exit_info:
+        trim.main()
+    assert "in dB" in str(exit_info.value.code)
+
+
+def test_typical_part_is_taken():
+    f0_mid, code, clamped = trim.procedure(CASES / "typical_part.csv")
+    assert f0_mid == pytest.approx(1.985e6, rel=1e-3)
+    assert (code, clamped) == (16, False)
+
+
+@pytest.mark.parametrize("q, peak_db", [(1.61, 0.0), (2.49, 0.0), (2.0, 8.9), (2.0, -8.9), (2.02, 0.5)])
+def test_shapes_of_the_q2_mode_are_taken(q, peak_db):
+    trim.check_shape(q, 10 ** (peak_db / 20))
+
+
+@pytest.mark.parametrize("q, peak_db, message", [
+    (1.59, 0.0, "outside 1.6 to 2.5"),
+    (2.51, 0.0, "no part gives"),
+    (1.0, 0.0, "Q = 1 mode"),
+    (4.0, 0.0, "Q = 4 mode"),
+    (2.0, 9.1, r"\+9\.1 dB"),
+    (2.0, -9.1, r"-9\.1 dB"),
+])
+def test_shapes_no_part_gives_are_refused(q, peak_db, message):
+    with pytest.raises(ValueError, match=message):
+        trim.check_shape(q, 10 ** (peak_db / 20))
 
 
 def test_direction_and_step():

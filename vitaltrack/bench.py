@@ -12,6 +12,7 @@ from .response import f0_and_q
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP = "ac dec 100 600k 7meg"
+QSEL_Q = {0: 2.0, 1: 1.0, 2: 4.0, 3: 2.0}
 
 
 def write_deck(path, preamble, netlist=ROOT / "cells/vitaltrack.spice", top="vitaltrack"):
@@ -19,10 +20,10 @@ def write_deck(path, preamble, netlist=ROOT / "cells/vitaltrack.spice", top="vit
     lines = [
         "* vitaltrack on its board",
         *preamble,
-        ".param start=1 ramp=1n codea=16 codeb=16 tcode=1 acmag=0.5 a05=0 a2=0 a8=0",
+        ".param start=1 ramp=1n codea=16 codeb=16 tcode=1 qmode=0 acmag=0.5 a05=0 a2=0 a8=0",
         f'.include "{ROOT / "benches/board.inc"}"',
         f'.include "{netlist}"',
-        f"xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 vdd 0 {top}",
+        f"xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 vdd 0 {top}",
         ".end",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -77,9 +78,23 @@ class Board:
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
 
+    def set_pin(self, source, level):
+        """A static pin at 0 or 1. The pwl is set too, because an operating point that falls back to
+        ngspice's transient op takes the source's value at t = 0, not its dc."""
+        volts = level * self.vdd
+        self.session.command(f"alter {source} dc = {volts}")
+        self.session.command(f"alter @{source}[pwl] = [ 0 {volts} 1 {volts} ]")
+
     def set_code(self, code):
         for bit, level in enumerate(trim.bits(code)):
-            self.session.command(f"alter vtrim{bit} dc = {level * self.vdd}")
+            self.set_pin(f"vtrim{bit}", level)
+
+    def set_qsel(self, qsel):
+        """QSEL[1:0]: 0 gives Q = 2, 1 gives Q = 1, 2 gives Q = 4 and 3 gives Q = 2."""
+        if qsel not in QSEL_Q:
+            raise ValueError(f"QSEL {qsel!r} is not one of 0 to 3")
+        for bit in (0, 1):
+            self.set_pin(f"vqsel{bit}", (qsel >> bit) & 1)
 
     def set_temperature(self, celsius):
         self.session.command(f"option temp = {celsius}")

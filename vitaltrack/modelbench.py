@@ -24,6 +24,7 @@ OUTPUT_VPP = 0.1  # the specification's HD3 condition, differential
 LOOP_NOISE_SWEEP = "dec 5 1k 10meg"  # the sidebands of gm noise above 3 MHz reach the output at 2 % or less
 EXCESS_PHASE_HZ = 2e6
 LOAD_NODES = ("bpp", "bpn", "lpp", "lpn", "outp", "outn")
+LEAD_NODES = ("c2p", "c2n")  # C2 behind its lead resistors
 CURVE_SPAN = 0.25  # differential input, either side of zero
 CURVE_STEP = 0.002
 
@@ -55,7 +56,9 @@ def ipcore_loads(path=ROOT / "cells/ipcore.spice"):
         if len(words) < 4:
             continue
         capacitor = words[0][0].lower() == "c" or any("cap_mim" in word for word in words)
-        if capacitor and set(words[1:3]) <= {*LOAD_NODES, ground} and set(words[1:3]) & set(LOAD_NODES):
+        resistor = any("res_high_po" in word for word in words)
+        nodes = set(words[1:4] if resistor else words[1:3])
+        if (capacitor or resistor) and nodes <= {*LOAD_NODES, *LEAD_NODES, ground} and nodes - {ground}:
             lines.append(" ".join(words))
     if not any("cap_mim" in line for line in lines):
         raise ValueError("ipcore holds no MIM capacitor on BP or LP")

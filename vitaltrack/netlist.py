@@ -152,3 +152,34 @@ def with_port_wiring(path, name, extracted, ground="vss"):
     if not loads:
         raise ValueError(f"the extraction of {name} holds no capacitor")
     return "\n".join([f".subckt {name} {' '.join(ports)}", *body, *loads, f".ends {name}"]) + "\n"
+
+
+def with_subcircuit(path, name, text):
+    """SPICE text of path and its includes, in one piece, with subcircuit name taken from SPICE text
+    (the drawn cell's extraction) in place of the schematic's.
+
+    The extraction's ports must be the schematic's in the same order, because the instances above
+    connect by position.
+    """
+    lines = _lines(path, set())
+    cells, found = _parse(lines), subcircuits_of_text(text)
+    if name not in cells or name not in found:
+        raise ValueError(f"subcircuit {name} is missing from {path} or from the extraction")
+    ports = cells[name][0]
+    extracted_ports, extracted_body = found[name]
+    if extracted_ports != ports:
+        raise ValueError(f"the ports of {name} differ between schematic ({' '.join(ports)}) "
+                         f"and extraction ({' '.join(extracted_ports)})")
+
+    out, skipping = [], False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            skipping = True
+            out += [f".subckt {name} {' '.join(extracted_ports)}", *extracted_body, f".ends {name}"]
+        elif skipping:
+            skipping = keyword != ".ends"
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"

@@ -19,6 +19,19 @@ TARGET_HZ = 2.00e6
 PICK_TEMP = 27.0  # the trim is set once, at 27 C
 HEADER = ("frequency_hz", "magnitude")
 
+# Production sweeps are taken in the Q = 2 mode, which gives 1.99 to 2.02 over the corners and
+# temperatures, and 1.978 to 2.040 over 30 mismatch samples (trim bench, tt, 27 C, on 1be8037).
+# The window leaves a factor of 1.25 either side of 2 for a coarse sweep and keeps a factor of 1.6
+# from the Q = 1 and Q = 4 modes, so a sweep in either mode is refused.
+Q_WINDOW = (1.6, 2.5)
+Q_MODES = (1, 2, 4)
+
+# The peak of V(OUT)/V(IN) is about 1.06 (+0.5 dB). A column in dB, read as a ratio, peaks at its
+# figure in dB. One that stays positive down to both -3 dB edges peaks at 3 or more, above this
+# window, one that peaks lower and stays positive reads Q above 4, and one with negative values is
+# refused as the file is read.
+PEAK_WINDOW_DB = 9.0
+
 # The step's large-signal error at code 16 and 27 C against f0 there, from the model bench at the
 # slow and fast corners (signoff sim model at 27 C, extracted core, before the vbn step and the trim
 # tree's pfets were last resized; the CI run on 161fe18 gives 1.0745 % and 0.7292 %). Between the
@@ -132,6 +145,9 @@ def read_sweep(path):
             raise ValueError(f"{path}, line {number}: '{line}' is not two numbers") from None
         if len(frequency) > 1 and (values[0] - frequency[-1]) * (frequency[-1] - frequency[-2]) <= 0:
             raise ValueError(f"{path}, line {number}: the frequency must rise or fall through the whole file")
+        if values[1] < 0:
+            raise ValueError(f"{path}, line {number}: the magnitude {row[1].strip()} is negative, so the column "
+                             "is not V(OUT)/V(IN) as a ratio (a magnitude in dB?)")
         frequency.append(values[0])
         magnitude.append(values[1])
     if not frequency:
@@ -139,11 +155,28 @@ def read_sweep(path):
     return frequency, magnitude
 
 
+def check_shape(q, peak):
+    """Refuses a Q or a peak gain that no part gives in the Q = 2 mode."""
+    peak_db = 20 * math.log10(peak)
+    if abs(peak_db) > PEAK_WINDOW_DB:
+        raise ValueError(f"the peak of {peak:.4g} ({peak_db:+.1f} dB) lies beyond +-{PEAK_WINDOW_DB:g} dB, "
+                         "where the part gives about 1 (0 dB), so the column is not V(OUT)/V(IN) as a ratio "
+                         "(a magnitude in dB?)")
+    low, high = Q_WINDOW
+    if not low <= q <= high:
+        mode = min(Q_MODES, key=lambda each: abs(math.log(q / each)))
+        if mode != 2:
+            raise ValueError(f"Q of {q:.3f} lies outside {low:g} to {high:g} and reads as a sweep in the Q = {mode} "
+                             "mode, where the production sweep is taken in the Q = 2 mode")
+        raise ValueError(f"Q of {q:.3f} lies outside {low:g} to {high:g}, which no part gives in the Q = 2 mode")
+
+
 def procedure(path):
     """The production step: (f0 at code 16, code, clamped) from a sweep file."""
     frequency, magnitude = read_sweep(path)
     try:
-        f0_mid = f0_and_q(frequency, magnitude)[0]
+        f0_mid, q, peak = f0_and_q(frequency, magnitude)
+        check_shape(q, peak)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
     return (f0_mid, *pick(f0_mid))

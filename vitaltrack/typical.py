@@ -1,4 +1,9 @@
-"""The whole IP at typical (tt, 1.8 V, 27 C, code 16): f0, Q, Vg and supply current, from the schematic."""
+"""The whole IP at typical (tt, 1.8 V, 27 C, code 16): f0, Q, Vg and supply current, with the drawn
+core's extraction in place of the otacore schematic.
+
+Usage: python -m vitaltrack.typical OTACORE.spice, for the netlist that `signoff extract` writes
+(`make typical` builds it).
+"""
 
 import os
 import sys
@@ -7,19 +12,30 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import Board, write_deck
+from .bench import ROOT, Board, write_deck
+from .netlist import with_subcircuit
 from .ngspice import Session, SimulationError
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+CORE = "otacore"
 
 
 def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: python -m vitaltrack.typical OTACORE.spice")
+    extracted = Path(sys.argv[1])
     folder = Path(tempfile.mkdtemp(prefix="vitaltrack-"))
+    try:
+        cells = folder / "vitaltrack_extracted.spice"
+        cells.write_text(with_subcircuit(ROOT / "cells/vitaltrack.spice", CORE, extracted.read_text()))
+    except (OSError, ValueError) as error:
+        sys.exit(f"typical: {extracted}: {error}")
+
     session = Session(folder / "ngspice.log")
     board = Board(session, 1.8)
     preamble = [f".lib {MODELS} tt", ".temp 27", ".param vdd=1.8 vref=1.2"]
     try:
-        session.source(write_deck(folder / "typical.sp", preamble))
+        session.source(write_deck(folder / "typical.sp", preamble, netlist=cells))
         session.command("op")
         vg = session.vector("xdut.vg")[0]
         f0, q, gain = board.response()
@@ -29,7 +45,9 @@ def main():
         supply = np.trapezoid(current[settled], time[settled]) / (time[settled][-1] - time[settled][0])
     except (SimulationError, ValueError) as error:
         sys.exit(f"typical: {error}")
-    print("vitaltrack at tt, 1.8 V, 27 C, code 16 (schematic)")
+
+    print("vitaltrack at tt, 1.8 V, 27 C, code 16")
+    print(f"netlist: {CORE} extracted ({extracted}), other blocks schematic")
     print(f"f0 = {f0 / 1e6:.4f} MHz")
     print(f"Q = {q:.3f}")
     print(f"passband gain = {20 * np.log10(gain):.2f} dB")
