@@ -1,6 +1,6 @@
 * The IP's surroundings on the sensor chip: the bandgap through 1 kOhm, the bias current with
 * 10 MOhm beside it, 5 pF pads, the VCM pin's allowed load, static trim levels and tones from the VCM pin.
-* Parameters: vdd, vref, start (share of vdd at t = 0), ramp, codea, codeb, tcode, qmode, acmag, a05, a2, a8.
+* Parameters: vdd, vref, start (share of vdd at t = 0), ramp, codea, codeb, tcode, qmode, acmag, a05, a2, a8, a14.
 .func bit(c, d) {floor(c/d) - 2*floor(c/(2*d))}
 
 * SUPPLY, REFERENCE AND BIAS
@@ -39,8 +39,10 @@ ivcm vcm 0 dc 1u
 vtonep1 tonep1 vcm dc 0 ac {acmag} sin(0 {a05} 0.5meg)
 vtonep2 tonep2 tonep1 sin(0 {a2} 2meg)
 vtonep3 tonep3 tonep2 sin(0 {a8} 8meg)
-rinp tonep3 inp 1k
+vtonep4 tonep4 tonep3 sin(0 {a14} 1.4meg)
+rinp tonep4 inp 1k
 vtonen1 tonen1 vcm dc 0 ac {acmag} 180 sin(0 {a05} 0.5meg 0 0 180)
 vtonen2 tonen2 tonen1 sin(0 {a2} 2meg 0 0 180)
 vtonen3 tonen3 tonen2 sin(0 {a8} 8meg 0 0 180)
-rinn tonen3 inn 1k
+vtonen4 tonen4 tonen3 sin(0 {a14} 1.4meg 0 0 180)
+rinn tonen4 inn 1k

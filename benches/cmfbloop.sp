@@ -1,7 +1,7 @@
 * cmfbloop: gain of each common-mode loop (BP, LP, replica), opened between cmfb output and load gates
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 qmode=0 acmag=0
-.param a05=0 a2=0 a8=0
+.param a05=0 a2=0 a8=0 a14=0
 .include board.inc
 .include ../cells/ipcore.spice
 
@@ -18,30 +18,40 @@ iinject_rep 0 cmo_rep dc 0 ac 0
 
 .control
 set num_threads=1
-op
-foreach loopname bp lp rep
-  alter vinject_$loopname acmag = 1
-  alter iinject_$loopname acmag = 0
-  ac dec 40 1k 1g
-  let driver1 = v(cmo_$loopname)
-  let load1 = v(cmi_$loopname)
-  set first = $curplot
-  alter vinject_$loopname acmag = 0
-  alter iinject_$loopname acmag = 1
-  ac dec 40 1k 1g
-  let into_load = -i(vinject_$loopname)
-  let into_driver = 1 - into_load
-  let tv = -{$first}.driver1/{$first}.load1
-  let ti = into_driver/into_load
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_mag = mag(loop)
-  let loop_phase = 180/pi*cph(loop)
-  meas ac crossover_hz when loop_mag=1 fall=1
-  meas ac crossing_phase find loop_phase at=crossover_hz
-  let pm_deg = 180 + crossing_phase
-  echo loop $loopname
-  print crossover_hz pm_deg
-  alter iinject_$loopname acmag = 0
+* Every loop at Q = 2, then the BP loop at Q = 1 and Q = 4, since the Q setting changes only the
+* halves that drive BP
+foreach qmode 0 1 2
+  set loops = ( bp lp rep )
+  if $qmode gt 0
+    alterparam qmode=$qmode
+    reset
+    set loops = ( bp )
+  end
+  op
+  foreach loopname $loops
+    alter vinject_$loopname acmag = 1
+    alter iinject_$loopname acmag = 0
+    ac dec 40 1k 1g
+    let driver1 = v(cmo_$loopname)
+    let load1 = v(cmi_$loopname)
+    set first = $curplot
+    alter vinject_$loopname acmag = 0
+    alter iinject_$loopname acmag = 1
+    ac dec 40 1k 1g
+    let into_load = -i(vinject_$loopname)
+    let into_driver = 1 - into_load
+    let tv = -{$first}.driver1/{$first}.load1
+    let ti = into_driver/into_load
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    let loop_mag = mag(loop)
+    let loop_phase = 180/pi*cph(loop)
+    meas ac crossover_hz when loop_mag=1 fall=1
+    meas ac crossing_phase find loop_phase at=crossover_hz
+    let pm_deg = 180 + crossing_phase
+    echo loop $loopname qsel $qmode
+    print crossover_hz pm_deg
+    alter iinject_$loopname acmag = 0
+  end
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 * core: open-loop DC gain of OTA2 (BP to LP) of the core, in the IP on its board at code 16
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param start=1 ramp=1n codea=16 codeb=16 tcode=1 qmode=0 acmag=0.5
-.param a05=0 a2=0 a8=0
+.param a05=0 a2=0 a8=0 a14=0
 .include board.inc
 .include ../cells/vitaltrack.spice
 

@@ -1,7 +1,7 @@
 * job: the whole IP from power-up, tones at 0.5, 2 and 8 MHz, trim at code 16
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param start=0 ramp=1u codea=16 codeb=16 tcode=1 qmode=0 acmag=0
-.param a05=12.5m a2=12.5m a8=12.5m
+.param a05=12.5m a2=12.5m a8=12.5m a14=0
 .include board.inc
 .include ../cells/vitaltrack.spice
 

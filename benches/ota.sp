@@ -1,6 +1,6 @@
 * ota: open-loop DC gain of OTA2 (BP to LP) inside the IP, at the loop's own Vg
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 qmode=0 acmag=0.5 a05=0 a2=0 a8=0
+.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 qmode=0 acmag=0.5 a05=0 a2=0 a8=0 a14=0
 .include board.inc
 .include ../cells/vitaltrack.spice
 
@@ -8,15 +8,22 @@ xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 
 
 .control
 set num_threads=1
-op
-let vg_v = v(xdut.vg)
-print vg_v
-
 * LP has no DC load besides OTA4's gates and C1, so V(LP)/V(BP) near DC is OTA2's open-loop gain.
-* Only nets are probed, because the extracted core renames every device.
-ac lin 1 3 3
-let gain = v(xdut.xip.lpp, xdut.xip.lpn)/v(xdut.xip.bpp, xdut.xip.bpn)
-let gain_db = db(gain)
-print gain_db
+* Only nets are probed, because the extracted core renames every device. Every Q setting, since
+* the setting changes the load that BP puts on OTA2's input side.
+foreach qmode 0 1 2
+  if $qmode gt 0
+    alterparam qmode=$qmode
+    reset
+  end
+  op
+  let vg_v = v(xdut.vg)
+  print vg_v
+  ac lin 1 3 3
+  let gain = v(xdut.xip.lpp, xdut.xip.lpn)/v(xdut.xip.bpp, xdut.xip.bpn)
+  let gain_db = db(gain)
+  echo qsel $qmode
+  print gain_db
+end
 .endc
 .end

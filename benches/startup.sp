@@ -1,7 +1,7 @@
 * startup: Vg settling from power-up, from Vg at VDD, and after a trim code step while running
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param start=0 ramp=5u code=16 codea={abs(code - 1)} codeb={code} tcode=40u qmode=0 acmag=0 vgstart=0
-.param a05=0 a2=0 a8=0
+.param a05=0 a2=0 a8=0 a14=0
 .include board.inc
 .include ../cells/vitaltrack.spice
 

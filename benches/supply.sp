@@ -1,7 +1,7 @@
 * supply: current from VDD in a settled transient at code 16
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param start=0 ramp=1u codea=16 codeb=16 tcode=1 qmode=0 acmag=0
-.param a05=0 a2=0 a8=0
+.param a05=0 a2=0 a8=0 a14=0
 .include board.inc
 .include ../cells/vitaltrack.spice
 

@@ -57,7 +57,7 @@ xmiry lowy mirror degmy vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=
 xdegmy degmy vss vss sky130_fd_pr__res_high_po w=2 l=437 $ 71k, 0.1 V
 
 * OUTPUT STAGE
-xdrive vg first vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13 at 4.9 uA, gm 65 uS
+xdrive vg first vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the width so the first stage, near its top at slow, -40 C, still pulls Vg down at power-up
 xsource vg vps vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4.9 uA, sets the rising slew into 10 pF
 
 * VG CURRENT LIMIT

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from vitaltrack import model
-from vitaltrack.modelbench import Bench, ipcore_loads
+from vitaltrack.modelbench import Bench, ipcore_loads, lead_term
 
 
 def ideal(**changes):
@@ -119,3 +119,31 @@ def test_deck_parameters_are_set_and_unknown_ones_refused(tmp_path):
     assert ".param vcm=0.88 swing=0.051" in lines
     with pytest.raises(ValueError):
         bench.load("rref", vcm=0.9, gain=2)
+
+
+def test_damping_sets_q_and_keeps_f0_and_gain():
+    frequency = np.logspace(np.log10(300e3), np.log10(14e6), 400)
+    for damping, wanted_q in ((1.0, 2.0), (2.0, 1.0), (0.5, 4.0)):
+        f0, q, peak = model.centre(ideal(damping=damping), frequency)
+        assert f0 == pytest.approx(50e-6 / (2 * math.pi * 4e-12), rel=2e-3)
+        assert q == pytest.approx(wanted_q, rel=1e-2)
+        assert peak == pytest.approx(1.0, rel=1e-2)
+
+
+def test_noise_of_the_damping_units_scales_with_them():
+    frequency = np.array([1.99e6])
+    density = [model.output_noise_density(ideal(damping=damping), frequency, np.array([1e-16]), np.array([0.0]))[0]
+               for damping in (0.5, 1.0, 2.0)]
+    assert density[0] > density[1] > density[2]
+
+
+def test_lead_term_is_a_series_resistor_to_first_order():
+    resistance, capacitance = 450.0, 8e-12
+    frequency = np.logspace(5, 8, 301)
+    s = 2j * np.pi * frequency
+    series = s * capacitance / (1 + s * resistance * capacitance)
+    lead = lead_term(frequency, series)
+    assert lead == pytest.approx(resistance * capacitance ** 2, rel=0.02)
+    y_bp, _ = model.node_admittances(ideal(c_bp=capacitance, gm=0.0, lead=lead), 2j * np.pi * 2e6)
+    assert y_bp.real == pytest.approx(series[np.argmin(abs(frequency - 2e6))].real, rel=0.05)
+    assert lead_term(frequency, s * capacitance) == pytest.approx(0.0, abs=1e-30)

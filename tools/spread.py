@@ -54,8 +54,8 @@ def blocks_of_budget():
         ("erramp fold, tails and bias", ["xip.xerr.*"]),
         ("refnet ratio", ["xip.xref.*"]),
         ("R_ref", ["xip.xrref.*"]),
-        ("filter OTAs (tracking)", ["xip.xcore.x[1234].*"]),
-        ("filter capacitors", ["xip.xc1*", "xip.xc2*"]),
+        ("filter OTAs (tracking)", ["xip.xcore.x[1234].*", "xip.xcore.x[13][abcd].*"]),
+        ("filter capacitors", ["xip.xc1*", "xip.xc2*", "xip.xlead*"]),
         ("bias, vcmbuf, buffers, replica caps", ["*"]),
     ]
 

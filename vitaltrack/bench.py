@@ -20,7 +20,7 @@ def write_deck(path, preamble, netlist=ROOT / "cells/vitaltrack.spice", top="vit
     lines = [
         "* vitaltrack on its board",
         *preamble,
-        ".param start=1 ramp=1n codea=16 codeb=16 tcode=1 qmode=0 acmag=0.5 a05=0 a2=0 a8=0",
+        ".param start=1 ramp=1n codea=16 codeb=16 tcode=1 qmode=0 acmag=0.5 a05=0 a2=0 a8=0 a14=0",
         f'.include "{ROOT / "benches/board.inc"}"',
         f'.include "{netlist}"',
         f"xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 vdd 0 {top}",

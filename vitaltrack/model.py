@@ -64,6 +64,8 @@ class Biquad:
     delay: float  # excess delay of each OTA's gm, s
     buffer_gain: float  # output buffer at low frequency
     buffer_pole_hz: float  # the buffer's pole into its pads
+    damping: float = 1.0  # OTA1 and OTA3 in units of gm: 1 at Q = 2, 2 at Q = 1, 1/2 at Q = 4
+    lead: float = 0.0  # R C^2 of C2 behind its lead resistor, F s: BP's conductance rises as w^2 lead
 
 
 def transconductance(biquad, s):
@@ -74,10 +76,13 @@ def transconductance(biquad, s):
 def node_admittances(biquad, s):
     """(Y_BP, Y_LP): Y_BP holds the damping OTA, whose input is its own output.
 
-    c_bp and c_lp include c_cross, as the diagonal of a nodal matrix does.
+    c_bp and c_lp include c_cross, as the diagonal of a nodal matrix does. A capacitor C behind a
+    resistor R gives s C / (1 + s R C), about s C - s^2 R C^2, so the lead term is a conductance that
+    grows as the square of frequency.
     """
     gm = transconductance(biquad, s)
-    return s * biquad.c_bp + biquad.g_bp + gm, s * biquad.c_lp + biquad.g_lp
+    y_bp = s * biquad.c_bp + biquad.g_bp - s * s * biquad.lead + biquad.damping * gm
+    return y_bp, s * biquad.c_lp + biquad.g_lp
 
 
 def cross_admittances(biquad, s):
@@ -101,7 +106,8 @@ def band_pass(biquad, frequency):
     """V(OUT) / V(IN): OTA1 drives BP, OTA2 BP to LP, OTA4 LP back onto BP, OTA3 damps BP."""
     s = 2j * np.pi * np.asarray(frequency)
     _, y_lp = node_admittances(biquad, s)
-    return transconductance(biquad, s) * y_lp / determinant(biquad, s) * buffer_response(biquad, frequency)
+    into_bp = biquad.damping * transconductance(biquad, s)
+    return into_bp * y_lp / determinant(biquad, s) * buffer_response(biquad, frequency)
 
 
 def centre(biquad, frequency=SWEEP_HZ):
@@ -128,11 +134,13 @@ def output_noise_density(biquad, frequency, ota_noise, buffer_noise):
 
     ota_noise is one OTA's input-referred differential noise (V^2/Hz) at frequency, and acts as
     a current gm e/2 a side. OTA1, OTA3 and OTA4 inject into BP, through Y_LP / D, and OTA2 into
-    LP, through -Y_BL / D. buffer_noise is the buffers' own output noise.
+    LP, through -Y_BL / D. OTA1 and OTA3 are each damping units of one OTA's noise.
+    buffer_noise is the buffers' own output noise.
     """
     gm = transconductance(biquad, 2j * np.pi * np.asarray(frequency))
     into_bp, into_lp = bp_response(biquad, frequency, 1, 0), bp_response(biquad, frequency, 0, 1)
-    filter_noise = np.abs(gm) ** 2 * ota_noise * (3 * np.abs(into_bp) ** 2 + np.abs(into_lp) ** 2)
+    sources_at_bp = 2 * biquad.damping + 1
+    filter_noise = np.abs(gm) ** 2 * ota_noise * (sources_at_bp * np.abs(into_bp) ** 2 + np.abs(into_lp) ** 2)
     return filter_noise * np.abs(buffer_response(biquad, frequency)) ** 2 + buffer_noise
 
 
@@ -143,7 +151,7 @@ def tone(biquad, f0, output_vpp):
     _, y_lp = node_admittances(biquad, s)
     _, y_lb = cross_admittances(biquad, s)
     bp = output_vpp / 4 / abs(buffer_response(biquad, f0))
-    return bp * determinant(biquad, s) / (gm * y_lp), bp, -y_lb * bp / y_lp
+    return bp * determinant(biquad, s) / (biquad.damping * gm * y_lp), bp, -y_lb * bp / y_lp
 
 
 def bp_response(biquad, frequency, into_bp, into_lp):
@@ -164,7 +172,7 @@ def loop_share(biquad, f0, modulation_hz, gm_noise, output_vpp):
     """
     source, bp, lp = tone(biquad, f0, output_vpp)
     gm = transconductance(biquad, 2j * np.pi * f0)
-    into_bp, into_lp = gm * (source - bp - lp), gm * bp
+    into_bp, into_lp = gm * (biquad.damping * (source - bp) - lp), gm * bp
     modulation = np.asarray(modulation_hz)
     power = 0.0
     for side in (f0 + modulation, f0 - modulation):
@@ -202,7 +210,8 @@ def hd3(biquad, curve_v, curve_a, f0, output_vpp):
     def third(phasor):
         return harmonic_current(curve_v, curve_a, abs(phasor)) * np.exp(3j * np.angle(phasor))
 
-    bp3 = bp_response(biquad, 3 * f0, third(source) - third(bp) - third(lp), third(bp))
+    into_bp = biquad.damping * (third(source) - third(bp)) - third(lp)
+    bp3 = bp_response(biquad, 3 * f0, into_bp, third(bp))
     ratio = abs(bp3) * abs(buffer_response(biquad, 3 * f0)) / (abs(bp) * abs(buffer_response(biquad, f0)))
     return 20 * math.log10(ratio)
 

@@ -23,6 +23,7 @@ OUTPUT_CONDUCTANCE_SWEEP = "lin 1 1k 1k"  # the first point of AC_SWEEP
 OUTPUT_VPP = 0.1  # the specification's HD3 condition, differential
 LOOP_NOISE_SWEEP = "dec 5 1k 10meg"  # the sidebands of gm noise above 3 MHz reach the output at 2 % or less
 EXCESS_PHASE_HZ = 2e6
+LEAD_SPAN_HZ = (1e6, 4e6)  # the edges of the widest response, at Q = 1
 LOAD_NODES = ("bpp", "bpn", "lpp", "lpn", "outp", "outn")
 LEAD_NODES = ("c2p", "c2n")  # C2 behind its lead resistors
 CURVE_SPAN = 0.25  # differential input, either side of zero
@@ -109,6 +110,11 @@ class Core:
 
     def set(self, source, value):
         self.bench.session.command(f"alter {source} dc = {value:.9g}")
+
+    def set_qsel(self, qsel):
+        vdd = float(self.bench.op("vdd")[0])
+        for bit in (0, 1):
+            self.set(f"vqsel{bit}", vdd * ((qsel >> bit) & 1))
 
     def replica_current(self):
         """Half-circuit output current of one replica unit, from an operating point or the last sweep."""
@@ -213,6 +219,13 @@ def loads(bench, vcm):
     return frequency, y_bp, y_lp, buffer, noise_frequency, noise
 
 
+def lead_term(frequency, admittance, low=LEAD_SPAN_HZ[0], high=LEAD_SPAN_HZ[1]):
+    """The w^2 coefficient of a load's conductance between two frequencies, F s."""
+    omega_low, omega_high = 2 * math.pi * low, 2 * math.pi * high
+    rise = at(frequency, admittance, high).real - at(frequency, admittance, low).real
+    return rise / (omega_high ** 2 - omega_low ** 2)
+
+
 def differential(bench, positive, negative):
     return bench.vector(positive) - bench.vector(negative)
 
@@ -223,11 +236,16 @@ def at(frequency, values, wanted):
     return complex(np.interp(math.log(wanted), where, values.real), np.interp(math.log(wanted), where, values.imag))
 
 
+QSEL_DAMPING = {0: 1.0, 1: 2.0, 2: 0.5}  # QSEL and the damping OTA's size in units of gm
+QSEL_NAMES = {0: "", 1: "_q1", 2: "_q4"}  # suffix of each setting's figures
+
+
 def main():
     run = Run("model bench")
     folder, temperature, preamble = run.folder, run.temperature, run.preamble
     board = run.board()
     session = board.session
+    transistors, admittance = {}, {}
     try:
         (folder / "ipcore_loads.spice").write_text(ipcore_loads())
         preamble.append(f'.include "{folder / "ipcore_loads.spice"}"')
@@ -237,11 +255,15 @@ def main():
         _, code, _ = board.production_pick(folder)
         board.set_code(code)
         board.set_temperature(temperature)
-        f0_ip, q_ip, _ = board.response()
+        for qsel in QSEL_DAMPING:
+            board.set_qsel(qsel)
+            transistors[qsel] = board.response()
+        board.set_qsel(0)
         bench = Bench(session, folder, preamble)
         vg_ip, = bench.op("xdut.vg")
-        # the tone source is the noise input because it has an AC value; its choice moves no density
-        vg_frequency, _, vg_noise = session.noise(f"v(xdut.vg) vtonep1 {LOOP_NOISE_SWEEP}")
+        # The filter OTAs' tails sit on vgf, behind the low-pass. The tone source is the noise input
+        # because it has an AC value; its choice moves no density.
+        vg_frequency, _, vg_noise = session.noise(f"v(xdut.xip.vgf) vtonep1 {LOOP_NOISE_SWEEP}")
 
         # BLOCKS AT THE SAME CODE AND TEMPERATURE
         k_mid, _, _ = reference(bench, trim.MID_CODE)
@@ -253,7 +275,10 @@ def main():
         g_out = core.admittances(OUTPUT_CONDUCTANCE_SWEEP)[4][0].real
         loop, vg = core.loop(k, r_string, 2 / (Core.UNITS * g_out))
         gm_slope = core.log_slope(vg)
-        frequency, y_bb, y_lb, y_bl, y_ll = core.admittances()
+        for qsel in QSEL_DAMPING:
+            core.set_qsel(qsel)
+            admittance[qsel] = core.admittances()
+        core.set_qsel(0)
         drive, current = core.transfer_curve()
         noise_frequency, ota_noise = core.input_noise()
         loop_mid, _ = core.loop(k_mid, r_string, loop.r_out)
@@ -263,31 +288,39 @@ def main():
 
     # PARAMETERS
     omega = 2 * math.pi * EXCESS_PHASE_HZ
+    frequency, y_bb, y_lb, y_bl, y_ll = admittance[0]
     gm_2mhz = at(frequency, (y_bl - y_lb) / 2, EXCESS_PHASE_HZ)
     cross = -at(frequency, (y_bl + y_lb) / 2, EXCESS_PHASE_HZ).imag / omega
-    core_bp = at(frequency, y_bb, EXCESS_PHASE_HZ) - gm_2mhz
     core_lp = at(frequency, y_ll, EXCESS_PHASE_HZ)
     loads_bp, loads_lp = at(load_frequency, y_bp_loads, EXCESS_PHASE_HZ), at(load_frequency, y_lp_loads, EXCESS_PHASE_HZ)
     buffer_2mhz = at(load_frequency, buffer, EXCESS_PHASE_HZ)
-    biquad = model.Biquad(
-        gm=model.loop_gm(loop),
-        c_bp=(core_bp.imag + loads_bp.imag) / omega,
-        c_lp=(core_lp.imag + loads_lp.imag) / omega,
-        c_cross=cross,
-        g_bp=core_bp.real + loads_bp.real,
-        g_lp=core_lp.real + loads_lp.real,
-        delay=-math.atan2(gm_2mhz.imag, gm_2mhz.real) / omega,
-        buffer_gain=abs(buffer[0]),
-        buffer_pole_hz=EXCESS_PHASE_HZ / math.tan(-math.atan2(buffer_2mhz.imag, buffer_2mhz.real)),
-    )
+    lead = lead_term(load_frequency, y_bp_loads)
+    biquads = {}
+    for qsel, damping in QSEL_DAMPING.items():
+        # BP's own admittance is the core's less the damping units' gm
+        core_bp = at(admittance[qsel][0], admittance[qsel][1], EXCESS_PHASE_HZ) - damping * gm_2mhz
+        biquads[qsel] = model.Biquad(
+            gm=model.loop_gm(loop),
+            c_bp=(core_bp.imag + loads_bp.imag) / omega,
+            c_lp=(core_lp.imag + loads_lp.imag) / omega,
+            c_cross=cross,
+            g_bp=core_bp.real + loads_bp.real - lead * omega ** 2,
+            g_lp=core_lp.real + loads_lp.real,
+            delay=-math.atan2(gm_2mhz.imag, gm_2mhz.real) / omega,
+            buffer_gain=abs(buffer[0]),
+            buffer_pole_hz=EXCESS_PHASE_HZ / math.tan(-math.atan2(buffer_2mhz.imag, buffer_2mhz.real)),
+            damping=damping,
+            lead=lead,
+        )
+    biquad = biquads[0]
     try:
-        f0_model, q_model, _ = model.centre(biquad)
-        hd3 = model.hd3(biquad, drive, current, f0_model, OUTPUT_VPP)
+        centres = {qsel: model.centre(each) for qsel, each in biquads.items()}
+        hd3 = model.hd3(biquad, drive, current, centres[0][0], OUTPUT_VPP)
     except ValueError as error:
         sys.exit(f"model bench: {error}")
     band = (noise_frequency >= model.NOISE_BAND_HZ[0]) & (noise_frequency <= model.NOISE_BAND_HZ[1])
-    density = model.output_noise_density(biquad, noise_frequency[band], ota_noise[band],
-                                         np.interp(noise_frequency[band], buffer_noise_frequency, buffer_noise))
+    loop_band = vg_frequency >= model.NOISE_BAND_HZ[0]
+    gm_noise = gm_slope ** 2 * vg_noise[loop_band]
 
     print(f"code = {code}")
     print(f"k = {k:.6f}")
@@ -303,22 +336,28 @@ def main():
     print(f"c_bp_pf = {biquad.c_bp * 1e12:.5f}")
     print(f"c_lp_pf = {biquad.c_lp * 1e12:.5f}")
     print(f"c_cross_ff = {biquad.c_cross * 1e15:.3f}")
+    print(f"lead_fs = {biquad.lead * 1e15:.5f}")
     print(f"buffer_gain_db = {20 * math.log10(biquad.buffer_gain):.3f}")
     print(f"buffer_pole_mhz = {biquad.buffer_pole_hz / 1e6:.3f}")
     print(f"excess_phase_deg = {math.degrees(omega * biquad.delay):.4f}")
     print(f"f0_ideal_mhz = {model.ideal_f0(biquad) / 1e6:.6f}")
-    print(f"f0_model_mhz = {f0_model / 1e6:.6f}")
-    print(f"f0_ip_mhz = {f0_ip / 1e6:.6f}")
-    print(f"f0_err_pct = {(f0_model / f0_ip - 1) * 100:.4f}")
-    print(f"q_model = {q_model:.5f}")
-    print(f"q_ip = {q_ip:.5f}")
-    print(f"q_err_pct = {(q_model / q_ip - 1) * 100:.4f}")
     print(f"gm_offset_sigma_pct = {model.gm_error_sigma(OFFSET_BUDGET_V, step) * 100:.3f}")
-    print(f"noise_uv = {model.integrated(noise_frequency[band], density) * 1e6:.3f}")
-    loop_band = vg_frequency >= model.NOISE_BAND_HZ[0]
-    gm_noise = gm_slope ** 2 * vg_noise[loop_band]
     print(f"gm_noise_ppm = {model.integrated(vg_frequency[loop_band], gm_noise) * 1e6:.3f}")
-    print(f"loop_noise_uv = {model.loop_share(biquad, f0_model, vg_frequency[loop_band], gm_noise, OUTPUT_VPP) * 1e6:.4f}")
+    for qsel, each in biquads.items():
+        name = QSEL_NAMES[qsel]
+        (f0_model, q_model, _), (f0_ip, q_ip, _) = centres[qsel], transistors[qsel]
+        density = model.output_noise_density(each, noise_frequency[band], ota_noise[band],
+                                             np.interp(noise_frequency[band], buffer_noise_frequency, buffer_noise))
+        print(f"c_bp{name}_pf = {each.c_bp * 1e12:.5f}")
+        print(f"f0_model{name}_mhz = {f0_model / 1e6:.6f}")
+        print(f"f0_ip{name}_mhz = {f0_ip / 1e6:.6f}")
+        print(f"f0_err_pct = {(f0_model / f0_ip - 1) * 100:.4f}")
+        print(f"q_model{name} = {q_model:.5f}")
+        print(f"q_ip{name} = {q_ip:.5f}")
+        print(f"q_err{name}_pct = {(q_model / q_ip - 1) * 100:.4f}")
+        print(f"noise{name}_uv = {model.integrated(noise_frequency[band], density) * 1e6:.3f}")
+        loop_noise = model.loop_share(each, f0_model, vg_frequency[loop_band], gm_noise, OUTPUT_VPP)
+        print(f"loop_noise{name}_uv = {loop_noise * 1e6:.4f}")
     print(f"hd3_dbc = {hd3:.2f}")
 
 

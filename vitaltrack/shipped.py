@@ -7,6 +7,7 @@ deck on the cell's schematic, whose device paths it probes, carrying the extract
 cell's ports.
 """
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -19,9 +20,9 @@ from .ngspice import SimulationError
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
-def deck_at_code(source, code, preamble):
+def deck_at_code(source, code, preamble, **parameters):
     """The deck's text with the kit's models replaced by preamble, paths made absolute and the code set."""
-    return deck_text(source, preamble, code=code)
+    return deck_text(source, preamble, code=code, **parameters)
 
 
 def with_schematic(text, name):
@@ -55,6 +56,8 @@ def main():
         sys.exit("usage: python -m vitaltrack.shipped DECK [--schematic CELL]")
     source = (ROOT / arguments[0]).resolve()
     run = Run("shipped")
+    # the mode matrix sets QSEL from signoff's parameter; the pick stays in Q = 2
+    setting = {"qmode": int(float(os.environ["SIGNOFF_QMODE"]))} if "SIGNOFF_QMODE" in os.environ else {}
     folder, header, netlist, preamble = run.folder, run.header, run.netlist, run.preamble
     board = run.board()
     session = board.session
@@ -68,7 +71,7 @@ def main():
         print(f"shipped_code = {shipped}")
         for code in dict.fromkeys((trim.MID_CODE, shipped)):
             deck = folder / f"{source.stem}_code{code}.sp"
-            deck.write_text(deck_at_code(source, code, preamble))
+            deck.write_text(deck_at_code(source, code, preamble, **setting))
             print(f"code = {code}")
             print("\n".join(figures(session.command(f"source {deck}"))), flush=True)
     except (SimulationError, ValueError, OSError) as error:

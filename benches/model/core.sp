@@ -1,13 +1,17 @@
 * model block: the OTA core with its ports held, on its own bias at a forced Vg
 * Every differential drive is one source through a pair of VCVS, so one source carries the
 * .noise input and each port's current reads as the difference of two branches.
-.param vcm=0.9 vgate=0.6 step=0.05 hold=1m
+.param vcm=0.9 vgate=0.6 step=0.05 hold=1m select0=0 select1=0
 
 vvdd vdd 0 dc {vdd}
 iibias vdd ibias dc 10u
 xbias ibias vcmn vg vbn vbp vdd 0 bias
 vvcm vcmn 0 dc {vcm}
 vvg vg 0 dc {vgate}
+
+* Q SETTING, QSEL[1:0] at static levels
+vqsel0 qsel0 0 dc {select0*vdd}
+vqsel1 qsel1 0 dc {select1*vdd}
 
 * REPLICA: THE STEP IN, OUTPUTS HELD AT VCM
 vstep step 0 dc {step}
@@ -30,5 +34,5 @@ elpn lpn_drive vcmn dlp 0 -0.5
 rlpp lpp_drive lpp {hold}
 rlpn lpn_drive lpn {hold}
 
-xcore inp inn bpp bpn lpp lpn sp sn op on vcmn vg vbn vbp cmbp cmbp cmlp cmlp cmrep cmrep vdd 0 otacore
+xcore inp inn bpp bpn lpp lpn sp sn op on vcmn vg vg vbn vbp cmbp cmbp cmlp cmlp cmrep cmrep qsel0 qsel1 vdd 0 otacore
 .end
