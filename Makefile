@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup setup-plots typical test unit gds layout-png datasheet-plots signoff gmid gmtemp offsets process crossings sim clean
+.PHONY: setup setup-plots typical test unit gds layout-png datasheet-plots signoff gmid gmtemp offsets process crossings modes sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -73,6 +73,16 @@ crossings:
 	mkdir -p build && signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 \
 		--corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings \
 		| tee build/crossings.log
+
+# the mode matrix: every bench that a Q setting changes, with QSEL held at Q = 1 and at Q = 4 from
+# power-up, at every corner and temperature, into build/modes (CI judges Q = 2 and the settings'
+# own loops; the qmodes bench gives f0 and Q)
+MODE_BENCHES := tuneloop cmfbloop startup headroom margins ota supply job
+modes: gds
+	mkdir -p build && signoff sim signoff/vitaltrack.toml $(MODE_BENCHES) --samples 0 \
+		--corner tt,slow,fast --at temp=-40,27,125 --at qmode=1,2 --out build/modes | tee build/modes.log
+	signoff sim signoff/vitaltrack.toml qmodes --samples 0 --corner tt,slow,fast \
+		--at temp=-40,0,27,85,125 --out build/modes_f0 | tee -a build/modes.log
 
 # one bench at one corner while working: make sim BENCH=job CORNER=tt
 sim:

@@ -1,4 +1,4 @@
-* tuneloop: gain of the gm tuning loop, opened between the error amplifier and the tail gates
+* tuneloop: gain of the gm tuning loop, opened between the erramp output and the tail gates
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 qmode=0 acmag=0
 .param a05=0 a2=0 a8=0 a14=0
@@ -27,7 +27,7 @@ foreach qmode 0 1
   let error = (v(xdut.op) - v(xdut.on))/(v(xdut.tp) - v(xdut.tn)) - 1
   let static_error_pct = 100*error
   let vg_v = v(vg)
-  let vglp_offset_uv = 1e6*(v(vg) - v(xdut.vgf))
+  let vglp_offset_uv = 1e6*abs(v(vg) - v(xdut.vgf))
   echo qsel $qmode
   print vg_v static_error_pct vglp_offset_uv
   ac dec 40 100 100meg

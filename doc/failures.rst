@@ -175,6 +175,19 @@ Headroom
   None of the three moved the tail at ss with res and cap low, 125 C, code 16 (15.4 to
   18.1 mV), which stays in the pending list.
 
+- **The tail kept 17.1 mV at ss with res and cap low, 125 C, code 16** (margins bench at that
+  crossing, schematic core with the drawn core's port wiring). The tail unit carried 6.0 uA
+  with a Vdsat of 112 mV, and the pair's Vgs of 0.744 V under a common mode of 0.877 V left
+  it 135 mV. Once the filter tails left the loop's node, the tail unit's gate area no longer
+  set the loop's margin, and four sizes were run at that crossing, each in every copy of the
+  unit (OTA, cmfb, vbn sinks, current-limit sense):
+
+  - w=15 l=0.8 (W/L 18.8, the same area): 41.9 mV.
+  - w=20 l=0.8, w=15 l=0.6 and w=12 l=0.5 (W/L 25, 16, 9 and 6 um2): 48.1, 48.4 and 47.7 mV.
+    Past W/L 25 the tail sits in moderate inversion and its Vdsat barely falls.
+  - Kept: w=15 l=0.6 with the input pair at w=3.52 instead of 3.36 (the same length). The
+    loop holds gm, so a wider pair needs less overdrive, and the tail keeps 67.7 mV.
+
 Drawn core
 ----------
 
@@ -206,6 +219,45 @@ Drawn core
   within 0.3 % of the drawn part's (1.9638 against 1.9692 MHz, slow, code 25).
 - **The offset-budget tool found no replica device** after the OTA became two halves, because
   its patterns named the devices one level up. They now include the half.
+
+Tuning loop and the tail low-pass
+---------------------------------
+
+- **Filter tails behind a 253 kOhm low-pass took 21.9 us to settle** (startup bench, slow,
+  -40 C, schematic core, the start from Vg at VDD). vgf decayed from VDD with a time constant
+  near 4 us, since the tail gates add about 7 pF to the three MIM plates and the gates in
+  triode weigh more than at rest. The resistor went to 151 kOhm, which puts the low-pass's
+  corner at 111 to 115 kHz at fast, -40 C (under the 125 kHz it must stay below) and the
+  same start at 16.5 us.
+- **Power-up then took 19.2 us at slow, -40 C** (startup bench, drawn core), 0.8 us inside the
+  limit. Vg overshot to 0.679 V and sat on the current limit from 8 to 14 us, because the
+  error amplifier's first stage was near its top and its output device, w=4 l=2, could not
+  sink the output source's current. At w=8 it does, and the same start settles in 16.0 us.
+- **The loop kept 61.4 deg at fast, -40 C, code 2** (tuneloop, schematic core, filter tails
+  already on vgf). The nulling resistor went from 24 to 31 kOhm, which moves the zero below
+  the output pole, and the margin rose to 68.7 deg there. 38 kOhm gave 75 deg but was not
+  kept, because the zero would sit near the crossover at slow.
+
+Q settings
+----------
+
+- **The operating point fell back to ngspice's transient op with the Q logic in place**, and
+  the mode set by an alter of QSEL's source was lost: at QSEL = 10 the filter gave Q = 2.1
+  (whole IP, tt, schematic). A transient op takes each source's value at t = 0, not its dc.
+  The pfet beside the nfet that passes vbp onto the casp lines stalled the gmin steps, and
+  vbp is low enough for the nfet alone, so the pfet went. The board now also sets the pwl of
+  every static pin that it alters, so a fallback cannot lose a code or a Q setting.
+- **Q = 4 came out at 4.65 and Q = 1 at 1.006 with Q = 2 at 2.106** (whole IP, tt, code 16,
+  schematic). The OTAs' excess phase takes a fixed 0.045 off 1/Q, which is 9 % of the damping
+  at Q = 2 and 18 % at Q = 4, so halving the damping more than doubled Q. A resistor in series
+  with each side's C2 adds w0 R C2 to 1/Q and cancels it: with 450 Ohm the three settings
+  gave 0.987, 1.972 and 3.996, exactly in ratio, and the MIM units then centre all three.
+- **The model's f0 was 1.5 % high at Q = 1** and 0.7 % high at Q = 2 (model bench, tt, drawn
+  core). The lead resistor makes BP's conductance grow as the square of frequency, and the
+  model held it at its 2 MHz value, so at Q = 1, whose -3 dB edges sit at 1.2 and 3.2 MHz,
+  the upper edge saw too little damping. The model now carries the term (R C^2 of C2,
+  measured from the loads deck between 1 and 4 MHz), and f0 agrees within 0.12 % in every
+  setting.
 
 Trim and model
 --------------

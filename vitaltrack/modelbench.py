@@ -336,7 +336,7 @@ def main():
     print(f"c_bp_pf = {biquad.c_bp * 1e12:.5f}")
     print(f"c_lp_pf = {biquad.c_lp * 1e12:.5f}")
     print(f"c_cross_ff = {biquad.c_cross * 1e15:.3f}")
-    print(f"lead_fs = {biquad.lead * 1e15:.5f}")
+    print(f"lead_ohm = {biquad.lead / biquad.c_bp ** 2:.2f}")
     print(f"buffer_gain_db = {20 * math.log10(biquad.buffer_gain):.3f}")
     print(f"buffer_pole_mhz = {biquad.buffer_pole_hz / 1e6:.3f}")
     print(f"excess_phase_deg = {math.degrees(omega * biquad.delay):.4f}")
@@ -355,9 +355,11 @@ def main():
         print(f"q_model{name} = {q_model:.5f}")
         print(f"q_ip{name} = {q_ip:.5f}")
         print(f"q_err{name}_pct = {(q_model / q_ip - 1) * 100:.4f}")
-        print(f"noise{name}_uv = {model.integrated(noise_frequency[band], density) * 1e6:.3f}")
+        own_noise = model.integrated(noise_frequency[band], density)
         loop_noise = model.loop_share(each, f0_model, vg_frequency[loop_band], gm_noise, OUTPUT_VPP)
+        print(f"noise{name}_uv = {own_noise * 1e6:.3f}")
         print(f"loop_noise{name}_uv = {loop_noise * 1e6:.4f}")
+        print(f"loop_noise_ratio{name} = {loop_noise / own_noise:.4f}")
     print(f"hd3_dbc = {hd3:.2f}")
 
 

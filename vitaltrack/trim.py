@@ -19,8 +19,9 @@ TARGET_HZ = 2.00e6
 PICK_TEMP = 27.0  # the trim is set once, at 27 C
 HEADER = ("frequency_hz", "magnitude")
 
-# Production sweeps are taken in the Q = 2 mode, which gives 1.99 to 2.02 over the corners and
-# temperatures, and 1.978 to 2.040 over 30 mismatch samples (trim bench, tt, 27 C, on 1be8037).
+# Production sweeps are taken in the Q = 2 mode, which gives 1.94 to 2.04 over the corners and
+# temperatures (trim bench on the drawn 24-half core), and 1.978 to 2.040 over 30 mismatch samples
+# (trim bench, tt, 27 C, on 1be8037).
 # The window leaves a factor of 1.25 either side of 2 for a coarse sweep and keeps a factor of 1.6
 # from the Q = 1 and Q = 4 modes, so a sweep in either mode is refused.
 Q_WINDOW = (1.6, 2.5)
@@ -32,11 +33,11 @@ Q_MODES = (1, 2, 4)
 # refused as the file is read.
 PEAK_WINDOW_DB = 9.0
 
-# The step's large-signal error at code 16 and 27 C against f0 there, from the model bench at the
-# slow and fast corners (signoff sim model at 27 C, extracted core, before the vbn step and the trim
-# tree's pfets were last resized; the CI run on 161fe18 gives 1.0745 % and 0.7292 %). Between the
-# two it is taken on the straight line in ln f0, held at the nearer end outside them.
-LAW_POINTS = ((1.6270e6, 0.010758), (2.5773e6, 0.007288))
+# The step's large-signal error at code 16 and 27 C against f0 there, from the model bench and the
+# trim bench at the slow and fast corners (signoff sim at 27 C on the drawn 24-half core, with the
+# tail unit at W/L 25). Between the two it is taken on the straight line in ln f0, held at the
+# nearer end outside them.
+LAW_POINTS = ((1.6268e6, 0.011716), (2.5589e6, 0.008003))
 
 
 def miss(f0, target=TARGET_HZ):
