@@ -9,16 +9,18 @@ xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 
 .control
 set num_threads=1
 * LP has no DC load besides OTA4's gates and C1, so V(LP)/V(BP) near DC is OTA2's open-loop gain.
-* Only nets are probed, because the extracted core renames every device. Every Q setting, since
-* the setting changes the load that BP puts on OTA2's input side.
+* Only nets are probed, because the extracted core renames every device. Every Q setting is run,
+* although the setting leaves OTA2 itself as it is.
 foreach qmode 0 1 2
   if $qmode gt 0
     alterparam qmode=$qmode
     reset
   end
-  op
-  let vg_v = v(xdut.vg)
-  print vg_v
+  if $qmode eq 0
+    op
+    let vg_v = v(xdut.vg)
+    print vg_v
+  end
   ac lin 1 3 3
   let gain = v(xdut.xip.lpp, xdut.xip.lpn)/v(xdut.xip.bpp, xdut.xip.bpn)
   let gain_db = db(gain)
