@@ -2,7 +2,7 @@ vitaltrack datasheet
 ====================
 
 vitaltrack is a band-pass filter macro for inductive-position sensor chips, centred at
-2.00 MHz with a Q of 2. It is a fully differential gm-C biquad in SKY130 1.8 V devices, for
+2.00 MHz with a Q of 2, or of 1 or 4 by its QSEL pins. It is a fully differential gm-C biquad in SKY130 1.8 V devices, for
 1.62 to 1.98 V and -40 to 125 C. A master-slave loop holds the transconductance of its OTAs
 against temperature, and a 5-bit trim, set once at 27 C in production, removes the process
 spread.
@@ -19,8 +19,10 @@ Block diagram
                     |        +<------- OTA4 <-----+                                   |--> buffer --> OUTP/OUTN
                     |                                                                 |
                     |  S+/S- --> OTA5..10 (replica) --> op/on -- R_ref, 12 pF a side  |
-                    +----------------------------^-----------------|------------------+
-                                                 | Vg (every OTA tail)
+     QSEL0/1 ------>|  qsel: damping halves of OTA1 and OTA3                          |
+                    +-------------^---------------^-----------------|-----------------+
+                          vgf (filter tails)      | Vg (replica tails)
+                                  +--- vglp <-----+                 |
      VREF --> refnet: S+/S-, T+/T- (TRIM0..4) --> erramp <---------+
               VCM midpoint --> vcmbuf --> VCM pin
      IBIAS --> bias: cascode gates, erramp and buffer sinks
@@ -32,6 +34,13 @@ output with a target tap of the same string and moves the common tail gate Vg un
 are equal, which sets gm = k/R_ref in every OTA. The trim selects the target tap,
 k = 1.027 x 1.022^(code - 16), so a code moves f0 by about 2.14 % (trim bench on the
 extracted core, CI run on 161fe18).
+
+The filter OTAs' tails take Vg through a low-pass outside the loop (66 to 112 kHz over the
+corners), so the loop's node carries only the replica and the loop's noise reaches the signal
+only within the low-pass. QSEL sets the damping OTA (and the input OTA with it) to one, two or
+four half units, for Q = 4, 2 or 1 at the same f0 and a gain near 0 dB at f0. The halves that
+a setting turns off keep their current and steer it to the supply, so the capacitance on BP
+and the supply current are the same in every setting.
 
 Pins
 ----
@@ -60,6 +69,9 @@ Pins
    * - TRIM0 to TRIM4
      - input
      - static CMOS levels, binary, TRIM4 the MSB
+   * - QSEL0, QSEL1
+     - input
+     - static CMOS levels: 00 and 11 give Q = 2, 01 gives Q = 1, 10 gives Q = 4
    * - VCM
      - output
      - 0.90 V for the stage that drives INP and INN, up to 100 pF and 1 uA
@@ -85,7 +97,9 @@ Operating conditions
    * - load on OUTP and OUTN
      - 5 pF each
    * - trim
-     - set at 27 C, held for life
+     - set at 27 C with QSEL at 00, held for life and in every Q setting
+   * - QSEL
+     - static; a change settles as a new start of the damping halves, not characterised
 
 Performance
 -----------
@@ -201,7 +215,9 @@ Curves
 
 The curves are made by ``make datasheet-plots`` (``tools/datasheet.py``), which runs the trim
 and model benches at the three corners with 30 mismatch samples at each. The ones below are
-from its run at 1cd3f22, on the extracted core.
+from its run at 1cd3f22, on the earlier 20-half core, and were not drawn again for the present
+core: the target needs about 90 trim runs. The present core's figures are in the table above
+and in the design notes.
 
 .. image:: img/response.png
 
@@ -219,19 +235,22 @@ f0 error at -40 and 125 C over 30 mismatch samples at tt, each trimmed at 27 C.
 
 .. image:: img/otacore.png
 
-The drawn core (``make layout-png``), 495 um wide, 42094 um2, with the replica's six units in
-the middle and a dummy column at each end.
+The drawn core (``make layout-png``), 612 um wide with its Q decode, 59161 um2: 24 OTA halves
+in mirrored pairs about the centre, a dummy column at each end and the decode beyond the right
+one.
 
 Trim procedure
 --------------
 
 The trim is set once, at 27 C, from one sweep taken at code 16:
 
-1. Apply TRIM = 10000 (code 16) and let the loop settle (20 us from power-up at most).
+1. Apply TRIM = 10000 (code 16) and QSEL = 00 (Q = 2), and let the loop settle (20 us from
+   power-up at most).
 2. Sweep V(OUT)/V(IN) through the passband, with at least 20 points covering the peak and
    both -3 dB edges, and write the sweep file below.
 3. Run ``python -m vitaltrack.trim SWEEP.csv``. It prints f0 at code 16 and the code, and
-   exits non-zero for a record it cannot use or a part outside the trim range.
+   exits non-zero for a record it cannot use, a response that no part gives in the Q = 2 mode
+   (a magnitude in dB, a sweep in another Q setting) or a part outside the trim range.
 4. Apply the code for the life of the part.
 
 .. list-table::

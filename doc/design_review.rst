@@ -337,3 +337,112 @@ of the model bench's header and netlist at tt, 27 C.
      - The plot could hide a miss.
      - The bins span the samples.
      - tools/datasheet.py.
+
+Review of the built specification and of the modes plan
+-------------------------------------------------------
+
+The built specification was read as a designer would after the model, the trim procedure and
+the datasheet landed, and the plan for the modes and the drawn macro was worked by hand from
+the design notes and the sign-off records. Nothing was simulated in either reading; one
+crossing was run again to confirm a figure. The runs named below are on the 24-half core:
+"all corners" means ``signoff sim`` of every bench at tt, slow and fast without mismatch on
+75f8609, the CI run is the one the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (shown)
+   * - R7.1
+     - The tuning loop kept 55.7 deg at fast, -40 C, code 16, with about 6 pF of tail gates on
+       Vg; the drawn Vg wire and any switched units would add to that load.
+     - Margin of 0.7 deg on pm_tuning.
+     - The filter OTAs' tails moved behind a low-pass outside the loop, so Vg carries the
+       replica's tails only (1.65 pF); the output device doubled and the nulling resistor went
+       to 31 kOhm. Poles and zero by hand in the design notes.
+     - Own row loop_margin (at least 62 deg), both codes, Q = 2 and Q = 1: 71.7 deg at worst
+       (all corners; CI run).
+   * - R7.2
+     - The loop's gm noise put 190 uV on a 100 mVpp tone at f0 against 157 uV of the filter's
+       own noise.
+     - The loop's noise reached the signal.
+     - The low-pass at 66 to 112 kHz between Vg and the filter tails; cutting the noise at
+       its source was compared and not taken (design notes).
+     - Own row loop_noise (model bench, Q = 2): 0.45 to 0.79 of the own noise; Q = 1 and Q = 4
+       printed (all corners).
+   * - R7.3
+     - The start-up bench judged the lock only after the code step, so a power-up that stuck
+       and was freed by the step passed.
+     - A stuck start could pass.
+     - The lock is judged at the end of each window, and the settling on Vg and on vgf.
+     - startup and no_stuck_start print lock_powerup (all corners; CI run).
+   * - R7.4
+     - A sweep with its magnitude in dB was read as a ratio and gave a code.
+     - A bad record could trim a part.
+     - The procedure refuses a negative magnitude, a peak beyond +-9 dB and a Q outside 1.6
+       to 2.5, naming the Q = 1 or Q = 4 mode where the sweep reads as one.
+     - The procedure's tests (decibels_positive, decibels_negative, decibels_narrow, mode_q1,
+       mode_q4, typical_part cases).
+   * - R7.5
+     - The offset table, the process run and the law's constants were from earlier circuits,
+       and the rise of the spread at code 16 from 1.74 to 1.98 % sigma was not traced.
+     - Figures that did not describe the circuit.
+     - Run again on this circuit and the rise traced (design notes, Offset budget and Trim
+       range); the law's constants measured on it.
+     - ``make offsets`` and ``make process`` on 6d4dd22; law constants from the slow and fast
+       runs at 27 C (all corners).
+   * - R7.6
+     - At ss with low resistors and capacitors, 125 C, code 16, the tail kept 17.1 mV; the
+       tail unit also sets the load on Vg and the replica's matching.
+     - Breaks the 50 mV headroom rule at a crossing.
+     - Tail unit w=15 l=0.6 (W/L 25) and pair w=3.52, sized once the filter tails had left the
+       loop's node: 67.7 mV there.
+     - ``make crossings`` on 6d4dd22 (design notes, Crossings).
+   * - R7.7
+     - Six of the seven leaf blocks are schematics with estimated wire loads.
+     - A hard macro is drawn whole.
+     - Every leaf drawn with its own configuration.
+     - Open: the leaf blocks are drawn in later work, once every mode's circuit is settled.
+   * - R7.8
+     - ``make typical`` printed f0 = 2.097 MHz and Q = 2.065 from the schematic core, 4.9 %
+       off the part that the rows judge.
+     - A new user reads the first figure as a failing part.
+     - It builds the core's GDS, extracts it and runs the whole IP with the extraction, and
+       names the netlist it ran.
+     - ``make typical`` against the trim bench's f0 at code 16 at tt.
+   * - R8.1
+     - A slower loop would push the start past 20 us, and the noise target failed at Q = 4.
+     - Start-up and noise.
+     - The loop kept its crossover; the low-pass is outside it, with its corner under 125 kHz
+       and no DC current; start-up judged on Vg and vgf; noise printed in every setting.
+     - Own rows vglp_corner and vglp_offset, startup (16.97 us at worst), loop_noise (all
+       corners; CI run).
+   * - R8.2
+     - The FSEL bank switch was allowed a hundred times too much resistance.
+     - Would pull Q at 1 MHz.
+     - Open: the second centre frequency is later work.
+     - None yet.
+   * - R8.3
+     - Switching Q would move BP's capacitance and the excess-phase lift would double at Q = 4.
+     - f0 and Q of the new settings.
+     - Switched halves keep their current and only steer it, so BP keeps its capacitance; the
+       excess phase is cancelled by C2's lead resistor, so the ratios stay 2 and 1/2; the LP
+       crest is checked at Q = 1 at 1.4 MHz.
+     - Own rows q_mode1, q_mode4, f0_qmodes, drift_qmodes (qmodes bench) and lp_crest_pair and
+       lp_crest_pfet at Q = 1 (all corners; CI run).
+   * - R8.4
+     - Power-down left the IBIAS input undefined.
+     - Would falsify the power-down current.
+     - Open: power-down is later work.
+     - None yet.
+   * - R8.5
+     - The mode matrix would double CI's time.
+     - CI past 30 minutes.
+     - CI judges a setting only where it changes the circuit (the loop at Q = 2 and Q = 1, the BP
+       common-mode loop, gain and margins in every setting, the LP crest at Q = 1, f0 and Q on the
+       qmodes bench); ``make modes`` runs the rest.
+     - ``make modes`` on 6d4dd22 (design notes, Mode matrix); the CI run's time in the README.

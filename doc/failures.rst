@@ -223,12 +223,12 @@ Drawn core
 Tuning loop and the tail low-pass
 ---------------------------------
 
-- **Filter tails behind a 253 kOhm low-pass took 21.9 us to settle** (startup bench, slow,
+- **Filter tails behind a 420 kOhm low-pass took 21.9 us to settle** (startup bench, slow,
   -40 C, schematic core, the start from Vg at VDD). vgf decayed from VDD with a time constant
-  near 4 us, since the tail gates add about 7 pF to the three MIM plates and the gates in
-  triode weigh more than at rest. The resistor went to 151 kOhm, which puts the low-pass's
-  corner at 111 to 115 kHz at fast, -40 C (under the 125 kHz it must stay below) and the
-  same start at 16.5 us.
+  near 4 us: the plates and the tail gates hold about 7.3 pF at rest, at slow and cold the
+  resistor sits high, and gates in triode weigh more than at rest. The resistor went to
+  251 kOhm, which puts the low-pass's corner at 111 to 115 kHz at fast, -40 C (under the
+  125 kHz it must stay below) and the same start at 16.5 us.
 - **Power-up then took 19.2 us at slow, -40 C** (startup bench, drawn core), 0.8 us inside the
   limit. Vg overshot to 0.679 V and sat on the current limit from 8 to 14 us, because the
   error amplifier's first stage was near its top and its output device, w=4 l=2, could not

@@ -4,8 +4,12 @@ Design notes
 These notes hold the budgets behind the tuning loop, the trim, the headroom and the drawn
 core, with the runs that measured them. Every figure is from the schematic (transistors with
 junction areas, and estimated wire loads on the blocks that are not drawn) unless it says
-otherwise. The offset, trim-range and crossings tables were measured before the core was
-drawn, at the commits they name.
+otherwise. The offset and trim-range tables run the schematic core, at the commits they
+name.
+
+"The corner run" below is ``signoff sim`` of every bench of signoff/vitaltrack.toml at tt,
+slow and fast without mismatch samples, on 75f8609 with the drawn core extracted (the tuning
+loop again on 6d4dd22, whose deck no longer trips the session's error check).
 
 Offset budget by block
 ----------------------
@@ -27,34 +31,62 @@ checked against two of signoff's samples (f0 at code 16 equal to seven digits).
 
    * - Block
      - First circuit (e01bc2e), %
-     - Now (19f428a), %
+     - 19f428a, %
+     - 24-half core (6d4dd22), %
    * - replica input pair
      - 3.20
      - 1.20
+     - 0.75
    * - replica loads and pfet cascodes
      - 4.00
      - 1.45
+     - 1.26
    * - replica tail and nfet cascodes
      - 0.56
      - 0.24
+     - 0.34
    * - error amplifier pairs
      - 1.58
      - 0.72
+     - 0.70
    * - error amplifier fold, tails and bias
      - 2.09
      - 0.52
+     - 0.53
    * - refnet ratio
      - 0.23
      - 0.23
+     - 0.22
    * - filter OTAs (replica-to-filter tracking)
      - 0.38
      - 0.38
+     - 0.51
    * - R_ref, replica cmfb, capacitors, bias, buffers
      - 0.03 or less
      - 0.08 or less
+     - 0.09 or less
    * - all devices
      - 5.75
      - 1.97
+     - 2.23
+
+On the 24-half core the blocks add to 1.83 % in power against 2.23 % with every device's
+mismatch at once, so about a third of the variance comes from blocks acting together through
+the common Vg, which this split does not assign. The tail unit at W/L 25 raised the replica
+tail's share from 0.24 to 0.34 %, as its higher gm/ID predicts, and the filter OTAs' share rose
+from 0.38 to 0.51 % with twice the halves on BP. The replica pair's share fell, since at less
+overdrive the same threshold offset moves gm less.
+
+The spread at code 16 in CI rose from 1.74 to 1.98 % sigma when the trim tree's pfets became
+pfet_01v8_lvt (1cd3f22). We traced it with ``tools/spread.py --only`` on the schematic at
+f7e0e5b, 9ffe260 and 1cd3f22 (seeds 1 to 30): every device's mismatch gave 2.01, 2.01 and
+2.11 %, while the reference network's own share stayed at 0.23 %. The replica pair alone,
+whose devices are the same in both commits, gave 1.27 % at 9ffe260 and 1.16 % at 1cd3f22, with
+each seed's f0 moved (seed 6: 2.0844 against 2.0912 MHz). The kit draws mismatch in netlist
+order, and the lvt devices of the tree take another number of draws than the regular ones, so
+every device after the reference network drew new values at the same seeds. The rise is
+therefore a new set of 30 samples, within the 13 % that a sigma from 30 samples can move, and
+not a larger spread of the circuit.
 
 The levers, in the order they were taken (doc/failures.rst has each attempt with its
 figures):
@@ -110,24 +142,31 @@ the rest of the process and the mismatch. It runs the trim at 27 C on 64 seeds a
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``make process`` at 95213d9, seeds 1 to 64)
-     - Value
+   * - Figure (``make process`` at 95213d9 and at 6d4dd22, seeds 1 to 64)
+     - 95213d9
+     - 6d4dd22 (24-half core)
    * - sigma of f0 at code 16 (process, films and mismatch)
      - 7.34 %
+     - 7.47 %
    * - codes picked
      - 9 to 24
+     - 4 to 19
    * - clamped samples
      - none
+     - none
    * - f0 after trim
-     - 1.9775 to 2.0199 MHz, every sample inside 1.96 to 2.04 MHz
+     - 1.9775 to 2.0199 MHz
+     - 1.9781 to 2.0286 MHz, every sample inside 1.96 to 2.04 MHz
    * - margin to the end tap, mean and sigma
-     - 27.8 % and 4.6 %, least 14.8 %, so mean - 3 sigma is 13.9 %
+     - 27.8 % and 4.6 %, least 14.8 %
+     - 25.7 % and 5.5 %, least 9.4 %, so mean - 3 sigma is 9.3 %
 
 The films' spread is drawn at tt only; at slow and fast the corner cards move both films
-together, and trim_margin judges what is left there. This run predates the drawn core and
-was not repeated. ``tools/spread.py`` runs the schematic core without the drawn core's wiring,
-whose f0 at a code sits about 6 % above the drawn part's, so on the present circuit its codes
-would sit about 2.6 codes low and its margin to the top tap would read that much too large.
+together, and trim_margin judges what is left there. ``tools/spread.py`` runs the schematic
+core without the drawn core's wiring, whose f0 at code 16 sits 7.1 % above the drawn part's at
+tt (2.118 against 1.978 MHz), so its codes sit about 3.3 codes below the drawn part's, and its
+least margin, taken at the low end, reads that much too small: on the drawn part the codes run
+from about 7 to 22.
 
 Headroom
 --------
@@ -136,14 +175,161 @@ The nfet stack runs from the tail node, one pair Vgs below VCM, up to the output
 is built on a copy of that tail node: a follower from VCM at the pair's length, an I.R step
 that grows with the pair's Vdsat, and a regular-Vt diode at the cascode's density, with every
 current from an OTA tail unit on Vg. The pair's window then follows the input common mode
-and the loop's current instead of two thresholds above ground. The tail unit is w=10 l=1.2,
-short enough to keep the tail out of triode at slow, 125 C at the trimmed code, where the OTA
-current is 1.5 times that of code 16.
+and the loop's current instead of two thresholds above ground.
 
-The own rows stack_margins (every tail, pair, cascode and load of the ten OTAs at rest) and
-lp_crest_pair and lp_crest_pfet (OTA4's pair and OTA2's pfets with a 100 mVpp differential
-tone at 2 MHz) hold at least 50 mV at every corner at -40, 27 and 125 C, at code 16 and at the
-code that the corner trims to.
+The tail unit is w=15 l=0.6 (W/L 25) in every copy, and the input pair w=3.52 l=5.6. The loop
+holds gm, so a wider pair runs at less overdrive, which leaves the tail more room under the
+pair's Vgs. At the crossing of slow transistors with low resistors and capacitors, 125 C,
+code 16, the tail unit carries 6.0 uA, 2.4 times its nominal current, and it kept 17.1 mV
+with the earlier unit (w=10 l=1.2, pair w=3.36). The sizes tried there are in the design
+failures (Headroom); the kept pair of sizes leaves 67.7 mV. Once the filter OTAs' tails left
+the loop's node, the unit's gate area no longer weighs on the loop's margin: the loop's node
+now carries the replica's 36 units at 39 fF each (tt, 27 C, at rest), 1.4 pF, against about
+6 pF of the earlier units on every OTA. The unit's current mismatch for its area rises with
+its gm/ID; its share of the spread is in the offset table above.
+
+The own rows stack_margins (every tail, pair, cascode and load of the core's OTAs at rest, in
+each Q setting, counting the cascodes and loads of a steered-off half out) and lp_crest_pair
+and lp_crest_pfet (OTA4's pair and OTA2's pfets with a 100 mVpp differential tone at 2 MHz,
+and at Q = 1 at 1.4 MHz, where LP peaks at 2.33 times the input) hold at least 50 mV at every
+corner at -40, 27 and 125 C, at code 16 and at the code that the corner trims to. The least
+margins in the corner run are 85.3 mV
+(stack, nfet cascode at fast, 125 C), 61.6 mV (OTA4's pair at the Q = 1 crest, fast, 125 C)
+and 105.4 mV (OTA2's pfets, slow, -40 C).
+
+Tuning loop and the tail low-pass
+---------------------------------
+
+The loop's node Vg now drives only the replica's tails, the error amplifier's current-limit
+sense and the low-pass (cells/vglp.spice). The filter OTAs' tails and the vbn copies in the
+bias cell sit on vgf, behind 251 kOhm of res_high_po and three 1.70 pF MIM plates, which with
+1.5 pF of tail gates and the wiring put the corner at 87 kHz at tt (66 to 74 kHz at slow,
+101 to 112 kHz at fast; the own row vglp_corner holds it under 125 kHz, f0/2Q at Q = 4 and
+1 MHz). Nothing but gates and the resistor's own body hangs on vgf, so no DC current flows
+through it: the tuneloop bench reads V(vg) - V(vgf) as under 1 nV at every corner, against
+the 26 uV that 0.1 % of gm allows at the steepest d ln gm / d Vg, 1 / (n Ut) (own row
+vglp_offset). The kit's models carry no gate leakage, so this reading shows the circuit and
+not a leakage figure.
+
+Poles and zero by hand, at tt, 27 C, code 17, from the operating point of the margins deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Values
+     - Frequency
+   * - dominant, at the first stage's output through Cc = 8.5 pF
+     - crossover over the loop's DC gain of 70.4 dB
+     - about 100 Hz
+   * - output pole at Vg, gm6 / C_vg
+     - gm6 82.9 uS (xdrive, w=8), C_vg 1.65 pF (36 replica tail units at 38.9 fF, the
+       current-limit sense, 190 fF of wiring)
+     - 8.0 MHz
+   * - zero, 1 / (2 pi Cc (Rz - 1/gm6))
+     - Rz 31 kOhm, 1/gm6 12.1 kOhm
+     - 0.99 MHz, left half-plane
+   * - pole of Rz with the first stage's output node
+     - about 0.2 pF
+     - about 26 MHz
+   * - replica outputs into R_ref/6 and 12 pF a side
+     - 3.3 kOhm
+     - 3.9 MHz
+
+At the measured crossover of 0.33 MHz these terms give about 100 deg of margin, where the
+tuneloop bench measures 77.6 deg. The estimate leaves about 23 deg of lag unaccounted for:
+it carries no pole of the first stage's fold and mirror nodes or of the replica's own path,
+and those were not separated. The earlier loop had about 6 pF on Vg with gm6 at 65 uS, an
+output pole near 1.7 MHz, and kept 55.7 deg at fast, -40 C.
+
+Measured (tuneloop, both codes, Q = 2 and Q = 1, the corner run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossover (kHz)
+     - Margin (deg)
+     - Low-pass corner (kHz)
+   * - tt, -40 / 27 / 125 C
+     - 494 to 496 / 332 to 334 / 204 to 206
+     - 76.7 to 77.6
+     - 89 / 87 / 82
+   * - slow
+     - 414 to 415 / 281 to 290 / 174 to 178
+     - 77.0 to 80.8
+     - 74 / 71 to 72 / 66 to 68
+   * - fast
+     - 527 to 573 / 352 to 387 / 218 to 240
+     - 71.7 to 77.0
+     - 111 to 112 / 107 to 109 / 101 to 102
+
+Every Q setting puts the same tail gates on the loop's node (none of the filter's), and Q = 1
+gives the same margin as Q = 2 to 0.1 deg. Start-up is judged on Vg and on vgf, and at the end
+of each window: the worst is 16.97 us (slow, 27 C, code 26, power-up), with no stuck start.
+
+We chose the low-pass over cutting the loop's noise at its source. The model bench's loop
+share at tt, 27 C was 190 uV on a 100 mVpp tone against 157 uV of the filter's own noise
+before (CI run on 161fe18); the low-pass brings it to 90 uV against 152 uV. The source is
+mostly the error amplifier's and the replica's input noise over the 50 mV step, and halving
+it would take four times their gm at the same noise density, which is four times their current
+or a lower gm/ID and more offset, while the loop's crossover, which the start-up needs, would
+stay. The loop's share over the filter's own noise, at Q = 2, is 0.45 to 0.79 at every corner
+(own row loop_noise, below 1; the aim of one half is met at slow, 125 C only).
+
+Q settings
+----------
+
+QSEL[1:0] is decoded by static CMOS in the core (cells/qsel.spice): two inverters and two
+NOR gates give group b (one half of OTA1 and one of OTA3, off at Q = 4) and group c (two halves
+of each, on at Q = 1). Each group has three gate lines, set by pass and transmission gates:
+its nfet cascodes' gate (vbn or vss), its dump devices' gate (vss or vbn) and its pfet
+cascodes' gate (vbp or vdd). A steered-off half keeps its tail current, pair current and the
+pair's drain voltage, so the pair's gate capacitance on BP is the same in every setting; its
+cmfb side keeps sensing, so each output keeps its weight in the common-mode loop. Every half
+draws its current in every setting, so the supply is the same: 270.6 uA at tt, 27 C.
+
+The OTAs' excess phase (1.1 to 1.4 deg at 2 MHz, model bench) takes a fixed 0.045 off 1/Q.
+With the damping halved for Q = 4 this lifted Q to 4.65 (schematic, tt). A resistor in series
+with each side's C2 adds w0 R C2 to 1/Q; at 450 Ohm (res_high_po w=5.73 l=6.6; the model
+bench reads 246 to 388 Ohm of effective lead over the corners) it cancels the lift, so the
+damping ratios stay 1/2 and 2 and the MIM units centre all three settings. C2 is four w=31
+l=28.05 units a side and C1 one w=31 l=27.15 unit, sized on the 24-half core.
+
+Q and f0 with the code set in Q = 2 at 27 C (qmodes and trim benches, the corner run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q = 2
+     - Q = 1
+     - Q = 4
+     - f0 at 27 C, Q = 1 / Q = 4 (MHz)
+     - drift, Q = 1 and Q = 4
+   * - tt
+     - 1.985 to 2.000
+     - 0.994 to 0.998
+     - 4.006 to 4.088
+     - 2.0043 / 2.0251
+     - -0.59 to +0.15 %
+   * - slow
+     - 1.940 to 1.960
+     - 0.990 to 0.992
+     - 3.797 to 3.890
+     - 1.9859 / 2.0145
+     - -0.68 to +0.20 %
+   * - fast
+     - 2.029 to 2.041
+     - 0.998 to 1.002
+     - 4.226 to 4.293
+     - 1.9801 / 1.9916
+     - -0.67 to +0.07 %
+
+Q = 4 spreads most, 3.80 to 4.29, because the lead resistor follows the film's corner (high at
+slow, low at fast) while the excess phase does not. f0 at Q = 1 sits 0.5 to 1 % below Q = 2's
+(the upper -3 dB edge sees the lead resistor's loss rising with frequency), and the model
+carries this (Model, below).
 
 Drawn core
 ----------
@@ -216,14 +402,9 @@ straps that reach the columns between the stacks from both sides never meet.
 The extraction (``signoff extract``, capacitance only) adds 310 fF to bpp and 294 fF to bpn,
 of which 52 fF lies between them, 161 fF and 160 fF to lpp and lpn (43 fF between them),
 305 fF and 301 fF to op and on (46 fF between them), 170 fF to vg and 208 fF to vgf. The
-wiring totals 6303 fF (signoff figure otacore.wiring_fF). The MIM units were sized on the
-20-half core, which added about 220 fF to each BP node and 145 fF to each LP node: C2 is
-four w=31 l=28.15 units a side and C1 one w=31 l=29.55 unit, which centred Q at 2.000 to
-2.011 at 27 C and brought the trimmed codes to 16 (tt), 25 (slow) and 4 (fast) (trim bench
-at the three corners on that extracted core, ``signoff sim`` with no mismatch, with f0 taken
-as proportional to k). The model's law, which the procedure inverts, took code 26 at slow,
-the nearer to 2.00 MHz. The trim bench has not been run on the 24-half core, whose BP nodes
-carry about 80 fF more a side.
+wiring totals 6303 fF (signoff figure otacore.wiring_fF). We sized the MIM units for this core
+(Q settings, above): the trimmed codes are 17 (tt), 26 (slow) and 4 (fast) and Q = 2 lies
+between 1.940 and 2.041 over the corners and temperatures (trim bench, the corner run).
 
 gm against temperature
 ----------------------
@@ -278,6 +459,14 @@ and the delay raises Q by about 2 Q w0 tau, about 8 % at 1.1 degrees. The model 
 Q on its response exactly as the benches do on the transistors' (geometric mean of the
 -3 dB edges), over the same frequency points.
 
+**Q settings and the lead resistor.** OTA1 and OTA3 are D units of gm, D = 1 at Q = 2, 2 at
+Q = 1 and 1/2 at Q = 4, so Y_BP holds D gm and OTA1 drives D gm V_IN. C2 sits behind its lead
+resistor R, so BP's load is s C2 / (1 + s R C2), about s C2 - s^2 R C2^2: a conductance that
+grows as w^2 R C2^2. The model carries that term (lead) beside the node's capacitance and
+conductance, which are read at 2 MHz, because at Q = 1 the -3 dB edges sit at 1.2 and 3.2 MHz,
+where the loss differs by a factor of seven. Without it the model's f0 was 1.5 % high at
+Q = 1 (design failures, Q settings).
+
 **Parameters.** The model bench runs one ngspice session at the corner and temperature of
 the run. It first takes the production pick on the whole IP at 27 C and its f0 and Q at the
 shipped code and the run's temperature (the reference). The block decks of
@@ -298,8 +487,9 @@ shipped code and the run's temperature (the reference). The block decks of
        I(v) over +-250 mV for HD3; the nodal matrix of BP and LP from two AC drives, which
        gives gm(jw) = (Y_BL - Y_LB) / 2, tau, C_x, the core's capacitance and conductance on
        each node and g_o; d ln G / d Vg; OTA2's input-referred noise from .noise with LP freed
-   * - loads (buffers, pads and ipcore's MIM and wiring capacitors on BP and LP)
-     - the loads' admittance on BP and LP, the buffer's gain, pole and output noise
+   * - loads (buffers, pads and ipcore's MIM and wiring capacitors and lead resistors on BP and LP)
+     - the loads' admittance on BP and LP, the lead term from BP's conductance between 1 and
+       4 MHz, the buffer's gain, pole and output noise
 
 The capacitances are read at 2 MHz. The loads deck takes its capacitor lines from
 cells/ipcore.spice as they stand, so a change of the MIM units reaches the model.
@@ -312,10 +502,9 @@ f0 at code 16 as
 which a fixed point solves in a few rounds. f0 then rises by ln r (1 - 2 eps) a code in ln f0,
 about 2 % less than the tap ratio at eps = 1 %, so a pick that takes f0 proportional to k
 lands 0.4 % off after nine codes (design review R3.3). eps(16) at 27 C is taken from the
-model bench at slow and fast (1.076 % at f0(16) = 1.627 MHz and 0.729 % at 2.577 MHz, from
-``signoff sim`` before the vbn step and the trim tree's pfets were last resized; the CI run on
-161fe18 gives 1.0745 % and 0.7292 %) and
-interpolated in ln f0(16) between them. ``vitaltrack.trim`` inverts this law by bisection
+model bench at slow and fast (1.172 % at f0(16) = 1.6268 MHz and 0.800 % at 2.5589 MHz, with
+f0(16) from the trim bench, ``signoff sim`` on 75f8609, the 24-half core with the tail unit at
+W/L 25; the earlier core gave 1.076 % and 0.729 %) and interpolated in ln f0(16) between them. ``vitaltrack.trim`` inverts this law by bisection
 and takes, of the two codes around the solution, the one whose law f0 is nearer 2.00 MHz.
 
 **gm error from offset.** Every input-referred offset sigma_i of the loop is an error of the
@@ -339,9 +528,10 @@ common-mode. With a tone, a relative gm noise d(t) makes every OTA current gm (1
 input, so d injects d times the tone's OTA currents at BP and LP, and each modulation
 frequency fm leaves sidebands at f0 +- fm through the node equations. For slow d this is a
 phase of 2Q radians per unit of d, and the sidebands fall off beyond the half-bandwidth
-f0 / 2Q (to 2 % at 3 MHz). The bench takes Vg's noise from .noise on the whole IP up to
-10 MHz, turns it into relative gm noise with d ln G / d Vg of the replica, and prints the
-noise that it puts on a 100 mVpp tone at f0.
+f0 / 2Q (to 2 % at 3 MHz). The bench takes the noise of vgf, the filter OTAs' tail node
+behind the low-pass, from .noise on the whole IP up to 10 MHz, turns it into relative gm noise
+with d ln G / d Vg of the replica, and prints the noise that it puts on a 100 mVpp tone at f0,
+in each Q setting, beside the filter's own output noise in that setting.
 
 **HD3.** The tone is set for 100 mVpp differential at the output, at the model's f0. The
 fundamental phasor at each OTA's input follows from the linear solution (OTA2 and OTA3 see
@@ -350,8 +540,7 @@ is the Fourier term c3(A) e^(j3 phi) of the replica's measured transfer curve dr
 2 A cos theta, and these currents go into the node equations at 3 f0 (OTA1, the inverted
 OTA3 and OTA4 at BP, OTA2 at LP). OTA4, at twice the swing, gives most of it.
 
-The model bench's figures at the three corners (CI run on 161fe18, signoff run; ``make
-datasheet-plots`` at 1cd3f22 printed the same; extracted core for the transistors):
+The model bench's figures at Q = 2 (the corner run; extracted core for the transistors):
 
 .. list-table::
    :header-rows: 1
@@ -368,111 +557,179 @@ datasheet-plots`` at 1cd3f22 printed the same; extracted core for the transistor
      - Noise (uV rms)
      - Loop noise on the tone (uV rms)
    * - tt, -40 C
-     - 16
-     - 1.9751
-     - 1.9718
-     - -0.16
-     - 2.008
-     - 2.012
-     - 2.13
-     - -44.9
-     - 134
-     - 195
+     - 17
+     - 2.0113
+     - 2.0100
+     - -0.07
+     - 2.000
+     - 2.006
+     - 2.23
+     - -43.4
+     - 130
+     - 88
    * - tt, 27 C
-     - 16
-     - 1.9847
-     - 1.9810
-     - -0.18
-     - 2.006
-     - 2.009
-     - 0.94
-     - -51.5
-     - 157
-     - 190
+     - 17
+     - 2.0202
+     - 2.0182
+     - -0.10
+     - 1.993
+     - 1.998
+     - 0.99
+     - -50.0
+     - 152
+     - 90
    * - tt, 125 C
-     - 16
-     - 1.9819
-     - 1.9780
-     - -0.19
-     - 2.004
-     - 2.006
-     - 0.37
-     - -59.5
-     - 188
-     - 180
+     - 17
+     - 2.0164
+     - 2.0141
+     - -0.11
+     - 1.985
+     - 1.989
+     - 0.38
+     - -57.9
+     - 182
+     - 94
    * - slow, -40 C
      - 26
-     - 1.9982
-     - 1.9944
-     - -0.19
-     - 2.003
-     - 2.007
-     - 1.62
-     - -46.8
-     - 129
-     - 177
+     - 1.9946
+     - 1.9927
+     - -0.09
+     - 1.960
+     - 1.967
+     - 1.77
+     - -44.9
+     - 124
+     - 77
    * - slow, 27 C
      - 26
-     - 2.0116
-     - 2.0082
-     - -0.17
-     - 2.000
-     - 2.002
-     - 0.68
-     - -53.9
-     - 151
-     - 170
+     - 2.0068
+     - 2.0048
+     - -0.10
+     - 1.952
+     - 1.958
+     - 0.75
+     - -51.9
+     - 146
+     - 77
    * - slow, 125 C
      - 26
-     - 2.0096
-     - 2.0077
-     - -0.09
-     - 1.996
-     - 1.997
-     - 0.24
-     - -63.0
-     - 182
-     - 154
+     - 2.0042
+     - 2.0027
+     - -0.07
+     - 1.940
+     - 1.946
+     - 0.27
+     - -60.6
+     - 174
+     - 78
    * - fast, -40 C
      - 4
-     - 1.9946
-     - 1.9920
-     - -0.13
-     - 2.013
-     - 2.017
-     - 2.70
-     - -43.4
-     - 139
-     - 220
+     - 1.9859
+     - 1.9855
+     - -0.02
+     - 2.040
+     - 2.046
+     - 2.90
+     - -41.8
+     - 136
+     - 108
    * - fast, 27 C
      - 4
-     - 1.9999
-     - 1.9968
-     - -0.16
-     - 2.011
-     - 2.014
-     - 1.24
-     - -49.6
-     - 163
-     - 218
+     - 1.9900
+     - 1.9889
+     - -0.06
+     - 2.035
+     - 2.039
+     - 1.35
+     - -47.8
+     - 159
+     - 114
    * - fast, 125 C
      - 4
-     - 1.9955
-     - 1.9916
-     - -0.20
-     - 2.010
-     - 2.013
-     - 0.52
-     - -56.9
-     - 195
-     - 209
+     - 1.9845
+     - 1.9827
+     - -0.09
+     - 2.029
+     - 2.032
+     - 0.57
+     - -54.9
+     - 190
+     - 121
 
-The model sits 0.09 to 0.20 % below the transistors at every point, against the
-specification's +-1 %. We have not traced that residual further. HD3 is worst cold, where the
-loop's overdrive is lowest, as the step's error also shows, and stays below -43 dBc. The loop's gm noise puts about as much noise on a full-scale tone at
-f0 as the filter's own output noise. The model's block decks draw their own mismatch in a
-mismatch run, in another order than the whole IP's, so the model is held against the
-transistors on nominal parts only.
+At Q = 1 and Q = 4, in the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - f0 error at Q = 1 / Q = 4 (%)
+     - Q = 1, transistors / model
+     - Q = 4, transistors / model
+     - Q = 1: own / loop noise (uV)
+     - Q = 4: own / loop noise (uV)
+   * - tt, -40 C
+     - -0.09 / -0.07
+     - 0.994 / 0.996
+     - 4.088 / 4.107
+     - 107 / 46
+     - 173 / 168
+   * - tt, 27 C
+     - -0.12 / -0.09
+     - 0.995 / 0.997
+     - 4.051 / 4.066
+     - 125 / 46
+     - 201 / 172
+   * - tt, 125 C
+     - -0.13 / -0.11
+     - 0.998 / 0.999
+     - 4.006 / 4.017
+     - 149 / 48
+     - 240 / 180
+   * - slow, -40 C
+     - -0.14 / -0.09
+     - 0.990 / 0.993
+     - 3.890 / 3.911
+     - 103 / 40
+     - 162 / 145
+   * - slow, 27 C
+     - -0.14 / -0.09
+     - 0.990 / 0.993
+     - 3.852 / 3.867
+     - 120 / 40
+     - 189 / 144
+   * - slow, 125 C
+     - -0.11 / -0.07
+     - 0.992 / 0.995
+     - 3.797 / 3.808
+     - 144 / 40
+     - 225 / 147
+   * - fast, -40 C
+     - -0.03 / -0.02
+     - 0.998 / 0.999
+     - 4.293 / 4.313
+     - 111 / 56
+     - 185 / 207
+   * - fast, 27 C
+     - -0.06 / -0.06
+     - 0.999 / 1.000
+     - 4.265 / 4.279
+     - 129 / 58
+     - 215 / 219
+   * - fast, 125 C
+     - -0.09 / -0.09
+     - 1.002 / 1.003
+     - 4.226 / 4.236
+     - 154 / 61
+     - 256 / 235
+
+The model sits 0.02 to 0.14 % below the transistors at every point and in every setting,
+against the specification's +-1 %. HD3 is worst cold, where the loop's overdrive is lowest,
+and reaches -41.8 dBc at fast, -40 C: the wider pair runs at less overdrive than before (-43.4
+dBc there in the CI run on 161fe18). The loop's gm noise on a full-scale tone is 0.45 to 0.79
+of the filter's own output noise at Q = 2. At Q = 4 it is 0.90 to 1.04 of it (the phase moves
+by 2Q times the gm noise, while the filter's own noise rises less), and at Q = 1 about 0.4.
+The model's block decks draw their own mismatch in a mismatch run, in another order than the
+whole IP's, so the model is held against the transistors on nominal parts only.
 
 Crossings
 ---------

@@ -23,7 +23,7 @@ k = 1.027 × 1.022^(code − 16), so the taps are 2.2 % apart, and f0 moves abou
 code because the step's error falls as the current rises.
 
 The loop's own node Vg drives only the replica's tails. The filter OTAs' tails take Vg
-through a low-pass outside the loop (151 kΩ of res_high_po into three MIM plates and the tail
+through a low-pass outside the loop (251 kΩ of res_high_po into three MIM plates and the tail
 gates, 111 to 115 kHz at fast, -40 C, lower elsewhere), so the loop keeps its crossover and its
 margin, and its noise reaches the signal only within the low-pass. No DC current flows through
 the resistor.
