@@ -413,7 +413,8 @@ crossing was run again to confirm a figure. The runs named below are on the 24-h
      - A new user reads the first figure as a failing part.
      - It builds the core's GDS, extracts it and runs the whole IP with the extraction, and
        names the netlist it ran.
-     - ``make typical`` against the trim bench's f0 at code 16 at tt.
+     - ``make typical`` on 6d4dd22: 1.9783 MHz, equal to the trim bench's f0 at code 16 at tt in
+       the corner run.
    * - R8.1
      - A slower loop would push the start past 20 us, and the noise target failed at Q = 4.
      - Start-up and noise.

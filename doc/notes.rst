@@ -739,8 +739,9 @@ Each block's shortest bench ran once, outside CI, with ``make crossings``
 at four crossings of the specification's ranges: ss at 1.62 V with typical passives
 (ss_cold), ff at 1.62 V with res and cap low (ff_hot_low), ss at 1.62 V with res and cap low
 (ss_passives_low) and ff at 1.98 V with res and cap high (ff_passives_high). The rows are
-the project's own bars, applied there. The table is from the run at 9ffe260 (drawn core, the
-model's pick, the resized vbn step).
+the project's own bars, applied there. The table is from the run on 6d4dd22 (drawn core, the
+24-half core with the tail low-pass and the Q settings); the benches print every Q setting
+that they run in CI.
 
 .. list-table::
    :header-rows: 1
@@ -748,36 +749,35 @@ model's pick, the resized vbn step).
    * - Row
      - Worst over the crossings
      - Where
-   * - pm_tuning
-     - 59.1 deg
-     - ff_hot_low, -40 C
+   * - pm_tuning, loop_margin
+     - 71.1 deg
+     - ss_passives_low, -40 C
    * - pm_cmfb
-     - 63.9 deg
-     - ss_passives_low, -40 C
+     - 59.4 deg
+     - ff_passives_high, -40 C
    * - startup, no_stuck_start
-     - 17.5 us, no stuck start
-     - ss_passives_low, -40 C
+     - 16.0 us, no stuck start
+     - ss_cold, 27 C
    * - ota_gain
-     - 61.6 dB
+     - 62.6 dB
      - ss_passives_low, 125 C
-   * - lp_crest_pair
-     - 56.9 mV
-     - ss_passives_low, 125 C, code 3
-   * - lp_crest_pfet
-     - 85.1 mV
-     - ss_passives_low, 125 C, code 16
    * - stack_margins
-     - missed: 17.1 mV (tail)
-     - ss_passives_low, 125 C, code 16
+     - 60.6 mV (nfet cascode)
+     - ff_passives_high, 125 C
+   * - lp_crest_pair
+     - missed: 45.2 mV at the Q = 1 crest (53.0 mV at Q = 2)
+     - ss_passives_low, 125 C, code 4
+   * - lp_crest_pfet
+     - 93.7 mV
+     - ss_passives_low, 125 C
+   * - vglp_corner
+     - 116.8 kHz
+     - ss_passives_low, -40 C
 
-Every block keeps working at the crossings. The one miss is of the 50 mV headroom rule, not
-of a specification row, and stands in the pending list. With res low on slow transistors,
-code 16 asks for more gm than that part's own code (3, where the tail keeps 130 mV), so the
-tail runs short at 125 C. Such a part runs at code 16 only in the production sweep, at 27 C,
-where its tail keeps 108 mV.
+Every block keeps working at the crossings. The tail's miss of the earlier run (17.1 mV at
+ss_passives_low, 125 C, code 16, at 9ffe260) is mended by the tail unit at W/L 25 and the
+wider pair, which leave it 67.7 mV. The one miss left is OTA4's pair at the Q = 1 crest, which
+swings 116 mV differential at LP where the Q = 2 crest swings 102 mV; it stands in the pending
+list. In the first pass of this run three cmfbloop runs at ff_hot_low ended killed (exit
+status -9) while five other runs loaded the machine, and were run again alone.
 
-The run at 0f7c8c1, before the vbn step was resized, also missed at ff_passives_high, 125 C,
-code 26, where the nfet cascode kept 45.2 mV, and left OTA4's pair 50.8 mV at the LP crest at
-ss_passives_low, 125 C. The I.R step now falls faster with the current and its fixed part is
-higher (design failures, Headroom, three attempts), which leaves the cascode 57.6 mV and the
-pair 56.9 mV.
