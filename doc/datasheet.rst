@@ -104,11 +104,11 @@ Operating conditions
 Performance
 -----------
 
-Over the operating conditions, after trim at 27 C. Each figure is the worst over the corners
-and temperatures that its row runs, from one CI run (``.ci/run`` on 161fe18, signoff run,
-tt, slow and fast corners). "Extracted" is the drawn core from its extraction with the other
-blocks as schematics, "schematic core" the schematic OTA core with the extraction's port
-capacitance, and "model" the Python model with its parameters from the block decks.
+Over the operating conditions, after trim at 27 C in Q = 2. Each figure is the worst over the
+corners and temperatures that its row runs, from one CI run (``.ci/run`` on e305479, signoff
+run, tt, slow and fast corners). "Extracted" is the drawn core from its extraction with the
+other blocks as schematics, and "model" the Python model with its parameters from the block
+decks.
 
 .. list-table::
    :header-rows: 1
@@ -120,67 +120,87 @@ capacitance, and "model" the Python model with its parameters from the block dec
      - Source
    * - f0 at 27 C
      - 1.96 to 2.04 MHz
-     - 1.985 to 2.012 MHz
-     - tt (code 16), slow (code 26)
+     - 1.990 to 2.020 MHz
+     - fast (code 4), tt (code 17)
      - extracted
    * - f0 drift from 27 C, -40 to 125 C
      - +-3 %
-     - -0.67 %
+     - -0.61 %
      - slow, -40 C
      - extracted
    * - f0 error at -40 and 125 C, 30 mismatch samples, mean +- 3 sigma
      - +-4 %
-     - -2.71 %
-     - tt, -40 C
+     - +2.08 %
+     - tt, 125 C
      - extracted
    * - Q
      - 1.8 to 2.2
-     - 1.996 to 2.013
+     - 1.940 to 2.041
      - slow 125 C, fast -40 C
      - extracted
-   * - tuning-loop phase margin
-     - 55 deg or more
-     - 55.7 deg
-     - fast, -40 C, code 16
+   * - Q at QSEL = 01
+     - 0.9 to 1.1 (own row)
+     - 0.990 to 1.002
+     - slow -40 C, fast 125 C
      - extracted
-   * - common-mode loop phase margin
-     - 55 deg or more
-     - 62.9 deg
-     - fast, -40 C
+   * - Q at QSEL = 10
+     - 3.6 to 4.4 (own row)
+     - 3.797 to 4.293
+     - slow 125 C, fast -40 C
      - extracted
-   * - start-up, Vg within 1 %
-     - 20 us or less
-     - 16.0 us
+   * - f0 at 27 C at Q = 1 and Q = 4, code set at Q = 2
+     - 1.96 to 2.04 MHz (own row)
+     - 1.980 to 2.025 MHz
+     - fast Q = 1, tt Q = 4
+     - extracted
+   * - f0 drift at Q = 1 and Q = 4
+     - +-3 % (own row)
+     - -0.68 %
      - slow, -40 C
      - extracted
-   * - supply current, 1.8 V, 27 C
+   * - tuning-loop phase margin, Q = 2 and Q = 1
+     - 55 deg or more (62, own row)
+     - 71.7 deg
+     - fast, -40 C, code 4
+     - extracted
+   * - common-mode loop phase margin, BP's in every Q
+     - 55 deg or more
+     - 60.6 deg
+     - fast, -40 C
+     - extracted
+   * - start-up, Vg and the filter tails within 1 %
+     - 20 us or less
+     - 16.97 us
+     - slow, 27 C
+     - extracted
+   * - supply current, 1.8 V, 27 C, every Q
      - 330 uA or less
-     - 245.2 uA
+     - 270.6 uA
      - tt
      - extracted
    * - OTA DC gain
      - 46 dB or more
-     - 64.1 dB
+     - 64.8 dB
      - slow, 125 C
      - extracted
    * - selectivity, 2 MHz over 0.5 and 8 MHz, code 16
      - 10 dB or more (15 dB at tt)
-     - 12.8 dB (17.3 dB at tt)
+     - 12.7 dB (17.2 dB at tt)
      - slow
      - extracted
-   * - model f0 against the transistors
+   * - model f0 against the transistors, every Q
      - +-1 %
-     - -0.20 %
-     - fast, 125 C
+     - -0.14 %
+     - slow, 27 C
      - model and extracted
    * - HD3 at 100 mVpp differential output
      - below -40 dBc (stretch)
-     - -46.8 dBc
+     - -44.9 dBc
      - slow, -40 C
      - model
    * - trim range left, mean - 3 sigma of 30 samples
      - 1.1 % or more (own row)
-     - 2.87 %
+     - 4.56 %
      - fast, 27 C
      - extracted
 
@@ -192,12 +212,12 @@ run):
 
    * - Figure
      - Value
-   * - output noise, differential, 1 kHz to 100 MHz
-     - 157 uV rms (129 to 195 uV over the corners and temperatures)
-   * - noise that the loop's gm noise puts on a 100 mVpp tone at f0
-     - 190 uV rms (154 to 220 uV)
+   * - output noise, differential, 1 kHz to 100 MHz, Q = 2 (Q = 1, Q = 4)
+     - 152 uV rms (125, 201 uV); 124 to 190 uV at Q = 2 over the corners and temperatures
+   * - noise that the loop's gm noise puts on a 100 mVpp tone at f0, Q = 2 (Q = 1, Q = 4)
+     - 90 uV rms (46, 172 uV); 77 to 121 uV at Q = 2
    * - HD3 at 100 mVpp differential output
-     - -51.5 dBc (-43.4 dBc at fast, -40 C)
+     - -50.0 dBc (-41.8 dBc at fast, -40 C)
    * - gm spread from offset before trim, from the offset budget
      - 2.14 % sigma
    * - output buffer, gain and pole into 5 pF

@@ -446,4 +446,5 @@ crossing was run again to confirm a figure. The runs named below are on the 24-h
      - CI judges a setting only where it changes the circuit (the loop at Q = 2 and Q = 1, the BP
        common-mode loop, gain and margins in every setting, the LP crest at Q = 1, f0 and Q on the
        qmodes bench); ``make modes`` runs the rest.
-     - ``make modes`` on 6d4dd22 (design notes, Mode matrix); the CI run's time in the README.
+     - ``make modes`` on 6d4dd22, with seven LP-crest runs and one common-mode run left without a
+       figure (design notes, Mode matrix); the CI run took 49 min and 268 CPU-minutes (README).

@@ -781,3 +781,51 @@ swings 116 mV differential at LP where the Q = 2 crest swings 102 mV; it stands 
 list. In the first pass of this run three cmfbloop runs at ff_hot_low ended killed (exit
 status -9) while five other runs loaded the machine, and were run again alone.
 
+Mode matrix
+-----------
+
+``make modes`` ran once on 6d4dd22, beside the CI run of e305479 and at a lower priority: the
+benches that a Q setting changes, with QSEL held at 01 (Q = 1) and at 10 (Q = 4) from power-up,
+at tt, slow and fast and at -40, 27 and 125 C, with the code picked in Q = 2 at 27 C as the
+shipped-code benches pick it, and the qmodes bench at every temperature of the corners. Its
+rows are the specification's and the project's bars applied in those settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst over both settings
+     - Where
+   * - tuning-loop margin
+     - 71.7 deg (the same in both settings)
+     - fast, -40 C
+   * - common-mode loops, every loop
+     - 60.5 deg, 17 of 18 runs (one run, tt, Q = 1, 125 C, ended killed with exit status -9)
+     - fast, -40 C
+   * - start-up, no stuck start
+     - 16.97 us, 0 stuck
+     - slow, 27 C
+   * - OTA gain
+     - 64.8 dB
+     - slow, 125 C
+   * - stack margins at rest
+     - 85.3 mV
+     - fast, 125 C
+   * - LP crest with 100 mVpp at 2 MHz (OTA4's pair)
+     - 61.6 mV, 11 of 18 runs (seven headroom runs passed the 20-minute limit on the loaded
+       machine and gave no figure)
+     - fast, 125 C
+   * - supply current at tt, 27 C
+     - 270.6 uA in both settings, as at Q = 2
+     - tt
+   * - Q, f0 at 27 C and drift (qmodes bench)
+     - Q = 1: 0.990 to 1.002; Q = 4: 3.797 to 4.293; f0 1.9801 to 2.0251 MHz; drift -0.68 %
+     - slow, -40 C and fast, -40 C
+   * - selectivity, 2 MHz over 0.5 and 8 MHz, code 16
+     - 8.4 dB at Q = 1 (slow, -40 C); 15.2 dB at Q = 4
+     - slow, -40 C
+
+The selectivity row is written for Q = 2; at Q = 1 the filter is wider by design, and the
+figure is recorded, not judged. The supply row judged at slow and fast here reads 190.7 and
+476.3 uA, which the specification does not bound. The seven headroom runs and the one
+common-mode run that gave no figure were not run again.

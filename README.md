@@ -162,14 +162,14 @@ each equation.
 
 ## Results
 
-Every figure below is from one `.ci/run` on commit 161fe18, that is `signoff run` on
-signoff/otacore.toml and signoff/vitaltrack.toml, at the tt, slow (ss, 1.62 V, -40 C, res
-and cap high) and fast (ff, 1.98 V, 125 C, res and cap low) corners, each row at the
-temperatures it names. Both configurations ended SIGNOFF PASS: otacore with DRC clean in
-Magic's full rules and KLayout's deck, LVS matched and the layout fault caught, vitaltrack
-with all 18 rows met and both circuit faults caught. The run took 17 min 54 s. The loop,
-gain, start-up, margin and headroom rows count both the code-16 run and the run at the code
-that the corner trims to, and the worst value over those runs is given with where it fell.
+Every figure below is from one `.ci/run` on commit e305479 in a clean clone, that is `signoff
+run` on signoff/otacore.toml and signoff/vitaltrack.toml, at the tt, slow (ss, 1.62 V, -40 C,
+res and cap high) and fast (ff, 1.98 V, 125 C, res and cap low) corners, each row at the
+temperatures it names. otacore ended SIGNOFF PASS, with DRC clean in Magic's full rules and
+KLayout's deck, LVS matched and the layout fault caught. vitaltrack passed all 26 rows of its
+spec check and caught its three circuit faults, ending SIGNOFF PASS. The run took 49 min 8 s of wall time and 268 CPU-minutes on 8 cores, while another run (make modes) shared the machine at a lower priority. The loop, gain, start-up, margin and headroom rows count both the
+code-16 run and the run at the code that the corner trims to, and the rows that a Q setting
+changes count each setting that their bench runs; the worst value is given with where it fell.
 
 The source column says what was simulated. "Extracted" is the drawn core from its Magic
 extraction (capacitance only), with the other blocks as schematics with estimated wire
@@ -179,43 +179,52 @@ is vitaltrack.model with its parameters from the block decks on the extracted co
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
-| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.985 MHz (highest 2.012) | tt (code 16) | extracted | met |
-| f0_drift, code held, -40 to 125 C | ±3 % | −0.67 % | slow, -40 C | extracted | met |
-| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −2.71 % | tt, -40 C | extracted | met |
-| q_factor | 1.8 to 2.2 | 2.013 (lowest 1.996) | fast, -40 C | extracted | met |
-| pm_tuning | ≥ 55 deg | 55.7 deg | fast, -40 C, code 16 | extracted | met |
-| pm_cmfb, every common-mode loop | ≥ 55 deg | 62.9 deg | fast, -40 C, code 4 | extracted | met |
-| startup, Vg within 1 % from every start | ≤ 20 µs | 16.0 µs | slow, -40 C | extracted | met |
-| idd | ≤ 330 µA | 245.2 µA | tt, 27 C | extracted | met |
-| ota_gain, OTA2 as V(LP)/V(BP) | ≥ 46 dB | 64.1 dB | slow, 125 C, code 26 | extracted | met |
-| core_gain (otacore configuration) | ≥ 46 dB | 64.6 dB | fast, 125 C | extracted | met |
-| function_tt, selectivity at code 16 | ≥ 15 dB | 17.3 dB | tt | extracted | met |
-| function, the same at every corner | ≥ 10 dB | 12.8 dB | slow | extracted | met |
-| model_f0, model against transistors | ±1 % | −0.20 % | fast, 125 C | model and extracted | met |
-| drift_stretch (stretch) | ±1.5 % | −0.67 % | slow, -40 C | extracted | met |
-| hd3_stretch (stretch), 100 mVpp output | ≤ −40 dBc | −46.8 dBc | slow, -40 C | model | met |
+| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 2.0202 MHz (lowest 1.9900) | tt (code 17) | extracted | met |
+| f0_drift, code held, -40 to 125 C | ±3 % | −0.61 % | slow, -40 C | extracted | met |
+| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | +2.08 % | tt, 125 C | extracted | met |
+| q_factor | 1.8 to 2.2 | 1.940 (highest 2.041) | slow, 125 C | extracted | met |
+| pm_tuning | ≥ 55 deg | 71.7 deg | fast, -40 C | extracted | met |
+| pm_cmfb, every common-mode loop, BP's in every Q | ≥ 55 deg | 60.6 deg | fast, -40 C | extracted | met |
+| startup, Vg and vgf within 1 % from every start | ≤ 20 µs | 16.97 µs | slow, 27 C | extracted | met |
+| idd | ≤ 330 µA | 270.6 µA | tt, 27 C | extracted | met |
+| ota_gain, OTA2 as V(LP)/V(BP), every Q | ≥ 46 dB | 64.8 dB | slow, 125 C | extracted | met |
+| core_gain (otacore configuration) | ≥ 46 dB | 65.0 dB | fast, 125 C | extracted | met |
+| function_tt, selectivity at code 16 | ≥ 15 dB | 17.2 dB | tt | extracted | met |
+| function, the same at every corner | ≥ 10 dB | 12.7 dB | slow | extracted | met |
+| model_f0, model against transistors, every Q | ±1 % | −0.14 % | slow, 27 C | model and extracted | met |
+| drift_stretch (stretch) | ±1.5 % | −0.61 % | slow, -40 C | extracted | met |
+| hd3_stretch (stretch), 100 mVpp output | ≤ −40 dBc | −44.9 dBc | slow, -40 C | model | met |
 | no_stuck_start (own row) | 0 | 0 | every corner | extracted | met |
-| trim_margin (own row), mean − 3 sigma of 30 samples | ≥ 1.1 % | 2.87 % | fast, 27 C | extracted | met |
+| trim_margin (own row), mean − 3 sigma of 30 samples | ≥ 1.1 % | 4.56 % | fast, 27 C | extracted | met |
 | pick_nearest (own row), design review R3.3 | 0 | 0 | every corner | extracted | met |
-| stack_margins (own row), every OTA device at rest | ≥ 50 mV | 51.4 mV | slow, 125 C, code 26 | schematic core | met |
-| lp_crest_pair (own row), OTA4's pair at the LP crest | ≥ 50 mV | 73.8 mV | fast, 125 C, code 4 | schematic core | met |
-| lp_crest_pfet (own row), OTA2's pfets at the LP crest | ≥ 50 mV | 103.6 mV | slow, -40 C, code 26 | schematic core | met |
+| stack_margins (own row), every OTA device at rest, every Q | ≥ 50 mV | 85.3 mV | fast, 125 C | schematic core | met |
+| lp_crest_pair (own row), OTA4's pair at the LP crest, Q = 2 and Q = 1 | ≥ 50 mV | 61.6 mV | fast, 125 C | schematic core | met |
+| lp_crest_pfet (own row), OTA2's pfets at the LP crest | ≥ 50 mV | 105.4 mV | slow, -40 C | schematic core | met |
+| loop_margin (own row), design review R7.1 | ≥ 62 deg | 71.7 deg | fast, -40 C, code 4 | extracted | met |
+| vglp_corner (own row), the tail low-pass | ≤ 125 kHz | 111.7 kHz | fast, -40 C | extracted | met |
+| vglp_offset (own row), DC drop across the low-pass | ≤ 26 µV | below 1 nV | every corner | extracted | met |
+| loop_noise (own row), the loop's noise on a tone over the own noise, Q = 2 | ≤ 1 | 0.64 | fast, 125 C | model | met |
+| q_mode1 (own row), Q at QSEL = 01 | 0.9 to 1.1 | 0.990 | slow, -40 C | extracted | met |
+| q_mode4 (own row), Q at QSEL = 10 | 3.6 to 4.4 | 4.293 (lowest 3.797) | fast, -40 C | extracted | met |
+| f0_qmodes (own row), f0 at Q = 1 and Q = 4, 27 C | 1.96 to 2.04 MHz | 2.0251 MHz (lowest 1.9801) | tt | extracted | met |
+| drift_qmodes (own row), Q = 1 and Q = 4 | ±3 % | −0.68 % | slow, -40 C | extracted | met |
 
-At tt and 27 C the trim picks code 16 and the filter's f0 is 1.985 MHz with Q 2.006. The
-tuning loop holds Vg at 0.588 V with a static error of 0.07 %. Over the 30 mismatch samples
-at tt, f0 at code 16 spreads 1.98 % sigma before trim, and after trim the error at -40 C is
-−0.56 % mean with 0.72 % sigma. The tuning loop's margin at fast, -40 C is the thinnest row:
-about 6 pF of tail gates and 190 fF of the core's wiring sit on Vg. The slow part now trims
-to code 26, where the model's law puts it nearest 2.00 MHz, and its tail keeps 51.4 mV at
-125 C.
+At tt and 27 C the trim picks code 17 and the filter's f0 is 2.020 MHz with Q 1.993; code 16
+gives 1.978 MHz, which `make typical` prints. The tuning loop holds Vg at 0.567 V and crosses
+over at 333 kHz with 77.6 deg, and the filter OTAs' tails follow it through the low-pass at
+87 kHz. The loop's gm noise puts 90 µV rms on a 100 mVpp tone at f0 (model), against the
+filter's own 152 µV; before the low-pass it put 190 µV. The thinnest rows are q_mode4 at fast,
+-40 C (4.293 against 4.4), because C2's lead resistor follows its film's corner while the
+OTAs' excess phase does not, and pm_cmfb at fast, -40 C.
 
-The model's own figures at every corner (f0 and Q against the transistors, HD3, output noise
-and the loop's share) are in the design notes, section Model, and the datasheet
-(`doc/datasheet.rst`) gives the IP's figures for its users.
+The model's own figures at every corner and in every Q setting (f0 and Q against the
+transistors, HD3, output noise and the loop's share) are in the design notes, section Model,
+and the datasheet (`doc/datasheet.rst`) gives the IP's figures for its users. The mode
+matrix (`make modes`) and the crossings are recorded in the design notes.
 
 The one open item is in `signoff/pending`: at the crossing of slow transistors with low
-resistors and capacitors, 125 C, code 16 (a state that such a part reaches only in the
-production sweep at 27 C), the tail keeps 17.1 mV against the 50 mV headroom rule.
+resistors and capacitors, 125 C, code 4, OTA4's input pair keeps 45.2 mV at the Q = 1 LP crest
+with a 100 mVpp tone at 1.4 MHz, against the 50 mV headroom rule (53.0 mV at Q = 2 there).
 `doc/design_review.rst` lists the faults found in the plan and how each is covered,
 `doc/failures.rst` the design failures met so far, and `doc/notes.rst` the budgets and the
 runs outside CI.
