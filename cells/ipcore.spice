@@ -29,7 +29,7 @@ xbuf bpp bpn outp outn ibias vdd vss buffer
 * and the Q settings keep their ratios of 2 and 1/2.
 xleadp bpp c2p vss sky130_fd_pr__res_high_po w=5.73 l=6.6 $ 450 Ohm, w0 R C2 equals the lift of 1/Q from the excess phase
 xleadn bpn c2n vss sky130_fd_pr__res_high_po w=5.73 l=6.6 $ 450 Ohm
-xc2p1 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05 $ four 1.77 pF units a side, 8 pF with the drawn core's wiring and the OTAs
+xc2p1 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05 $ four 1.76 pF units a side, 8.1 pF with the drawn core's wiring and the OTAs; C2/C1 and the lead resistor centre Q in every setting
 xc2p2 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
 xc2p3 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
 xc2p4 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
@@ -39,7 +39,7 @@ xc2n3 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
 xc2n4 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
 
 * C1, LOSSLESS INTEGRATOR
-xc1p lpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=27.15 $ one 1.85 pF unit, 2 pF with the drawn core's wiring and the OTAs
+xc1p lpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=27.15 $ one 1.70 pF unit, 2.15 pF with the drawn core's wiring and the OTAs
 xc1n lpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=27.15
 
 * REPLICA LOAD

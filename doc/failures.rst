@@ -144,6 +144,13 @@ Benches
   took figure names and deck titles that hold the word "error" for errors; it now matches
   whole words and skips the title line.
 
+- **Every deck failed with "Undefined parameter [qsel]"** once the board gained its Q pins
+  (pick deck, tt). ngspice took the parameter qsel for the subcircuit of the same name. The
+  parameter is qmode.
+- **tuneloop gave no figure after its Q = 1 run was added** (every corner). ngspice's reset
+  echoes the deck's title, which named the error amplifier, and the session's error check read
+  that as an error. The title now says erramp.
+
 Headroom
 --------
 

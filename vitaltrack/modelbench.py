@@ -111,8 +111,7 @@ class Core:
     def set(self, source, value):
         self.bench.session.command(f"alter {source} dc = {value:.9g}")
 
-    def set_qsel(self, qsel):
-        vdd = float(self.bench.op("vdd")[0])
+    def set_qsel(self, qsel, vdd):
         for bit in (0, 1):
             self.set(f"vqsel{bit}", vdd * ((qsel >> bit) & 1))
 
@@ -276,9 +275,9 @@ def main():
         loop, vg = core.loop(k, r_string, 2 / (Core.UNITS * g_out))
         gm_slope = core.log_slope(vg)
         for qsel in QSEL_DAMPING:
-            core.set_qsel(qsel)
+            core.set_qsel(qsel, run.vdd)
             admittance[qsel] = core.admittances()
-        core.set_qsel(0)
+        core.set_qsel(0, run.vdd)
         drive, current = core.transfer_curve()
         noise_frequency, ota_noise = core.input_noise()
         loop_mid, _ = core.loop(k_mid, r_string, loop.r_out)
