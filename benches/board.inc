@@ -1,6 +1,9 @@
 * The IP's surroundings on the sensor chip: the bandgap through 1 kOhm, the bias current with
 * 10 MOhm beside it, 5 pF pads, the VCM pin's allowed load, static trim levels and tones from the VCM pin.
-* Parameters: vdd, vref, start (share of vdd at t = 0), ramp, codea, codeb, tcode, qmode, acmag, a05, a2, a8, a14.
+* Parameters: vdd, vref, start (share of vdd at t = 0), ramp, codea, codeb, tcode, qmode, fmode, pdmode,
+* acmag, a05, a2, a8, a14, and the mode changes of a transient: QSEL to qnext at tq, FSEL to fnext at tf,
+* PD up at tpdon and down at twake (10 ns edges), with the bias source off while PD is up if srcoff = 1
+* (100 ns edges). Each time lies after ramp, and tpdon before twake.
 .func bit(c, d) {floor(c/d) - 2*floor(c/(2*d))}
 
 * SUPPLY, REFERENCE AND BIAS
@@ -8,8 +11,9 @@ vvdd vdd 0 dc {vdd} pwl(0 {start*vdd} {ramp} {vdd})
 vvref vref_source 0 dc {vref}
 rvref vref_source vref 1k
 vbias_rail bias_rail 0 dc {vdd} pwl(0 {start*vdd} {ramp} {vdd})
-iibias bias_rail ibias dc 10u
-ribias bias_rail ibias 10meg
+iibias bias_rail ibias_source dc {10u - 10u*srcoff*pdmode} pwl(0 {10u - 10u*srcoff*pdmode} {tpdon} {10u - 10u*srcoff*pdmode} {tpdon+100n} {10u - 10u*srcoff} {twake} {10u - 10u*srcoff} {twake+100n} 10u)
+ribias bias_rail ibias_source 10meg
+vibias ibias_source ibias dc 0 $ reads the pin's current
 
 * TRIM PINS
 vtrim0 trim0_source 0 dc {vdd*bit(codea, 1)} pwl(0 {start*vdd*bit(codea, 1)} {ramp} {vdd*bit(codea, 1)} {tcode} {vdd*bit(codea, 1)} {tcode+2n} {vdd*bit(codeb, 1)})
@@ -24,10 +28,16 @@ rtrim3 trim3_source trim3 1k
 rtrim4 trim4_source trim4 1k
 
 * Q SETTING PINS
-vqsel0 qsel0_source 0 dc {vdd*bit(qmode, 1)} pwl(0 {start*vdd*bit(qmode, 1)} {ramp} {vdd*bit(qmode, 1)})
-vqsel1 qsel1_source 0 dc {vdd*bit(qmode, 2)} pwl(0 {start*vdd*bit(qmode, 2)} {ramp} {vdd*bit(qmode, 2)})
+vqsel0 qsel0_source 0 dc {vdd*bit(qmode, 1)} pwl(0 {start*vdd*bit(qmode, 1)} {ramp} {vdd*bit(qmode, 1)} {tq} {vdd*bit(qmode, 1)} {tq+10n} {vdd*bit(qnext, 1)})
+vqsel1 qsel1_source 0 dc {vdd*bit(qmode, 2)} pwl(0 {start*vdd*bit(qmode, 2)} {ramp} {vdd*bit(qmode, 2)} {tq} {vdd*bit(qmode, 2)} {tq+10n} {vdd*bit(qnext, 2)})
 rqsel0 qsel0_source qsel0 1k
 rqsel1 qsel1_source qsel1 1k
+
+* CENTRE FREQUENCY AND POWER-DOWN PINS
+vfsel fsel_source 0 dc {vdd*fmode} pwl(0 {start*vdd*fmode} {ramp} {vdd*fmode} {tf} {vdd*fmode} {tf+10n} {vdd*fnext})
+vpd pd_source 0 dc {vdd*pdmode} pwl(0 {start*vdd*pdmode} {ramp} {vdd*pdmode} {tpdon} {vdd*pdmode} {tpdon+10n} {vdd} {twake} {vdd} {twake+10n} 0)
+rfsel fsel_source fsel 1k
+rpd pd_source pd 1k
 
 * PADS AND THE VCM PIN'S ALLOWED LOAD
 cpadp outp 0 5p

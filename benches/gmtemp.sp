@@ -19,8 +19,8 @@ vtrim2 trim2 0 dc 0
 vtrim3 trim3 0 dc 0
 
 * LOOP
-xbias ibias vcm vg vbn vbp vdd 0 bias
-xref vref trim0 trim1 trim2 trim3 trim4 vcm sp sn tp tn vdd 0 refnet
+xbias ibias nbg vcm vg vbn vbp 0 vdd 0 bias
+xref vref trim0 trim1 trim2 trim3 trim4 0 vcm sp sn tp tn vdd 0 refnet
 xreplica1 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
 xreplica2 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
 xreplica3 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
@@ -28,7 +28,7 @@ xreplica4 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
 xreplica5 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
 xreplica6 sp sn op on cmrep cmrep vcm vg vbn vbp vdd 0 ota
 xrref op on 0 rref
-xerr op on tp tn vg ibias vdd 0 erramp
+xerr op on tp tn vg nbg 0 vdd 0 erramp
 xcrp1 op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xcrp2 op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xcrp3 op 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31

@@ -1,11 +1,12 @@
 * job: the whole IP from power-up, tones at 0.5, 2 and 8 MHz, trim at code 16
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=0 ramp=1u codea=16 codeb=16 tcode=1 qmode=0 acmag=0
+.param start=0 ramp=1u codea=16 codeb=16 tcode=1 qmode=0 fmode=0 pdmode=0 acmag=0
 .param a05=12.5m a2=12.5m a8=12.5m a14=0
+.param qnext=0 tq=1 fnext=0 tf=1 tpdon=1 twake=2 srcoff=0
 .include board.inc
 .include ../cells/vitaltrack.spice
 
-xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 vdd 0 vitaltrack
+xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 fsel pd vdd 0 vitaltrack
 
 .control
 set num_threads=1

@@ -1,11 +1,12 @@
 * tuneloop: gain of the gm tuning loop, opened between the erramp output and the tail gates
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 qmode=0 acmag=0
+.param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 qmode=0 fmode=0 pdmode=0 acmag=0
 .param a05=0 a2=0 a8=0 a14=0
+.param qnext=0 tq=1 fnext=0 tf=1 tpdon=1 twake=2 srcoff=0
 .include board.inc
 .include ../cells/ipcore.spice
 
-xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 vdd 0
+xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 fsel pd vdd 0
 + vgo vg cmbp cmbp cmlp cmlp cmrep cmrep ipcore
 
 * INJECTION (Middlebrook): voltage in series, then current into the driver side

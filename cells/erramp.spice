@@ -1,4 +1,4 @@
-.subckt erramp op on tp tn vg nbias vdd vss
+.subckt erramp op on tp tn vg nbias pd vdd vss
 
 * TAILS
 xtailo1 sinko vtail vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ four units a tail, 3.7 uA, area for tail matching
@@ -33,6 +33,10 @@ xdegref1 vdd degref1 vss sky130_fd_pr__res_high_po w=3 l=184 $ four fold resisto
 xdegref2 degref1 degref2 vss sky130_fd_pr__res_high_po w=3 l=184
 xdegref3 degref2 degref3 vss sky130_fd_pr__res_high_po w=3 l=184
 xdegref4 degref3 degref vss sky130_fd_pr__res_high_po w=3 l=184
+* At the wake the fold sources' gates start at vdd, and the 1.3 uA sink alone would need 10 us to
+* bring their 30 pF down. This pfet takes them to within a threshold of vps at once; at rest the two
+* nodes are within 20 mV of each other, so it is off.
+xkickf vss vps vpf vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on only while vpf sits a threshold above vps; strong, for some 30 pF
 
 * INPUT PAIRS
 * Each pair sits in its own isolated p-well with the body on its tail, so that both pairs
@@ -83,6 +87,17 @@ xcc3 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc4 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc5 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
+* POWER-DOWN
+* nbias is already at vss; every pfet gate goes to vdd and every nfet bias gate to vss, so no node
+* is left to leakage. Vg itself is held outside, with the IP's other nodes.
+xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level, l=0.5 against hot leakage
+xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffps vps pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail, output and cascode sources off
+xoffpc vpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet cascodes off
+xoffpf vpf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold sources off
+xofft vtail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tails off
+xoffnc vnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet cascodes off
+
 * WIRE LOADS
 cw_sinko sinko vss 3f $ four tail units
 cw_sinkt sinkt vss 3f $ four tail units
@@ -110,4 +125,5 @@ cw_vnc vnc vss 3f
 cw_vtail vtail vss 6f $ to nine gates
 cw_lsense lsense vss 2f
 cw_lexcess lexcess vss 2f
+cw_pdb pdb vss 3f
 .ends

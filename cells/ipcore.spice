@@ -6,23 +6,25 @@
 .include buffer.spice
 .include vcmbuf.spice
 .include vglp.spice
+.include fbank.spice
+.include pdhold.spice
 
-.subckt ipcore inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 vdd vss
+.subckt ipcore inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 fsel pd vdd vss
 + vgo vg cmo_bp cmi_bp cmo_lp cmi_lp cmo_rep cmi_rep
 * Every feedback loop leaves this cell as a pair of ports (driver, load) and is closed in vitaltrack,
 * so a bench can open any one of them for its loop gain.
 
 * BIAS AND REFERENCES
-xbias ibias vcmref vgf vbn vbp vdd vss bias
-xref vref trim0 trim1 trim2 trim3 trim4 vcmref sp sn tp tn vdd vss refnet
-xvcm vcmref vcm ibias vdd vss vcmbuf
+xbias ibias nbg vcmref vgf vbn vbp pd vdd vss bias
+xref vref trim0 trim1 trim2 trim3 trim4 pd vcmref sp sn tp tn vdd vss refnet
+xvcm vcmref vcm nbg vdd vss vcmbuf
 
 * FILTER AND REPLICA
 xcore inp inn bpp bpn lpp lpn sp sn op on vcmref vg vgf vbn vbp cmo_bp cmi_bp cmo_lp cmi_lp cmo_rep cmi_rep qsel0 qsel1 vdd vss otacore
 xlp vg vgf vss vglp
 xrref op on vss rref
-xerr op on tp tn vgo ibias vdd vss erramp
-xbuf bpp bpn outp outn ibias vdd vss buffer
+xerr op on tp tn vgo nbg pd vdd vss erramp
+xbuf bpp bpn outp outn nbg vdd vss buffer
 
 * C2, DAMPED INTEGRATOR
 * The lead resistor cancels the phase lag of the OTAs at f0, so Q follows the damping's gm alone
@@ -57,6 +59,14 @@ xcrn4 on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xcrn5 on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xcrn6 on vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
+* FSEL BANK
+* At FSEL = 1 it doubles BP's and LP's whole capacitance: f0 halves and Q stays.
+xbank bpp bpn lpp lpn fsel vdd vss fbank
+
+* POWER-DOWN
+* Vg is held at the loop's driver, so a bench that opens the loop still finds it held.
+xhold pd vgo bpp bpn outp outn vcm cmo_bp cmo_lp cmo_rep vdd vss pdhold
+
 * WIRE LOADS
 cw_bpp bpp vss 30f $ core to MIM array and buffer
 cw_bpn bpn vss 30f
@@ -75,10 +85,13 @@ cw_vg vg vss 20f
 cw_vgf vgf vss 20f $ low-pass to the core
 cw_qsel0 qsel0 vss 10f
 cw_qsel1 qsel1 vss 10f
+cw_fsel fsel vss 10f
+cw_pd pd vss 20f $ to five cells
 cw_vgo vgo vss 5f
 cw_vbn vbn vss 15f
 cw_vbp vbp vss 15f
 cw_ibias ibias vss 10f
+cw_nbg nbg vss 30f $ bias to the mirrors of four cells
 cw_cmo_bp cmo_bp vss 5f
 cw_cmo_lp cmo_lp vss 5f
 cw_cmo_rep cmo_rep vss 5f

@@ -12,6 +12,7 @@ from .response import f0_and_q
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP = "ac dec 100 600k 7meg"
+SWEEP_1MHZ = "ac dec 100 300k 3.5meg"  # the same span about 1.00 MHz, for FSEL = 1
 QSEL_Q = {0: 2.0, 1: 1.0, 2: 4.0, 3: 2.0}
 
 
@@ -20,10 +21,11 @@ def write_deck(path, preamble, netlist=ROOT / "cells/vitaltrack.spice", top="vit
     lines = [
         "* vitaltrack on its board",
         *preamble,
-        ".param start=1 ramp=1n codea=16 codeb=16 tcode=1 qmode=0 acmag=0.5 a05=0 a2=0 a8=0 a14=0",
+        ".param start=1 ramp=1n codea=16 codeb=16 tcode=1 qmode=0 fmode=0 pdmode=0 acmag=0.5 a05=0 a2=0 a8=0 a14=0",
+        ".param qnext=0 tq=1 fnext=0 tf=1 tpdon=1 twake=2 srcoff=0",
         f'.include "{ROOT / "benches/board.inc"}"',
         f'.include "{netlist}"',
-        f"xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 vdd 0 {top}",
+        f"xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 fsel pd vdd 0 {top}",
         ".end",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -77,6 +79,7 @@ class Run:
 class Board:
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
+        self.span = SWEEP
 
     def set_pin(self, source, level):
         """A static pin at 0 or 1. The pwl is set too, because an operating point that falls back to
@@ -96,12 +99,19 @@ class Board:
         for bit in (0, 1):
             self.set_pin(f"vqsel{bit}", (qsel >> bit) & 1)
 
+    def set_fsel(self, fsel):
+        """FSEL: 0 gives 2.00 MHz, 1 gives 1.00 MHz; the sweep follows."""
+        if fsel not in (0, 1):
+            raise ValueError(f"FSEL {fsel!r} is not 0 or 1")
+        self.set_pin("vfsel", fsel)
+        self.span = SWEEP_1MHZ if fsel else SWEEP
+
     def set_temperature(self, celsius):
         self.session.command(f"option temp = {celsius}")
 
     def sweep(self):
         """(frequency, |V(outp, outn) / V(inp, inn)|) of one AC sweep."""
-        self.session.command(SWEEP)
+        self.session.command(self.span)
         frequency = self.session.vector("frequency").real
         output = self.session.vector("outp") - self.session.vector("outn")
         source = self.session.vector("inp") - self.session.vector("inn")
@@ -115,9 +125,12 @@ class Board:
         """The production step: a sweep at code 16 and 27 C, written as the test floor's file,
         and the trim procedure run on that file.
 
-        Returns (f0 at code 16, code, clamped), and leaves the board at 27 C and code 16.
+        Returns (f0 at code 16, code, clamped), and leaves the board at 27 C and code 16, with
+        FSEL = 0 and QSEL at Q = 2.
         """
         self.set_temperature(trim.PICK_TEMP)
+        self.set_qsel(0)
+        self.set_fsel(0)
         self.set_code(trim.MID_CODE)
         path = Path(folder) / "sweep_code16.csv"
         trim.write_sweep(path, *self.sweep())

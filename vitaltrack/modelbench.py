@@ -22,8 +22,8 @@ AC_SWEEP = "dec 20 1k 100meg"
 OUTPUT_CONDUCTANCE_SWEEP = "lin 1 1k 1k"  # the first point of AC_SWEEP
 OUTPUT_VPP = 0.1  # the specification's HD3 condition, differential
 LOOP_NOISE_SWEEP = "dec 5 1k 10meg"  # the sidebands of gm noise above 3 MHz reach the output at 2 % or less
-EXCESS_PHASE_HZ = 2e6
-LEAD_SPAN_HZ = (1e6, 4e6)  # the edges of the widest response, at Q = 1
+EXCESS_PHASE_HZ = {0: 2e6, 1: 1e6}  # FSEL and the f0 at which each mode's parameters are read
+LEAD_SPAN_HZ = (1e6, 4e6)  # the edges of the widest response, at Q = 1, at 2.00 MHz; half at 1.00 MHz
 LOAD_NODES = ("bpp", "bpn", "lpp", "lpn", "outp", "outn")
 LEAD_NODES = ("c2p", "c2n")  # C2 behind its lead resistors
 CURVE_SPAN = 0.25  # differential input, either side of zero
@@ -130,7 +130,7 @@ class Core:
     def lock(self, wanted):
         """Vg at which the replica's G(V_S) is the wanted value: a coarse sweep, then secant steps."""
         session = self.bench.session
-        session.command("dc vvg 0.3 1.3 0.01")
+        session.command("dc vvg 0.3 1.3 0.02")
         vg = self.bench.vector("v-sweep").real
         gm = 2 * self.replica_current() / self.step
         above = np.nonzero(gm >= wanted)[0]
@@ -203,10 +203,10 @@ class Core:
         return frequency, density
 
 
-def loads(bench, vcm):
-    """Half-circuit admittance of BP's and LP's loads (MIM, wiring, buffer input), the buffer's
-    response and its output noise."""
-    bench.load("loads", vcm=vcm)
+def loads(bench, vcm, bank):
+    """Half-circuit admittance of BP's and LP's loads (MIM, wiring, buffer input, the FSEL bank switched
+    by bank), the buffer's response and its output noise."""
+    bench.load("loads", vcm=vcm, bank=bank)
     bench.session.command(f"ac {AC_SWEEP}")
     frequency = bench.vector("frequency").real
     # a branch current flows from the loads into the drive
@@ -237,6 +237,39 @@ def at(frequency, values, wanted):
 
 QSEL_DAMPING = {0: 1.0, 1: 2.0, 2: 0.5}  # QSEL and the damping OTA's size in units of gm
 QSEL_NAMES = {0: "", 1: "_q1", 2: "_q4"}  # suffix of each setting's figures
+FSEL_NAMES = {0: "", 1: "_1mhz"}
+MODES = [(fsel, qsel) for fsel in FSEL_NAMES for qsel in QSEL_DAMPING]
+
+
+def biquad_at(fsel, qsel, admittance, load, loop):
+    """The model's biquad of one mode, its parameters read at that mode's f0."""
+    f_read = EXCESS_PHASE_HZ[fsel]
+    omega = 2 * math.pi * f_read
+    frequency, _, y_lb, y_bl, y_ll = admittance[0]
+    load_frequency, y_bp_loads, y_lp_loads, buffer = load[fsel][:4]
+    gm_core = at(frequency, (y_bl - y_lb) / 2, f_read)
+    cross = -at(frequency, (y_bl + y_lb) / 2, f_read).imag / omega
+    core_lp = at(frequency, y_ll, f_read)
+    loads_bp, loads_lp = at(load_frequency, y_bp_loads, f_read), at(load_frequency, y_lp_loads, f_read)
+    buffer_f0 = at(load_frequency, buffer, f_read)
+    scale = f_read / EXCESS_PHASE_HZ[0]
+    lead = lead_term(load_frequency, y_bp_loads, LEAD_SPAN_HZ[0] * scale, LEAD_SPAN_HZ[1] * scale)
+    damping = QSEL_DAMPING[qsel]
+    # BP's own admittance is the core's less the damping units' gm
+    core_bp = at(admittance[qsel][0], admittance[qsel][1], f_read) - damping * gm_core
+    return model.Biquad(
+        gm=model.loop_gm(loop),
+        c_bp=(core_bp.imag + loads_bp.imag) / omega,
+        c_lp=(core_lp.imag + loads_lp.imag) / omega,
+        c_cross=cross,
+        g_bp=core_bp.real + loads_bp.real - lead * omega ** 2,
+        g_lp=core_lp.real + loads_lp.real,
+        delay=-math.atan2(gm_core.imag, gm_core.real) / omega,
+        buffer_gain=abs(buffer[0]),
+        buffer_pole_hz=f_read / math.tan(-math.atan2(buffer_f0.imag, buffer_f0.real)),
+        damping=damping,
+        lead=lead,
+    ), gm_core
 
 
 def main():
@@ -244,7 +277,7 @@ def main():
     folder, temperature, preamble = run.folder, run.temperature, run.preamble
     board = run.board()
     session = board.session
-    transistors, admittance = {}, {}
+    transistors, admittance, load = {}, {}, {}
     try:
         (folder / "ipcore_loads.spice").write_text(ipcore_loads())
         preamble.append(f'.include "{folder / "ipcore_loads.spice"}"')
@@ -254,9 +287,11 @@ def main():
         _, code, _ = board.production_pick(folder)
         board.set_code(code)
         board.set_temperature(temperature)
-        for qsel in QSEL_DAMPING:
+        for fsel, qsel in MODES:
+            board.set_fsel(fsel)
             board.set_qsel(qsel)
-            transistors[qsel] = board.response()
+            transistors[fsel, qsel] = board.response()
+        board.set_fsel(0)
         board.set_qsel(0)
         bench = Bench(session, folder, preamble)
         vg_ip, = bench.op("xdut.vg")
@@ -281,45 +316,26 @@ def main():
         drive, current = core.transfer_curve()
         noise_frequency, ota_noise = core.input_noise()
         loop_mid, _ = core.loop(k_mid, r_string, loop.r_out)
-        load_frequency, y_bp_loads, y_lp_loads, buffer, buffer_noise_frequency, buffer_noise = loads(bench, vcm)
+        for fsel in FSEL_NAMES:
+            load[fsel] = loads(bench, vcm, fsel)
     except (SimulationError, ValueError, OSError) as error:
         sys.exit(f"model bench: {error}")
 
     # PARAMETERS
-    omega = 2 * math.pi * EXCESS_PHASE_HZ
-    frequency, y_bb, y_lb, y_bl, y_ll = admittance[0]
-    gm_2mhz = at(frequency, (y_bl - y_lb) / 2, EXCESS_PHASE_HZ)
-    cross = -at(frequency, (y_bl + y_lb) / 2, EXCESS_PHASE_HZ).imag / omega
-    core_lp = at(frequency, y_ll, EXCESS_PHASE_HZ)
-    loads_bp, loads_lp = at(load_frequency, y_bp_loads, EXCESS_PHASE_HZ), at(load_frequency, y_lp_loads, EXCESS_PHASE_HZ)
-    buffer_2mhz = at(load_frequency, buffer, EXCESS_PHASE_HZ)
-    lead = lead_term(load_frequency, y_bp_loads)
-    biquads = {}
-    for qsel, damping in QSEL_DAMPING.items():
-        # BP's own admittance is the core's less the damping units' gm
-        core_bp = at(admittance[qsel][0], admittance[qsel][1], EXCESS_PHASE_HZ) - damping * gm_2mhz
-        biquads[qsel] = model.Biquad(
-            gm=model.loop_gm(loop),
-            c_bp=(core_bp.imag + loads_bp.imag) / omega,
-            c_lp=(core_lp.imag + loads_lp.imag) / omega,
-            c_cross=cross,
-            g_bp=core_bp.real + loads_bp.real - lead * omega ** 2,
-            g_lp=core_lp.real + loads_lp.real,
-            delay=-math.atan2(gm_2mhz.imag, gm_2mhz.real) / omega,
-            buffer_gain=abs(buffer[0]),
-            buffer_pole_hz=EXCESS_PHASE_HZ / math.tan(-math.atan2(buffer_2mhz.imag, buffer_2mhz.real)),
-            damping=damping,
-            lead=lead,
-        )
-    biquad = biquads[0]
+    biquads, gm_core = {}, {}
+    for fsel, qsel in MODES:
+        biquads[fsel, qsel], gm_core[fsel] = biquad_at(fsel, qsel, admittance, load, loop)
+    biquad = biquads[0, 0]
     try:
-        centres = {qsel: model.centre(each) for qsel, each in biquads.items()}
-        hd3 = model.hd3(biquad, drive, current, centres[0][0], OUTPUT_VPP)
+        centres = {mode: model.centre(each, model.SWEEP_HZ * EXCESS_PHASE_HZ[mode[0]] / EXCESS_PHASE_HZ[0])
+                   for mode, each in biquads.items()}
+        hd3 = {mode: model.hd3(each, drive, current, centres[mode][0], OUTPUT_VPP) for mode, each in biquads.items()}
     except ValueError as error:
         sys.exit(f"model bench: {error}")
     band = (noise_frequency >= model.NOISE_BAND_HZ[0]) & (noise_frequency <= model.NOISE_BAND_HZ[1])
     loop_band = vg_frequency >= model.NOISE_BAND_HZ[0]
     gm_noise = gm_slope ** 2 * vg_noise[loop_band]
+    omega = 2 * math.pi * EXCESS_PHASE_HZ[0]
 
     print(f"code = {code}")
     print(f"k = {k:.6f}")
@@ -330,7 +346,7 @@ def main():
     print(f"step_error_pct = {loop.step_error * 100:.4f}")
     print(f"step_error_mid_pct = {loop_mid.step_error * 100:.4f}")
     print(f"gm_us = {biquad.gm * 1e6:.4f}")
-    print(f"gm_core_us = {gm_2mhz.real * 1e6:.4f}")
+    print(f"gm_core_us = {gm_core[0].real * 1e6:.4f}")
     print(f"ota_gain_db = {20 * math.log10(biquad.gm / g_out):.2f}")
     print(f"c_bp_pf = {biquad.c_bp * 1e12:.5f}")
     print(f"c_lp_pf = {biquad.c_lp * 1e12:.5f}")
@@ -342,15 +358,17 @@ def main():
     print(f"f0_ideal_mhz = {model.ideal_f0(biquad) / 1e6:.6f}")
     print(f"gm_offset_sigma_pct = {model.gm_error_sigma(OFFSET_BUDGET_V, step) * 100:.3f}")
     print(f"gm_noise_ppm = {model.integrated(vg_frequency[loop_band], gm_noise) * 1e6:.3f}")
-    for qsel, each in biquads.items():
-        name = QSEL_NAMES[qsel]
-        (f0_model, q_model, _), (f0_ip, q_ip, _) = centres[qsel], transistors[qsel]
+    for (fsel, qsel), each in biquads.items():
+        name = FSEL_NAMES[fsel] + QSEL_NAMES[qsel]
+        (f0_model, q_model, _), (f0_ip, q_ip, _) = centres[fsel, qsel], transistors[fsel, qsel]
+        _, _, _, _, buffer_noise_frequency, buffer_noise = load[fsel]
         density = model.output_noise_density(each, noise_frequency[band], ota_noise[band],
                                              np.interp(noise_frequency[band], buffer_noise_frequency, buffer_noise))
         print(f"c_bp{name}_pf = {each.c_bp * 1e12:.5f}")
+        print(f"c_lp{name}_pf = {each.c_lp * 1e12:.5f}")
         print(f"f0_model{name}_mhz = {f0_model / 1e6:.6f}")
         print(f"f0_ip{name}_mhz = {f0_ip / 1e6:.6f}")
-        print(f"f0_err_pct = {(f0_model / f0_ip - 1) * 100:.4f}")
+        print(f"f0{FSEL_NAMES[fsel]}_err_pct = {(f0_model / f0_ip - 1) * 100:.4f}")
         print(f"q_model{name} = {q_model:.5f}")
         print(f"q_ip{name} = {q_ip:.5f}")
         print(f"q_err{name}_pct = {(q_model / q_ip - 1) * 100:.4f}")
@@ -359,7 +377,7 @@ def main():
         print(f"noise{name}_uv = {own_noise * 1e6:.3f}")
         print(f"loop_noise{name}_uv = {loop_noise * 1e6:.4f}")
         print(f"loop_noise_ratio{name} = {loop_noise / own_noise:.4f}")
-    print(f"hd3_dbc = {hd3:.2f}")
+        print(f"hd3{name}_dbc = {hd3[fsel, qsel]:.2f}")
 
 
 if __name__ == "__main__":

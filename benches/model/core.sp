@@ -5,7 +5,7 @@
 
 vvdd vdd 0 dc {vdd}
 iibias vdd ibias dc 10u
-xbias ibias vcmn vg vbn vbp vdd 0 bias
+xbias ibias nbg vcmn vg vbn vbp 0 vdd 0 bias
 vvcm vcmn 0 dc {vcm}
 vvg vg 0 dc {vgate}
 

@@ -1,9 +1,12 @@
-* model block: the output buffers into the 5 pF pads, and the MIM and wiring loads of BP and LP
-.param vcm=0.9
+* model block: the output buffers into the 5 pF pads, and the MIM and wiring loads of BP and LP, with the
+* FSEL bank switched by bank
+.param vcm=0.9 bank=0
+.include ../../cells/fbank.spice
+.include ../../cells/pdhold.spice
 
 vvdd vdd 0 dc {vdd}
 iibias vdd ibias dc 10u
-xbias ibias vcmn vg vbn vbp vdd 0 bias
+xbias ibias nbg vcmn vg vbn vbp 0 vdd 0 bias
 vvcm vcmn 0 dc {vcm}
 vvg vg 0 dc 0.6
 
@@ -14,8 +17,13 @@ vdlp dlp 0 dc 0 ac 1
 elpp lpp vcmn dlp 0 0.5
 elpn lpn vcmn dlp 0 -0.5
 
-xbuf bpp bpn outp outn ibias vdd 0 buffer
+xbuf bpp bpn outp outn nbg vdd 0 buffer
 xloads bpp bpn lpp lpn outp outn 0 ipcore_loads
+vfsel fsel 0 dc {bank*vdd}
+xbank bpp bpn lpp lpn fsel vdd 0 fbank
+* the power-down holds' junctions, released
+xhold 0 vgh bpp bpn outp outn vcmn cmh_bp cmh_lp cmh_rep vdd 0 pdhold
+rvgh vgh 0 1meg
 cpadp outp 0 5p
 cpadn outn 0 5p
 .end

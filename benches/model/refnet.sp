@@ -11,5 +11,5 @@ vtrim2 trim2 0 dc {vdd*bit(code, 4)}
 vtrim3 trim3 0 dc {vdd*bit(code, 8)}
 vtrim4 trim4 0 dc {vdd*bit(code, 16)}
 
-xref vref trim0 trim1 trim2 trim3 trim4 vcm sp sn tp tn vdd 0 refnet
+xref vref trim0 trim1 trim2 trim3 trim4 0 vcm sp sn tp tn vdd 0 refnet
 .end
