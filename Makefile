@@ -74,13 +74,19 @@ crossings:
 		--corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings \
 		| tee build/crossings.log
 
-# the mode matrix: every bench that a Q setting changes, with QSEL held at Q = 1 and at Q = 4 from
-# power-up, at every corner and temperature, into build/modes (CI judges Q = 2 and the settings'
-# own loops; the qmodes bench gives f0 and Q)
+# the mode matrix, into build/modes: every bench that a Q setting changes, with QSEL held at Q = 1 and at
+# Q = 4 from power-up; every bench that FSEL changes (the common-mode loops, start-up and wake) at
+# 1.00 MHz in every Q setting; the mode-change transient; f0 and Q in every mode.
+# Every corner and temperature. CI judges Q = 2 at 2.00 MHz, the settings' own loops, f0 and Q.
 MODE_BENCHES := tuneloop cmfbloop startup headroom margins ota supply job
+FSEL_BENCHES := cmfbloop startup
 modes: gds
 	mkdir -p build && signoff sim signoff/vitaltrack.toml $(MODE_BENCHES) --samples 0 \
 		--corner tt,slow,fast --at temp=-40,27,125 --at qmode=1,2 --out build/modes | tee build/modes.log
+	signoff sim signoff/vitaltrack.toml $(FSEL_BENCHES) --samples 0 --corner tt,slow,fast \
+		--at temp=-40,27,125 --at fmode=1 --at qmode=0,1,2 --out build/modes_fsel | tee -a build/modes.log
+	signoff sim signoff/vitaltrack.toml modechange --samples 0 --corner tt,slow,fast \
+		--at temp=-40,27,125 --out build/modes_change | tee -a build/modes.log
 	signoff sim signoff/vitaltrack.toml qmodes --samples 0 --corner tt,slow,fast \
 		--at temp=-40,0,27,85,125 --out build/modes_f0 | tee -a build/modes.log
 

@@ -20,25 +20,37 @@ iinject_rep 0 cmo_rep dc 0 ac 0
 .control
 set num_threads=1
 * Every loop at Q = 2, then the BP loop at Q = 1 and Q = 4, since the Q setting changes only the
-* halves that drive BP
-foreach qmode 0 1 2
+* halves that drive BP, then the BP and LP loops at 1.00 MHz (setting 3: FSEL = 1, Q = 2), since the
+* FSEL bank doubles their nodes' capacitance
+foreach setting 0 1 2 3
   set loops = ( bp lp rep )
-  if $qmode gt 0
-    alterparam qmode=$qmode
-    reset
+  if $setting gt 0
     set loops = ( bp )
+  end
+  if $setting lt 3
+    set qmode = $setting
+    set fmode = 0
+  else
+    set qmode = 0
+    set fmode = 1
+    set loops = ( bp lp )
+  end
+  if $setting gt 0
+    alterparam qmode=$qmode
+    alterparam fmode=$fmode
+    reset
   end
   op
   foreach loopname $loops
     alter vinject_$loopname acmag = 1
     alter iinject_$loopname acmag = 0
-    ac dec 40 1k 1g
+    ac dec 20 10k 200meg
     let driver1 = v(cmo_$loopname)
     let load1 = v(cmi_$loopname)
     set first = $curplot
     alter vinject_$loopname acmag = 0
     alter iinject_$loopname acmag = 1
-    ac dec 40 1k 1g
+    ac dec 20 10k 200meg
     let into_load = -i(vinject_$loopname)
     let into_driver = 1 - into_load
     let tv = -{$first}.driver1/{$first}.load1
@@ -49,7 +61,7 @@ foreach qmode 0 1 2
     meas ac crossover_hz when loop_mag=1 fall=1
     meas ac crossing_phase find loop_phase at=crossover_hz
     let pm_deg = 180 + crossing_phase
-    echo loop $loopname qsel $qmode
+    echo loop $loopname qsel $qmode fsel $fmode
     print crossover_hz pm_deg
     alter iinject_$loopname acmag = 0
   end

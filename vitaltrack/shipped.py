@@ -56,8 +56,9 @@ def main():
         sys.exit("usage: python -m vitaltrack.shipped DECK [--schematic CELL]")
     source = (ROOT / arguments[0]).resolve()
     run = Run("shipped")
-    # the mode matrix sets QSEL from signoff's parameter; the pick stays in Q = 2
-    setting = {"qmode": int(float(os.environ["SIGNOFF_QMODE"]))} if "SIGNOFF_QMODE" in os.environ else {}
+    # the mode matrix sets QSEL and FSEL from signoff's parameters; the pick stays in Q = 2 at 2.00 MHz
+    setting = {name: int(float(os.environ[f"SIGNOFF_{name.upper()}"]))
+               for name in ("qmode", "fmode") if f"SIGNOFF_{name.upper()}" in os.environ}
     folder, header, netlist, preamble = run.folder, run.header, run.netlist, run.preamble
     board = run.board()
     session = board.session
