@@ -40,7 +40,6 @@ foreach setting 0 1 2 3
     alterparam fmode=$fmode
     reset
   end
-  op
   foreach loopname $loops
     alter vinject_$loopname acmag = 1
     alter iinject_$loopname acmag = 0

@@ -266,6 +266,42 @@ Q settings
   measured from the loads deck between 1 and 4 MHz), and f0 agrees within 0.12 % in every
   setting.
 
+FSEL bank and power-down
+------------------------
+
+- **The FSEL bank's own lead resistor over-damped the 1.00 MHz setting** (whole IP, schematic
+  core, tt, 27 C, code 16). The bank first had a 415 Ohm resistor in series, so that with its
+  switch it matched C2's 450 Ohm lead. Q at FSEL = 1 fell 3.5 % below FSEL = 0's at Q = 2 and
+  5.1 % at Q = 4: the OTAs' excess phase at 1 MHz is less than half of its lift at 2 MHz, and
+  C2's own lead already covers it there. Fixed by removing the bank's resistor: on the drawn
+  core's extraction Q at FSEL = 1 then sat -0.34 %, -1.07 % and +0.05 % from FSEL = 0's at
+  Q = 2, 1 and 4 (tt, 27 C, code 16).
+- **The bank's first size left f0 at 0.5045 of its 2.00 MHz value** (extracted core, tt,
+  27 C). It had been sized on the schematic core, whose estimated wiring is lighter. Fixed by
+  sizing it on the extraction: C2 units w=31 l=33 and C1 w=31 l=34.8 give 0.4999.
+- **Power-up took 19.8 us at tt, 27 C, against 13.5 us before the power-down devices**
+  (startup bench, schematic). Two switches took their gates from inverters that follow the
+  VDD ramp: the pass from the IBIAS diode to the mirror line (an nfet) conducted only once VDD
+  passed nbias by a threshold, near 4 us into the 5 us ramp, and an nfet at the string's foot
+  left the string at VREF for the first 3 us. Every mirror then started late, together, and
+  the loop sat at its current limit until 17 us. Fixed by making the pass a transmission gate
+  whose pfet takes the PD pin itself, and by opening the string at its head with a pfet whose
+  gate is the PD pin, on from the first moment with VREF's whole drive: 13.5 us again.
+- **The wake took 18.2 us at tt, 27 C** (startup bench, schematic), 4.7 us more than a power-up.
+  The error amplifier's fold-source gate line, held at VDD in power-down, carries some 30 pF,
+  and its 1.3 uA bias sink needed about 10 us to bring it to its working level; until then the
+  first stage held Vg near 0.5 V. Three attempts, each at tt, slow, -40 C and 125 C and fast,
+  -40 C with nominal passives:
+
+  1. The line held at VSS in power-down, with its bias branch opened at the top so that nothing
+     flows: the line then rose as slowly (0.12 to 0.52 V over 15 us), and Vg stayed at VSS.
+  2. The bias branch halved (half a fold source with two resistors at 2.6 uA): the wake fell to
+     7.4 to 10.7 us, but a power-up rose to 16.6 us at tt, where Vg dipped to 0.2 V while the
+     cascode gates came up.
+  3. A pfet from the line to VSS with its gate on vps, which conducts only while the line sits
+     a threshold above vps: at w=1 l=0.5 it gave 14.9 to 18.8 us; at w=4 l=0.15 the wake took
+     7.0 to 14.5 us and a power-up 11.8 to 18.1 us. This is the design.
+
 Trim and model
 --------------
 

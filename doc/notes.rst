@@ -331,6 +331,65 @@ slow, low at fast) while the excess phase does not. f0 at Q = 1 sits 0.5 to 1 % 
 (the upper -3 dB edge sees the lead resistor's loss rising with frequency), and the model
 carries this (Model, below).
 
+FSEL bank and power-down
+------------------------
+
+**Choice of the means.** f0 = gm / (2 pi sqrt(C_BP C_LP)) halves either with gm or with both
+capacitances. Halving gm (R_ref doubled) would leave every OTA at a quarter to a third of its
+current, since gm/ID rises as the current falls in moderate inversion: every Vdsat and
+headroom of the Headroom section moves, and the step's error, which goes as 1 / Vov^2 (Model),
+grows two- to threefold, so the code set at 2.00 MHz would no longer carry to 1.00 MHz (about
+1 % at code 16, more at the ends), and noise and HD3 change with it. A second bank of MIM units
+switched onto BP and LP keeps gm, the loop, the headroom and the trim law exactly as they are.
+Its cost is area: 10,340 um^2 of MIM against the 8,640 um^2 of C2 and C1. The bank is the
+design (cells/fbank.spice).
+
+**Bank sizing.** The bank must double each node's whole capacitance, its MIM units plus the
+OTAs' and the wiring's, so that f0 halves and C2/C1 (so Q) stays. The model bench reads, on the
+drawn core at tt, 27 C, 8.17 pF on BP and 2.15 pF on LP a side. MIM units give about
+2.0 fF/um^2 and 0.19 fF/um of edge, so a w=31 unit of length l holds 62.4 l + 11.8 fF: four
+units of l=33 give 8.28 pF and one of l=34.8 gives 2.18 pF, each about 1.4 % over its node to
+cover the switch's junction and the bank's wiring once the bank is on. Sized first on the
+schematic core (l=32.4 and 34.2), the ratio f0(FSEL = 1) / f0(FSEL = 0) read 0.5045 on the
+extraction, and 0.4999 at these sizes (whole IP, extracted core, tt, 27 C, code 16, Q = 2).
+The node's own parasitics are about 13 % of it and follow the MIM corner closely (the model
+bench's c_bp reads 9.00 pF at slow and 7.32 pF at fast against 8.14 pF at tt), so the ratio
+holds over the corners to a fraction of a percent.
+
+**Switch by hand.** Each unit's bottom plate goes to vss through an nfet_01v8 at l=0.15, gate at
+VDD, source at vss and drain within millivolts of it, so it sits in deep triode with its full
+drive: R_on = 1 / (un Cox (W/L)(VDD - Vt)). An operating point with 10 mV across it gives, at w=24,
+34.4 Ohm at tt, 27 C, 1.8 V and 48.4 Ohm at slow, 125 C, 1.62 V; at w=6, 139 and 196 Ohm. With
+w0 = 2 pi x 1.00 MHz, w0 R_on C_b is 2 pi x 1e6 x 48.4 x 8.28 pF = 0.0025 on the C2 bank and
+2 pi x 1e6 x 196 x 2.18 pF = 0.0027 on the C1 bank, both within design review R8.2's 0.005, so
+each adds at most 0.0014 to 1/Q. No lead resistor is added: the OTAs' excess phase at 1 MHz is
+less than half its lift at 2 MHz, and C2's own lead covers it (design failures). Off, each
+switch's drain junction (about 11 fF at w=24, with 5 fF of wiring) lies in series with its bank on the 2.00 MHz
+nodes; with the power-down holds it moved f0 at code 16 from 1.9783 to 1.9724 MHz at tt, 27 C
+(-0.30 %), which the trim takes up.
+
+**Power-down.** PD reaches bias, refnet, erramp and pdhold, each with its own inverter:
+
+- bias: the IBIAS pin keeps its reference diode, so its 10 uA, when the chip leaves its source
+  on, flows into the diode at the pin's working voltage. The mirror line nbg, which feeds every
+  mirror of the IP (the bias cell's, the error amplifier's, vcmbuf's and the buffers'), hangs
+  behind a transmission gate from the pin and is held at vss; the pfet cascode gate goes to VDD,
+  the nfet cascode gate to VSS and the follower mirror to VDD.
+- refnet: a pfet at the string's head, its gate the PD pin itself, so that it conducts from the
+  first moment of a power-up with VREF's whole 1.2 V of drive (0.44 kOhm at tt, 0.78 kOhm at
+  slow, -40 C, 0.3 % of the 239 kOhm string; k is a ratio of the string and does not move).
+- erramp: every pfet bias gate to VDD, every nfet bias gate to VSS.
+- pdhold: Vg, BP, the outputs and VCM to VSS, the three common-mode lines to VDD, so that no
+  follower or load conducts. vgf is not held: it reaches VSS through the low-pass, and a hold
+  there would leak onto a node whose DC level must equal Vg's (vglp_offset).
+
+The wake is a new start of every loop from those rails. Held at VDD, the error amplifier's
+fold-source gate line (about 30 pF of gate) would take its 1.3 uA sink some 10 us to bring down;
+a pfet from that line to VSS whose gate is vps, the error amplifier's own pfet bias, conducts
+only while the line sits a threshold above vps and so pulls it down at once at the wake. At rest
+the two lines are within 20 mV of each other and the pfet is off. The design failures record
+the attempts that led to it.
+
 Drawn core
 ----------
 

@@ -103,8 +103,16 @@ def main():
         cm_final = float(np.mean(cm_values[cm_times >= stop - 0.5e-6]))
         cm_band = 0.01 * max(abs(cm_final), 0.1)  # 1 mV at least, for a common mode held at vss
         cm_outside = np.nonzero(np.abs(cm_values - cm_final) > cm_band)[0]
-        cm_us = 0.0 if len(cm_outside) == 0 else (cm_times[min(cm_outside[-1] + 1, len(cm_times) - 1)] - start) * 1e6
-        at_end = lambda node: float(np.interp(stop - STEP, time, vector[node]))
+        if len(cm_outside) == 0:
+            cm_us = 0.0
+        elif cm_outside[-1] == len(cm_values) - 1:
+            cm_us = math.inf
+        else:
+            cm_us = (cm_times[cm_outside[-1] + 1] - start) * 1e6
+
+        def at_end(node, stop=stop):
+            return float(np.interp(stop - STEP, time, vector[node]))
+
         if name != "pdon":
             lock = (at_end("xdut.xip.op") - at_end("xdut.xip.on")) / (at_end("xdut.xip.tp") - at_end("xdut.xip.tn"))
             vcm = at_end("xdut.xip.vcmref")
@@ -116,7 +124,7 @@ def main():
             print(f"cm_offset_{name}_mv = {max(offsets) * 1e3:.2f}")
         print(f"amplitude_{name}_mv = {final_amplitude * 1e3:.3f}")
         print(f"settle_tone_{name}_us = {min(tone_us, 1000):.3f}")
-        print(f"settle_cm_{name}_us = {cm_us:.3f}")
+        print(f"settle_cm_{name}_us = {min(cm_us, 1000):.3f}")
         previous = final_amplitude
     print(f"mode_change_stuck = {stuck}")
 

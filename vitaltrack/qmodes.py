@@ -9,8 +9,11 @@ from . import trim
 from .bench import QSEL_Q, Run, write_deck
 from .ngspice import SimulationError
 
-SETTINGS = {1: "q1", 2: "q4"}  # QSEL value and the name its figures carry at 2.00 MHz
-LOW_SETTINGS = {0: "q2", 1: "q1", 2: "q4"}  # every Q setting at 1.00 MHz
+# FSEL: (prefix of its figures, QSEL settings and their names, figures that the rows judge)
+MODES = {
+    0: ("", {1: "q1", 2: "q4"}, "f0_qmodes_mhz", "drift_qmodes_pct", "q_qmodes_ratio"),
+    1: ("1mhz_", {0: "q2", 1: "q1", 2: "q4"}, "f0_1mhz_mhz", "f0_1mhz_drift_pct", "q_1mhz_ratio"),
+}
 
 
 def responses(board, fsel, settings):
@@ -25,7 +28,7 @@ def responses(board, fsel, settings):
 def main():
     run = Run("qmodes bench")
     board = run.board()
-    results, low = {}, {}
+    found = {}
     try:
         board.session.source(write_deck(run.folder / "qmodes.sp", run.preamble))
         _, code, _ = board.production_pick(run.folder)
@@ -33,29 +36,21 @@ def main():
         temperatures = [trim.PICK_TEMP] + ([run.temperature] if run.temperature != trim.PICK_TEMP else [])
         for celsius in temperatures:
             board.set_temperature(celsius)
-            for qsel, found in responses(board, 0, SETTINGS).items():
-                results.setdefault(qsel, []).append(found)
-            for qsel, found in responses(board, 1, LOW_SETTINGS).items():
-                low.setdefault(qsel, []).append(found)
+            for fsel, (_, settings, _, _, _) in MODES.items():
+                for qsel, response in responses(board, fsel, settings).items():
+                    found.setdefault((fsel, qsel), []).append(response)
     except (SimulationError, ValueError) as error:
         sys.exit(f"qmodes bench: {error}")
     print(f"code = {code}")
-    for qsel, name in SETTINGS.items():
-        (f0_27, q_27, gain_27), (f0_hot, q_hot, gain_hot) = results[qsel][0], results[qsel][-1]
-        print(f"f0_{name}_27c_mhz = {f0_27 / 1e6:.6f}")
-        print(f"q_{name} = {q_hot:.5f}")
-        print(f"q_{name}_error_pct = {(q_hot / QSEL_Q[qsel] - 1) * 100:.3f}")
-        print(f"gain_{name}_db = {20 * math.log10(gain_hot):.3f}")
-        print(f"f0_qmodes_mhz = {f0_27 / 1e6:.6f}")
-        print(f"drift_qmodes_pct = {(f0_hot / f0_27 - 1) * 100:.4f}")
-    for qsel, name in LOW_SETTINGS.items():
-        (f0_27, q_27, gain_27), (f0_hot, q_hot, gain_hot) = low[qsel][0], low[qsel][-1]
-        print(f"f0_1mhz_{name}_27c_mhz = {f0_27 / 1e6:.6f}")
-        print(f"q_1mhz_{name} = {q_hot:.5f}")
-        print(f"gain_1mhz_{name}_db = {20 * math.log10(gain_hot):.3f}")
-        print(f"f0_1mhz_mhz = {f0_27 / 1e6:.6f}")
-        print(f"f0_1mhz_drift_pct = {(f0_hot / f0_27 - 1) * 100:.4f}")
-        print(f"q_1mhz_ratio = {q_hot / QSEL_Q[qsel]:.5f}")
+    for fsel, (prefix, settings, f0_figure, drift_figure, ratio_figure) in MODES.items():
+        for qsel, name in settings.items():
+            (f0_27, _, _), (f0_hot, q_hot, gain_hot) = found[fsel, qsel][0], found[fsel, qsel][-1]
+            print(f"f0_{prefix}{name}_27c_mhz = {f0_27 / 1e6:.6f}")
+            print(f"q_{prefix}{name} = {q_hot:.5f}")
+            print(f"gain_{prefix}{name}_db = {20 * math.log10(gain_hot):.3f}")
+            print(f"{f0_figure} = {f0_27 / 1e6:.6f}")
+            print(f"{drift_figure} = {(f0_hot / f0_27 - 1) * 100:.4f}")
+            print(f"{ratio_figure} = {q_hot / QSEL_Q[qsel]:.5f}")
 
 
 if __name__ == "__main__":
