@@ -2,7 +2,7 @@
 * This bench runs the schematic core, with the extraction's capacitance on its ports, because
 * only the schematic has the device operating points read here.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param start=0 ramp=1u code=16 codea={code} codeb={code} tcode=1 qmode=0 fmode=0 pdmode=0 acmag=0
+.param start=1 ramp=1u code=16 codea={code} codeb={code} tcode=1 qmode=0 fmode=0 pdmode=0 acmag=0
 .param a05=0 a2=25m a8=0 a14=0
 .param qnext=0 tq=1 fnext=0 tf=1 tpdon=1 twake=2 srcoff=0
 .include board.inc

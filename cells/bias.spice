@@ -29,7 +29,7 @@ xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd
 * conducts while VDD is still too low for the nfet, so the mirrors start as early as they did
 * without it. Only gates lie behind it, so no DC current flows through it.
 xpassn nbias pdb nbg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on once VDD passes nbias by a threshold
-xpassp nbg pd nbias nbias sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on from the first moment, own n-well on nbias
+xpassp nbg pd nbias nbias sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt: nbias alone, 0.8 V at slow, -40 C, turns it on from the first moment; own n-well on nbias
 xoffg nbg pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirrors off
 xoffp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet cascode gates to vdd
 xoffm mirror pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower mirror to vdd

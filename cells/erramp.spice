@@ -36,7 +36,7 @@ xdegref4 degref3 degref vss sky130_fd_pr__res_high_po w=3 l=184
 * At the wake the fold sources' gates start at vdd, and the 1.3 uA sink alone would need 10 us to
 * bring their 30 pF down. This pfet takes them to within a threshold of vps at once; at rest the two
 * nodes are within 20 mV of each other, so it is off.
-xkickf vss vps vpf vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on only while vpf sits a threshold above vps; strong, for some 30 pF
+xkickf vss vps vpf vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on only while vpf sits a threshold above vps; short, for a low threshold at the wake: 4 nA at rest at fast, 125 C
 
 * INPUT PAIRS
 * Each pair sits in its own isolated p-well with the body on its tail, so that both pairs

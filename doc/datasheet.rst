@@ -2,7 +2,8 @@ vitaltrack datasheet
 ====================
 
 vitaltrack is a band-pass filter macro for inductive-position sensor chips, centred at
-2.00 MHz with a Q of 2, or of 1 or 4 by its QSEL pins. It is a fully differential gm-C biquad in SKY130 1.8 V devices, for
+2.00 MHz, or at 1.00 MHz by its FSEL pin, with a Q of 2, or of 1 or 4 by its QSEL pins, and
+a power-down pin. It is a fully differential gm-C biquad in SKY130 1.8 V devices, for
 1.62 to 1.98 V and -40 to 125 C. A master-slave loop holds the transconductance of its OTAs
 against temperature, and a 5-bit trim, set once at 27 C in production, removes the process
 spread.
@@ -25,7 +26,9 @@ Block diagram
                                   +--- vglp <-----+                 |
      VREF --> refnet: S+/S-, T+/T- (TRIM0..4) --> erramp <---------+
               VCM midpoint --> vcmbuf --> VCM pin
-     IBIAS --> bias: cascode gates, erramp and buffer sinks
+     IBIAS --> bias: cascode gates, the gated mirror line to every sink
+     FSEL  --> fbank: a second C2 and C1 on BP and LP, switched at the grounded plate
+     PD    --> bias, refnet, erramp, pdhold: every current off, nodes held at their rails
 
 The four filter OTAs form a two-integrator loop. The damped integrator carries 8 pF a side
 and the other 2 pF a side, so f0 = gm/(2 pi 4 pF) and Q = 2. Six replica OTAs see a 50 mV
@@ -41,6 +44,12 @@ only within the low-pass. QSEL sets the damping OTA (and the input OTA with it) 
 four half units, for Q = 4, 2 or 1 at the same f0 and a gain near 0 dB at f0. The halves that
 a setting turns off keep their current and steer it to the supply, so the capacitance on BP
 and the supply current are the same in every setting.
+
+FSEL switches a second bank of MIM units onto BP and LP, which doubles each node's whole
+capacitance: f0 halves with the same Q, gm, loop and trim code. PD turns every current off: the
+IBIAS current flows on into the IP's reference diode, the mirrors' gate line opens, the
+reference string opens at its head, and the bias gates, Vg, BP, the outputs and VCM are held at
+their rails. Releasing PD starts every loop again.
 
 Pins
 ----
@@ -72,6 +81,12 @@ Pins
    * - QSEL0, QSEL1
      - input
      - static CMOS levels: 00 and 11 give Q = 2, 01 gives Q = 1, 10 gives Q = 4
+   * - FSEL
+     - input
+     - static CMOS level: 0 gives 2.00 MHz, 1 gives 1.00 MHz, with the same Q and trim code
+   * - PD
+     - input
+     - static CMOS level: 1 powers the IP down, 0 runs it
    * - VCM
      - output
      - 0.90 V for the stage that drives INP and INN, up to 100 pF and 1 uA
@@ -98,8 +113,12 @@ Operating conditions
      - 5 pF each
    * - trim
      - set at 27 C with QSEL at 00, held for life and in every Q setting
-   * - QSEL
-     - static; a change settles as a new start of the damping halves, not characterised
+   * - QSEL, FSEL
+     - static levels; a change while running settles as the table below gives
+   * - PD
+     - static level; in power-down OUTP, OUTN and VCM are held at VSS through about 10 kOhm (a
+       load may sink up to 1 uA from VCM), VREF carries no current, and IBIAS may stay on or be
+       turned off with PD
 
 Performance
 -----------

@@ -150,6 +150,19 @@ Benches
 - **tuneloop gave no figure after its Q = 1 run was added** (every corner). ngspice's reset
   echoes the deck's title, which named the error amplifier, and the session's error check read
   that as an error. The title now says erramp.
+- **f0 at Q = 1 read 0.8 % off the model at fast, 125 C** (model and qmodes benches, CI run on
+  74ae8b2: f0 at Q = 1 2.0160 MHz, model 2.0000 MHz; at 1.00 MHz 1.0120 against 1.0193 MHz).
+  With ngspice's default tolerances the operating point stopped with the two ends of the tail
+  low-pass 0.86 mV apart, although no DC current flows through it, and the filter OTAs' gm
+  followed vgf. The whole-IP deck now sets reltol=1e-4 and vntol=1e-8, which hold the two ends
+  within microvolts in every mode; f0 at Q = 1 then reads 2.0015 and 1.0193 MHz, and the model
+  agrees within 0.08 %.
+- **OTA2's pfets read -16.3 mV at the LP crest at slow, -40 C** (headroom, same run). The
+  headroom deck had moved from a 30 us power-up to a 12 us transient from the operating point,
+  but its supply still ramped from zero, so at 8 to 12 us the loops had not settled and LP's
+  common mode stood 100 mV high. The deck now starts at full supply: 106.6 mV there, as before.
+- **The model's HD3 and the loop's noise could not run on KLU** (model bench). ngspice runs
+  .noise only on its sparse solver; the session switches to it for each noise analysis.
 
 Headroom
 --------
@@ -300,7 +313,18 @@ FSEL bank and power-down
      cascode gates came up.
   3. A pfet from the line to VSS with its gate on vps, which conducts only while the line sits
      a threshold above vps: at w=1 l=0.5 it gave 14.9 to 18.8 us; at w=4 l=0.15 the wake took
-     7.0 to 14.5 us and a power-up 11.8 to 18.1 us. This is the design.
+     7.0 to 14.5 us and a power-up 11.8 to 18.1 us. This is the design. Longer devices, for less
+     leakage in power-down, pull the line less far: w=9 and w=24 at l=0.35 left the wake at
+     19.6 and 19.2 us at slow, -40 C (res and cap high), and an lvt device at w=8 l=0.35 gave
+     8.7 us but drew 2.4 uA in power-down at fast, 125 C and would leak into the bias at rest.
+     At w=4 l=0.15 it leaks 4 nA at rest and 0.5 uA in power-down at fast, 125 C, the corner
+     that the power-down row prints but does not bound.
+- **The power-up took 19.65 us at slow, -40 C** (startup, CI run on 74ae8b2, against 16.03 us
+  before). The transmission gate's pfet, w=1 l=0.15 with its gate on the PD pin, is barely on
+  with nbias alone at 0.8 V when cold, and its nfet waits for VDD, so the mirrors started late
+  again. With the gate replaced by a short in a test it took 15.71 us. An lvt pfet, w=4 l=0.35, in its place gives
+  15.73 us, and the whole startup bench there reads 15.75 us for the power-up and 16.2 us for the
+  wake.
 
 Trim and model
 --------------

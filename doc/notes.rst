@@ -374,7 +374,9 @@ nodes; with the power-down holds it moved f0 at code 16 from 1.9783 to 1.9724 MH
   on, flows into the diode at the pin's working voltage. The mirror line nbg, which feeds every
   mirror of the IP (the bias cell's, the error amplifier's, vcmbuf's and the buffers'), hangs
   behind a transmission gate from the pin and is held at vss; the pfet cascode gate goes to VDD,
-  the nfet cascode gate to VSS and the follower mirror to VDD.
+  the nfet cascode gate to VSS and the follower mirror to VDD. The gate's pfet is lvt, with its
+  gate on the PD pin and its well on nbias, so that nbias alone turns it on during a power-up
+  while VDD is still too low for the nfet (0.8 V at slow, -40 C).
 - refnet: a pfet at the string's head, its gate the PD pin itself, so that it conducts from the
   first moment of a power-up with VREF's whole 1.2 V of drive (0.44 kOhm at tt, 0.78 kOhm at
   slow, -40 C, 0.3 % of the 239 kOhm string; k is a ratio of the string and does not move).
@@ -387,8 +389,10 @@ The wake is a new start of every loop from those rails. Held at VDD, the error a
 fold-source gate line (about 30 pF of gate) would take its 1.3 uA sink some 10 us to bring down;
 a pfet from that line to VSS whose gate is vps, the error amplifier's own pfet bias, conducts
 only while the line sits a threshold above vps and so pulls it down at once at the wake. At rest
-the two lines are within 20 mV of each other and the pfet is off. The design failures record
-the attempts that led to it.
+the two lines are within 20 mV of each other and the pfet is off (4 nA at fast, 125 C, against
+the line's 1.6 uA). It is short (l=0.15) for a low threshold, so in power-down, with the whole
+supply across it, it leaks about 0.5 uA at fast, 125 C, most of the power-down current there.
+The design failures record the attempts that led to it.
 
 Drawn core
 ----------

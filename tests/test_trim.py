@@ -16,16 +16,15 @@ def test_law_end_points():
     assert trim.ratio(17) / trim.ratio(16) == pytest.approx(1.022)
 
 
-@pytest.mark.parametrize("law", ["slow", "fast"])
 @pytest.mark.parametrize("code", KNOWN_CODES)
-def test_procedure_finds_the_known_code(law, code):
-    f0_mid, picked, clamped = trim.procedure(CASES / f"{law}_law_code{code:02d}.csv")
+def test_procedure_finds_the_known_code(code):
+    f0_mid, picked, clamped = trim.procedure(CASES / f"law_code{code:02d}.csv")
     assert (picked, clamped) == (code, False)
 
 
 @pytest.mark.parametrize("code", [0, 1, 30, 31])
 def test_known_codes_need_the_law(code):
-    f0_mid = trim.procedure(CASES / f"slow_law_code{code:02d}.csv")[0]
+    f0_mid = trim.procedure(CASES / f"law_code{code:02d}.csv")[0]
     proportional = round(16 + math.log(trim.TARGET_HZ / f0_mid) / math.log(trim.STEP))
     assert proportional != code
 
@@ -104,12 +103,20 @@ def test_direction_and_step():
 
 
 def test_slow_part_takes_the_nearer_code():
-    # trim bench at slow, 27 C, extracted core: f0 1.6270 MHz at code 16, and at codes 24, 25
-    # and 26 1.9279, 1.9692 and 2.0116 MHz, so code 26 is the nearer; f0 proportional to k took 25
-    assert trim.f0_law(25, 1.6270e6) == pytest.approx(1.9692e6, rel=3e-3)
-    assert trim.f0_law(26, 1.6270e6) == pytest.approx(2.0116e6, rel=3e-3)
-    assert trim.pick(1.6270e6) == (26, False)
-    assert 16 + math.log(2.0 / 1.6270) / math.log(trim.STEP) < 25.5
+    # trim bench at slow, 27 C, drawn core (CI run on 74ae8b2): f0 1.622056 MHz at code 16, and at
+    # codes 25, 26 and 27 1.959322, 2.001013 and 2.043526 MHz, so code 26 is the nearer
+    assert trim.f0_law(25, 1.622056e6) == pytest.approx(1.959322e6, rel=1e-3)
+    assert trim.f0_law(26, 1.622056e6) == pytest.approx(2.001013e6, rel=1e-3)
+    assert trim.f0_law(27, 1.622056e6) == pytest.approx(2.043526e6, rel=1e-3)
+    assert trim.pick(1.622056e6) == (26, False)
+
+
+def test_fast_part_takes_the_nearer_code():
+    # the same run at fast: f0 2.551211 MHz at code 16, and at codes 4 and 5 1.984062 and 2.026005
+    # MHz, so code 4 is the nearer (-0.80 % against +1.30 %); the step's error alone took 5
+    assert trim.f0_law(4, 2.551211e6) == pytest.approx(1.984062e6, rel=1e-3)
+    assert trim.f0_law(5, 2.551211e6) == pytest.approx(2.026005e6, rel=1e-3)
+    assert trim.pick(2.551211e6) == (4, False)
 
 
 def test_step_error_follows_f0_at_code_16():

@@ -72,6 +72,8 @@ def main():
         for side, phase in (("p", 0), ("n", 180)):
             session.command(f"alter @vtone{side}2[sin] = [ 0 {TONE_V} {TONE_HZ:.6g} 0 0 {phase} ]")
         session.command("save " + " ".join(SAVED))
+        # the transient at ngspice's default tolerances, as every transient bench runs
+        session.command("option reltol=1e-3 vntol=1e-6")
         session.command(f"tran {STEP:.3g} {END:.6g} 0 {STEP:.3g}")
         vector = {name: session.vector(name).real for name in ("time", *SAVED)}
     except (SimulationError, ValueError, OSError) as error:

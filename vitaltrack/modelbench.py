@@ -26,7 +26,7 @@ EXCESS_PHASE_HZ = {0: 2e6, 1: 1e6}  # FSEL and the f0 at which each mode's param
 LEAD_SPAN_HZ = (1e6, 4e6)  # the edges of the widest response, at Q = 1, at 2.00 MHz; half at 1.00 MHz
 LOAD_NODES = ("bpp", "bpn", "lpp", "lpn", "outp", "outn")
 LEAD_NODES = ("c2p", "c2n")  # C2 behind its lead resistors
-CURVE_SPAN = 0.25  # differential input, either side of zero
+CURVE_SPAN = 0.15  # differential input, either side of zero: the largest drive, 2 A at LP, is about 0.1 V
 CURVE_STEP = 0.002
 
 # OFFSET BUDGET BY BLOCK

@@ -98,9 +98,15 @@ class Session:
     def noise(self, arguments):
         """Run .noise and return (frequency, input-referred, output) densities in V^2/Hz.
 
-        The spectra land in the plot before the integrated one, which is left current.
+        The spectra land in the plot before the integrated one, which is left current. The project
+        runs ngspice on KLU (signoff/vitaltrack.toml, [spice]), and ngspice's .noise runs only on its
+        sparse solver, so the session switches to it for the analysis and back.
         """
-        self.command(f"noise {arguments}")
+        self.command("option sparse")
+        try:
+            self.command(f"noise {arguments}")
+        finally:
+            self.command("option klu")
         integrated = self.plot()
         if not integrated.startswith("noise") or not integrated[5:].isdigit():
             raise SimulationError(f"noise left the plot {integrated} current")

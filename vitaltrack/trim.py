@@ -33,11 +33,14 @@ Q_MODES = (1, 2, 4)
 # refused as the file is read.
 PEAK_WINDOW_DB = 9.0
 
-# The step's large-signal error at code 16 and 27 C against f0 there, from the model bench and the
-# trim bench at the slow and fast corners (signoff sim at 27 C on the drawn 24-half core, with the
-# tail unit at W/L 25). Between the two it is taken on the straight line in ln f0, held at the
-# nearer end outside them.
-LAW_POINTS = ((1.6268e6, 0.011716), (2.5589e6, 0.008003))
+# The law's error term at code 16 and 27 C against f0 there: at the slow and fast corners, the
+# value that makes the law give the trim bench's f0 at the picked code and at its two neighbours
+# from f0 at code 16 (CI run on 74ae8b2, drawn core; the law then meets all three codes within
+# 0.015 % there, and at tt within 0.01 %). It is about twice the step's own large-signal error that
+# the model bench reads (1.17 % and 0.80 %), which alone left the law 0.4 % off at both corners and
+# the fast part a code from its nearer one. Between the two it is taken on the straight line in
+# ln f0, held at the nearer end outside them.
+LAW_POINTS = ((1.622056e6, 0.02282), (2.551211e6, 0.01541))
 
 
 def miss(f0, target=TARGET_HZ):

@@ -164,7 +164,7 @@ line or the fault, and it exits non-zero. It also refuses a response that no par
 the Q = 2 mode: a negative magnitude, a peak beyond ±9 dB (a column in dB read as a ratio),
 and a Q outside 1.6 to 2.5, naming the Q = 1 or Q = 4 mode where the sweep reads as one. Its tests (`tests/test_trim.py`) run on the files
 of `tests/cases`, written by `tests/make_cases.py`: responses with a known code (0, 1, 16, 30
-and 31) under the slow and the fast corner's law, each 0.3 of a code off centre on the side
+and 31) under the procedure's own law, whose error term moves from the slow corner's to the fast corner's with f0 at code 16, each 0.3 of a code off centre on the side
 where a pick proportional to k would miss, one response in both frequency orders, comments
 and a byte-order mark that must change nothing, each kind of bad record, records in dB and
 sweeps of the Q = 1 and Q = 4 modes.
