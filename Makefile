@@ -74,17 +74,19 @@ crossings:
 		--corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings \
 		| tee build/crossings.log
 
-# the mode matrix, into build/modes: every bench that a Q setting changes, with QSEL held at Q = 1 and at
-# Q = 4 from power-up; every bench that FSEL changes (the common-mode loops, start-up and wake) at
-# 1.00 MHz in every Q setting; the mode-change transient; f0 and Q in every mode.
-# Every corner and temperature. CI judges Q = 2 at 2.00 MHz, the settings' own loops, f0 and Q.
-MODE_BENCHES := tuneloop cmfbloop startup headroom margins ota supply job
-FSEL_BENCHES := cmfbloop startup
+# the mode matrix, into build/modes: the benches whose figures a Q setting moves and that do not
+# already run every setting themselves (tuneloop, margins and ota do), with QSEL held at Q = 1 and at
+# Q = 4 from power-up; the common-mode loops at 1.00 MHz in every Q setting and the start-up and wake
+# there; the mode-change transient; f0 and Q in every mode. Every corner and temperature. CI judges
+# Q = 2 at 2.00 MHz, the settings' own loops, f0 and Q.
+MODE_BENCHES := cmfbloop startup headroom supply job
 modes: gds
 	mkdir -p build && signoff sim signoff/vitaltrack.toml $(MODE_BENCHES) --samples 0 \
 		--corner tt,slow,fast --at temp=-40,27,125 --at qmode=1,2 --out build/modes | tee build/modes.log
-	signoff sim signoff/vitaltrack.toml $(FSEL_BENCHES) --samples 0 --corner tt,slow,fast \
+	signoff sim signoff/vitaltrack.toml cmfbloop --samples 0 --corner tt,slow,fast \
 		--at temp=-40,27,125 --at fmode=1 --at qmode=0,1,2 --out build/modes_fsel | tee -a build/modes.log
+	signoff sim signoff/vitaltrack.toml startup --samples 0 --corner tt,slow,fast \
+		--at temp=-40,27,125 --at fmode=1 --out build/modes_fsel_start | tee -a build/modes.log
 	signoff sim signoff/vitaltrack.toml modechange --samples 0 --corner tt,slow,fast \
 		--at temp=-40,27,125 --out build/modes_change | tee -a build/modes.log
 	signoff sim signoff/vitaltrack.toml qmodes --samples 0 --corner tt,slow,fast \

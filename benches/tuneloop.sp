@@ -3,6 +3,9 @@
 .param start=1 ramp=1n code=16 codea={code} codeb={code} tcode=1 qmode=0 fmode=0 pdmode=0 acmag=0
 .param a05=0 a2=0 a8=0 a14=0
 .param qnext=0 tq=1 fnext=0 tf=1 tpdon=1 twake=2 srcoff=0
+* No DC current flows through the tail low-pass, and ngspice's default tolerances let an operating
+* point stop with its two ends millivolts apart; these hold them within microvolts.
+.options reltol=1e-4 vntol=1e-8
 .include board.inc
 .include ../cells/ipcore.spice
 

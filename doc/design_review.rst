@@ -425,8 +425,13 @@ crossing was run again to confirm a figure. The runs named below are on the 24-h
    * - R8.2
      - The FSEL bank switch was allowed a hundred times too much resistance.
      - Would pull Q at 1 MHz.
-     - Open: the second centre frequency is later work.
-     - None yet.
+     - A bank of MIM units doubles BP's and LP's whole capacitance; each unit's bottom plate goes
+       to VSS through an nfet at full drive: w0 R_on C_b = 0.0025 (C2 bank, w=24, 48 Ohm) and
+       0.0027 (C1 bank, w=6, 196 Ohm) at slow, 1.62 V, 125 C, by an operating point of the switch
+       (design notes, FSEL bank and power-down). The off switch's junction is in the 2.00 MHz load.
+     - Own rows f0_1mhz_27c, f0_1mhz_drift, q_1mhz (qmodes bench) and model_f0_1mhz, every
+       corner, and the BP and LP common-mode loops at FSEL = 1 in pm_cmfb (CI run); the fault
+       fbank_unit_on_bp.
    * - R8.3
      - Switching Q would move BP's capacitance and the excess-phase lift would double at Q = 4.
      - f0 and Q of the new settings.
@@ -438,8 +443,13 @@ crossing was run again to confirm a figure. The runs named below are on the 24-h
    * - R8.4
      - Power-down left the IBIAS input undefined.
      - Would falsify the power-down current.
-     - Open: power-down is later work.
-     - None yet.
+     - The IBIAS current flows on into the IP's reference diode, whose drain is the pin, and a
+       transmission gate opens the mirrors' line from it; the pin keeps its working voltage with
+       the source on. The supply bench reads the VDD current and the pin's voltage and current
+       with the source on and with it turned off; the startup bench wakes the IP from each state
+       with real edges (PD's 10 ns, the source's 100 ns).
+     - Own rows idd_pd, ibias_pd and wake, with stuck wakes counted in no_stuck_start (every
+       corner; CI run); the fault bias_sink_left_on.
    * - R8.5
      - The mode matrix would double CI's time.
      - CI past 30 minutes.
