@@ -123,9 +123,9 @@ Operating conditions
 Performance
 -----------
 
-Over the operating conditions, after trim at 27 C in Q = 2. Each figure is the worst over the
-corners and temperatures that its row runs, from one CI run (``.ci/run`` on e305479, signoff
-run, tt, slow and fast corners). "Extracted" is the drawn core from its extraction with the
+Over the operating conditions, after trim at 27 C in Q = 2 at 2.00 MHz. Each figure is the worst
+over the corners and temperatures that its row runs, from one CI run (``.ci/run`` on 41a50ee,
+signoff run, tt, slow and fast corners). "Extracted" is the drawn core from its extraction with the
 other blocks as schematics, and "model" the Python model with its parameters from the block
 decks.
 
@@ -139,7 +139,7 @@ decks.
      - Source
    * - f0 at 27 C
      - 1.96 to 2.04 MHz
-     - 1.990 to 2.020 MHz
+     - 1.984 to 2.014 MHz
      - fast (code 4), tt (code 17)
      - extracted
    * - f0 drift from 27 C, -40 to 125 C
@@ -149,12 +149,12 @@ decks.
      - extracted
    * - f0 error at -40 and 125 C, 30 mismatch samples, mean +- 3 sigma
      - +-4 %
-     - +2.08 %
+     - -2.24 %
      - tt, 125 C
      - extracted
    * - Q
      - 1.8 to 2.2
-     - 1.940 to 2.041
+     - 1.941 to 2.042
      - slow 125 C, fast -40 C
      - extracted
    * - Q at QSEL = 01
@@ -164,38 +164,68 @@ decks.
      - extracted
    * - Q at QSEL = 10
      - 3.6 to 4.4 (own row)
-     - 3.797 to 4.293
+     - 3.798 to 4.294
      - slow 125 C, fast -40 C
      - extracted
    * - f0 at 27 C at Q = 1 and Q = 4, code set at Q = 2
      - 1.96 to 2.04 MHz (own row)
-     - 1.980 to 2.025 MHz
+     - 1.974 to 2.019 MHz
      - fast Q = 1, tt Q = 4
      - extracted
    * - f0 drift at Q = 1 and Q = 4
      - +-3 % (own row)
-     - -0.68 %
+     - -0.69 %
+     - fast, 125 C
+     - extracted
+   * - f0 at FSEL = 1, 27 C, every Q, code set at 2.00 MHz
+     - 0.98 to 1.02 MHz (own row)
+     - 0.992 to 1.007 MHz
+     - slow Q = 1, tt Q = 2
+     - extracted
+   * - f0 drift at FSEL = 1, every Q
+     - +-3 % (own row)
+     - -0.66 %
      - slow, -40 C
+     - extracted
+   * - Q at FSEL = 1 over the Q setting's own
+     - 0.9 to 1.1 (own row)
+     - 0.983 to 1.040
+     - slow; fast, -40 C at Q = 4
      - extracted
    * - tuning-loop phase margin, Q = 2 and Q = 1
      - 55 deg or more (62, own row)
      - 71.7 deg
      - fast, -40 C, code 4
      - extracted
-   * - common-mode loop phase margin, BP's in every Q
+   * - common-mode loop phase margin, BP's in every Q, BP's and LP's at FSEL = 1
      - 55 deg or more
-     - 60.6 deg
+     - 60.7 deg
      - fast, -40 C
      - extracted
    * - start-up, Vg and the filter tails within 1 %
      - 20 us or less
-     - 16.97 us
-     - slow, 27 C
+     - 15.85 us
+     - tt, -40 C
+     - extracted
+   * - wake from power-down, bias source left on or turned off with PD
+     - 20 us or less (own row)
+     - 16.2 us
+     - slow, -40 C
      - extracted
    * - supply current, 1.8 V, 27 C, every Q
      - 330 uA or less
      - 270.6 uA
      - tt
+     - extracted
+   * - supply current in power-down, 1.8 V, 27 C
+     - 1 uA or less (own row)
+     - 1.5 nA (0.56 uA at fast, 125 C)
+     - tt
+     - extracted
+   * - IBIAS pin in power-down, source on
+     - 0.4 to 1.0 V (own row)
+     - 0.709 to 0.798 V, 10.1 uA
+     - fast 125 C, slow -40 C
      - extracted
    * - OTA DC gain
      - 46 dB or more
@@ -207,9 +237,9 @@ decks.
      - 12.7 dB (17.2 dB at tt)
      - slow
      - extracted
-   * - model f0 against the transistors, every Q
+   * - model f0 against the transistors, every Q, both FSEL settings
      - +-1 %
-     - -0.14 %
+     - -0.14 % (+0.06 % at FSEL = 1)
      - slow, 27 C
      - model and extracted
    * - HD3 at 100 mVpp differential output
@@ -219,9 +249,36 @@ decks.
      - model
    * - trim range left, mean - 3 sigma of 30 samples
      - 1.1 % or more (own row)
-     - 4.56 %
+     - 3.57 %
      - fast, 27 C
      - extracted
+
+Mode changes while running, with a 2 MHz tone of 100 mVpp applied (modechange bench, same run,
+at the shipped code): the time until the tone's amplitude at the outputs stays within 1 % of its
+new value, and until the outputs' common mode does. No loop was left stuck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Tone, slow -40 C / fast 125 C
+     - Common mode, slow -40 C / fast 125 C
+   * - QSEL 00 to 10 (Q = 2 to 4)
+     - 1.0 / 1.0 us
+     - 0.14 / 0.13 us
+   * - FSEL 0 to 1 (2.00 to 1.00 MHz)
+     - 6.5 / 7.0 us
+     - 0 / 0 us
+   * - PD 0 to 1 (to power-down)
+     - 1.0 / 1.0 us
+     - 0.20 / 0.27 us
+   * - PD 1 to 0 (wake)
+     - 23.5 / 10.5 us
+     - 14.6 / 5.4 us
+
+In power-down the outputs and VCM read within 4 mV of VSS, and VREF carries no current. With
+the bias source turned off, the IBIAS pin sits at 0.41 to 0.58 V on the 0.10 to 0.16 uA that
+the source's 10 MOhm output resistance still gives.
 
 The model adds the figures that no CI row holds. At tt and 27 C (the model bench in the same
 run):
@@ -232,11 +289,15 @@ run):
    * - Figure
      - Value
    * - output noise, differential, 1 kHz to 100 MHz, Q = 2 (Q = 1, Q = 4)
-     - 152 uV rms (125, 201 uV); 124 to 190 uV at Q = 2 over the corners and temperatures
+     - 152 uV rms (125, 201 uV)
+   * - the same at FSEL = 1, Q = 2 (Q = 1, Q = 4)
+     - 117 uV rms (100, 150 uV)
    * - noise that the loop's gm noise puts on a 100 mVpp tone at f0, Q = 2 (Q = 1, Q = 4)
-     - 90 uV rms (46, 172 uV); 77 to 121 uV at Q = 2
-   * - HD3 at 100 mVpp differential output
-     - -50.0 dBc (-41.8 dBc at fast, -40 C)
+     - 90 uV rms, 0.59 of the filter's own (0.37, 0.86 of it)
+   * - the same at FSEL = 1, Q = 2 (Q = 1, Q = 4)
+     - 0.72 of the filter's own (0.45, 1.02 of it)
+   * - HD3 at 100 mVpp differential output, Q = 2 (Q = 1, Q = 4)
+     - -50.0 dBc (-50.0, -50.0 dBc); -49.9 dBc at FSEL = 1
    * - gm spread from offset before trim, from the offset budget
      - 2.14 % sigma
    * - output buffer, gain and pole into 5 pF

@@ -454,7 +454,10 @@ crossing was run again to confirm a figure. The runs named below are on the 24-h
      - The mode matrix would double CI's time.
      - CI past 30 minutes.
      - CI judges a setting only where it changes the circuit (the loop at Q = 2 and Q = 1, the BP
-       common-mode loop, gain and margins in every setting, the LP crest at Q = 1, f0 and Q on the
-       qmodes bench); ``make modes`` runs the rest.
-     - ``make modes`` on 6d4dd22, with seven LP-crest runs and one common-mode run left without a
-       figure (design notes, Mode matrix); the CI run took 49 min and 268 CPU-minutes (README).
+       common-mode loop, gain and margins in every setting, the LP crest at Q = 1, the BP and LP
+       common-mode loops at FSEL = 1, f0 and Q in every mode on the qmodes bench, the wake at
+       every corner, the mode-change transient at slow, -40 C and fast, 125 C at the shipped
+       code); ``make modes`` runs the rest. Every simulation runs on KLU, in about half the time.
+     - ``make modes`` on 41a50ee (design notes, Mode matrix); the CI run on 41a50ee took 34 min 25 s
+       and 185 CPU-minutes on 8 cores (README), over the 30-minute aim by 4.4 minutes, of which
+       the fault check takes 13.

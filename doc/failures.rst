@@ -156,7 +156,9 @@ Benches
   low-pass 0.86 mV apart, although no DC current flows through it, and the filter OTAs' gm
   followed vgf. The whole-IP deck now sets reltol=1e-4 and vntol=1e-8, which hold the two ends
   within microvolts in every mode; f0 at Q = 1 then reads 2.0015 and 1.0193 MHz, and the model
-  agrees within 0.08 %.
+  agrees within 0.08 %. On KLU the tuning-loop deck then stopped once with the two ends 9.0 mV
+  apart (vglp_offset at slow, -40 C, CI run on 9e98cc3, stopped before its end); every deck that
+  takes an operating point now sets the same tolerances.
 - **OTA2's pfets read -16.3 mV at the LP crest at slow, -40 C** (headroom, same run). The
   headroom deck had moved from a 30 us power-up to a 12 us transient from the operating point,
   but its supply still ramped from zero, so at 8 to 12 us the loops had not settled and LP's

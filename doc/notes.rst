@@ -11,6 +11,13 @@ name.
 slow and fast without mismatch samples, on 75f8609 with the drawn core extracted (the tuning
 loop again on 6d4dd22, whose deck no longer trips the session's error check).
 
+Since 9e98cc3 every simulation of the vitaltrack configuration runs on ngspice's KLU solver
+(.noise on its sparse solver, which alone runs it), and the decks that take an operating point
+set reltol=1e-4 and vntol=1e-8: with the defaults an operating point could stop with the tail
+low-pass's two ends up to 9 mV apart (design failures, Benches). KLU and the sparse solver give
+the same responses to seven digits at tt and at fast, 125 C in every mode, in half the time.
+Figures from earlier runs below were taken with the defaults.
+
 Offset budget by block
 ----------------------
 
@@ -367,6 +374,37 @@ less than half its lift at 2 MHz, and C2's own lead covers it (design failures).
 switch's drain junction (about 11 fF at w=24, with 5 fF of wiring) lies in series with its bank on the 2.00 MHz
 nodes; with the power-down holds it moved f0 at code 16 from 1.9783 to 1.9724 MHz at tt, 27 C
 (-0.30 %), which the trim takes up.
+
+f0 at 27 C with the code set at 2.00 MHz in Q = 2 (trim and qmodes benches, CI run on 41a50ee,
+extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f0 at 2.00 MHz, Q = 2 (MHz)
+     - f0 at 1.00 MHz, Q = 2 / Q = 1 / Q = 4 (MHz)
+     - Ratio at Q = 2
+   * - tt
+     - 17
+     - 2.0142
+     - 1.0072 / 1.0067 / 1.0072
+     - 0.5001
+   * - slow
+     - 26
+     - 2.0010
+     - 0.9936 / 0.9922 / 0.9938
+     - 0.4966
+   * - fast
+     - 4
+     - 1.9841
+     - 1.0005 / 1.0009 / 0.9997
+     - 0.5043
+
+The ratio follows the MIM corner by +-0.4 %: the bank is all MIM, while about 13 % of each node
+is the OTAs' and the wiring's, which move less. Q at 1.00 MHz stays within -1.7 % and +4.0 % of
+its setting's (q_1mhz), the largest at Q = 4, fast, -40 C.
 
 **Power-down.** PD reaches bias, refnet, erramp and pdhold, each with its own inverter:
 
@@ -791,6 +829,91 @@ and reaches -41.8 dBc at fast, -40 C: the wider pair runs at less overdrive than
 dBc there in the CI run on 161fe18). The loop's gm noise on a full-scale tone is 0.45 to 0.79
 of the filter's own output noise at Q = 2. At Q = 4 it is 0.90 to 1.04 of it (the phase moves
 by 2Q times the gm noise, while the filter's own noise rises less), and at Q = 1 about 0.4.
+
+At FSEL = 1 the model reads its parameters at 1.00 MHz (the core's nodal matrix, the loads with
+the bank switched on, the lead term between 0.5 and 2 MHz) and finds f0 and Q from the same node
+equations. Its figures, from the CI run on 41a50ee (model bench, every corner and temperature,
+extracted core for the transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - f0 at 1.00 MHz, transistors (MHz), Q = 2
+     - f0 error at Q = 2 / Q = 1 / Q = 4 (%)
+     - Q = 2, transistors / model
+     - Q = 4, transistors / model
+     - HD3, Q = 2 (dBc)
+     - Q = 2: own / loop noise (uV)
+   * - tt, -40 C
+     - 1.0026
+     - +0.01 / +0.02 / -0.00
+     - 1.994 / 1.996
+     - 4.083 / 4.092
+     - -43.3
+     - 100 / 82
+   * - tt, 27 C
+     - 1.0072
+     - -0.02 / -0.00 / -0.03
+     - 1.989 / 1.991
+     - 4.062 / 4.069
+     - -49.9
+     - 117 / 85
+   * - tt, 125 C
+     - 1.0065
+     - -0.04 / -0.01 / -0.06
+     - 1.983 / 1.984
+     - 4.031 / 4.035
+     - -57.7
+     - 141 / 90
+   * - slow, -40 C
+     - 0.9871
+     - -0.01 / +0.01 / -0.02
+     - 1.980 / 1.983
+     - 4.015 / 4.023
+     - -44.9
+     - 96 / 74
+   * - slow, 27 C
+     - 0.9936
+     - -0.02 / +0.01 / -0.03
+     - 1.974 / 1.976
+     - 3.989 / 3.995
+     - -51.9
+     - 113 / 74
+   * - slow, 125 C
+     - 0.9937
+     - +0.01 / +0.04 / -0.01
+     - 1.966 / 1.967
+     - 3.950 / 3.954
+     - -60.5
+     - 136 / 76
+   * - fast, -40 C
+     - 0.9984
+     - +0.04 / +0.06 / +0.04
+     - 2.008 / 2.010
+     - 4.160 / 4.168
+     - -41.6
+     - 104 / 98
+   * - fast, 27 C
+     - 1.0005
+     - +0.01 / +0.03 / +0.00
+     - 2.003 / 2.005
+     - 4.136 / 4.142
+     - -47.6
+     - 121 / 104
+   * - fast, 125 C
+     - 0.9987
+     - -0.02 / +0.01 / -0.03
+     - 1.997 / 1.998
+     - 4.107 / 4.112
+     - -54.6
+     - 146 / 112
+
+The model sits within 0.06 % of the transistors in every Q setting at 1.00 MHz. The loop's share
+of the noise on a full-scale tone is a larger part of the filter's own at 1.00 MHz (0.72 at Q = 2
+at tt, 27 C, against 0.59 at 2.00 MHz, and 1.02 at Q = 4), because the loop's share stays about
+the same (85 against 90 uV rms) while the filter's own noise falls as its capacitance doubles (117
+against 152 uV rms); the loop_noise row is written for Q = 2 at 2.00 MHz and holds there.
 The model's block decks draw their own mismatch in a mismatch run, in another order than the
 whole IP's, so the model is held against the transistors on nominal parts only.
 
