@@ -116,9 +116,9 @@ Operating conditions
    * - QSEL, FSEL
      - static levels; a change while running settles as the table below gives
    * - PD
-     - static level; in power-down OUTP, OUTN and VCM are held at VSS through about 10 kOhm (a
-       load may sink up to 1 uA from VCM), VREF carries no current, and IBIAS may stay on or be
-       turned off with PD
+     - static level; in power-down OUTP and OUTN are held at VSS through 5.5 kOhm and VCM through
+       2.2 kOhm at tt, 10.5 and 3.9 kOhm at slow, 125 C (a load may sink up to 1 uA from VCM),
+       VREF carries no current, and IBIAS may stay on or be turned off with PD
 
 Performance
 -----------

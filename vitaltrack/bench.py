@@ -22,8 +22,8 @@ def write_deck(path, preamble, netlist=ROOT / "cells/vitaltrack.spice", top="vit
         "* vitaltrack on its board",
         *preamble,
         # The filter OTAs' tails sit behind the 251 kOhm low-pass, where no DC current flows. With
-        # ngspice's default tolerances an operating point could stop with the two ends 0.8 mV apart,
-        # which moves f0 by 1 %; these keep them within microvolts.
+        # ngspice's default tolerances an operating point could stop with the two ends millivolts apart,
+        # which moves f0 by a percent or more; these keep them within microvolts.
         ".options reltol=1e-4 vntol=1e-8",
         ".param start=1 ramp=1n codea=16 codeb=16 tcode=1 qmode=0 fmode=0 pdmode=0 acmag=0.5 a05=0 a2=0 a8=0 a14=0",
         ".param qnext=0 tq=1 fnext=0 tf=1 tpdon=1 twake=2 srcoff=0",

@@ -134,7 +134,7 @@ the MIM units are sized. The picture is made by `make layout-png` (`tools/layout
 | PD | input | static CMOS level: 1 powers the IP down, 0 runs it; the wake takes up to 20 µs |
 | VCM | output | 0.90 V for the stage that drives INP and INN; up to 100 pF and 1 µA of load |
 
-In power-down (PD = 1) OUTP, OUTN and VCM are held at VSS through about 10 kΩ, VREF carries no
+In power-down (PD = 1) OUTP and OUTN are held at VSS through 5.5 kΩ and VCM through 2.2 kΩ (tt), VREF carries no
 current, and IBIAS may stay on: its 10 µA flows into the IP's reference diode and holds the pin
 within its 0.4 to 1.0 V compliance. The chip may also turn its bias source off with PD.
 
