@@ -970,48 +970,77 @@ status -9) while five other runs loaded the machine, and were run again alone.
 Mode matrix
 -----------
 
-``make modes`` ran once on 6d4dd22, beside the CI run of e305479 and at a lower priority: the
-benches that a Q setting changes, with QSEL held at 01 (Q = 1) and at 10 (Q = 4) from power-up,
-at tt, slow and fast and at -40, 27 and 125 C, with the code picked in Q = 2 at 27 C as the
-shipped-code benches pick it, and the qmodes bench at every temperature of the corners. Its
-rows are the specification's and the project's bars applied in those settings.
+``make modes`` ran once on 41a50ee, alone on the machine after the CI run of the same commit,
+at tt, slow and fast and at -40, 27 and 125 C, with the code picked in Q = 2 at 2.00 MHz and
+27 C as the shipped-code benches pick it. Its rows are the specification's and the project's
+bars applied in those settings. Every run gave its figures. The parts:
+
+- QSEL held at 01 (Q = 1) and at 10 (Q = 4) from power-up: the common-mode loops, start-up and
+  wake, the LP crest, the supply and the selectivity (cmfbloop, startup, headroom, supply, job);
+- FSEL = 1 from power-up in every Q setting: the common-mode loops (cmfbloop, whose first pass
+  runs every loop in that mode); FSEL = 1 at Q = 2: start-up and wake (startup);
+- the mode-change transient at every corner and temperature (modechange);
+- f0 and Q in every mode at -40, 0, 27, 85 and 125 C (qmodes).
+
+The tuning loop, the margins at rest and the OTA gain are not in it: their benches run every Q
+setting themselves in CI, and FSEL does not reach the loop, the OTAs' bias or their DC gain.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Worst over both settings
+     - Worst
      - Where
-   * - tuning-loop margin
-     - 71.7 deg (the same in both settings)
-     - fast, -40 C
-   * - common-mode loops, every loop
-     - 60.5 deg, 17 of 18 runs (one run, tt, Q = 1, 125 C, ended killed with exit status -9)
-     - fast, -40 C
-   * - start-up, no stuck start
-     - 16.97 us, 0 stuck
-     - slow, 27 C
-   * - OTA gain
-     - 64.8 dB
-     - slow, 125 C
-   * - stack margins at rest
-     - 85.3 mV
-     - fast, 125 C
-   * - LP crest with 100 mVpp at 2 MHz (OTA4's pair)
-     - 61.6 mV, 11 of 18 runs (seven headroom runs passed the 20-minute limit on the loaded
-       machine and gave no figure)
-     - fast, 125 C
-   * - supply current at tt, 27 C
-     - 270.6 uA in both settings, as at Q = 2
-     - tt
-   * - Q, f0 at 27 C and drift (qmodes bench)
-     - Q = 1: 0.990 to 1.002; Q = 4: 3.797 to 4.293; f0 1.9801 to 2.0251 MHz; drift -0.68 %
-     - slow, -40 C and fast, -40 C
-   * - selectivity, 2 MHz over 0.5 and 8 MHz, code 16
-     - 8.4 dB at Q = 1 (slow, -40 C); 15.2 dB at Q = 4
+   * - common-mode loops, every loop, Q = 1 and Q = 4
+     - 60.6 deg
+     - fast, -40 C, Q = 1
+   * - common-mode loops, the bench with FSEL = 1 from power-up in every Q (its later settings
+       return to FSEL = 0 for the BP loop at Q = 1 and Q = 4)
+     - 60.9 deg
+     - fast, -40 C, Q = 1
+   * - start-up, no stuck start, Q = 1 and Q = 4
+     - 15.85 us, 0 stuck
+     - tt, -40 C, Q = 1
+   * - start-up at FSEL = 1
+     - 15.8 us, 0 stuck
      - slow, -40 C
+   * - wake, Q = 1 and Q = 4 / FSEL = 1
+     - 16.2 / 16.2 us
+     - slow, -40 C
+   * - LP crest, OTA4's pair / OTA2's pfets, Q = 1 and Q = 4
+     - 61.6 / 106.6 mV
+     - fast, 125 C / slow, -40 C
+   * - supply current at tt, 27 C, Q = 1 and Q = 4
+     - 270.5 and 270.6 uA, as at Q = 2
+     - tt
+   * - supply current in power-down, Q = 1 and Q = 4
+     - 0.56 uA
+     - fast, 125 C
+   * - IBIAS pin in power-down, source on
+     - 0.709 to 0.798 V
+     - fast, 125 C / slow, -40 C
+   * - mode change, loops left stuck
+     - 0 in 9 runs (27 judged segments)
+     - every corner and temperature
+   * - mode change, tone settled after QSEL / FSEL / PD up / wake
+     - 2.0 / 7.0 / 1.0 / 23.5 us
+     - fast, -40 C / fast, 27 C / every / slow, -40 C
+   * - selectivity, 2 MHz over 0.5 and 8 MHz, code 16, Q = 1 / Q = 4
+     - 8.4 / 15.2 dB
+     - slow, -40 C / fast, 27 C
+   * - Q at Q = 1 / Q = 4, -40 to 125 C (qmodes)
+     - 0.990 to 1.002 / 3.798 to 4.294
+     - slow, -40 C / fast, -40 C
+   * - f0 at 27 C at Q = 1 and Q = 4; drift, -40 to 125 C
+     - 1.9743 to 2.0192 MHz; -0.69 to +0.19 %
+     - fast; fast, 125 C
+   * - f0 at 27 C at FSEL = 1, every Q; drift, -40 to 125 C
+     - 0.9922 to 1.0072 MHz; -0.66 to +0.23 %
+     - slow; slow, -40 C
+   * - Q at FSEL = 1 over the setting's own
+     - 0.983 to 1.040
+     - slow; fast, -40 C, Q = 4
 
 The selectivity row is written for Q = 2; at Q = 1 the filter is wider by design, and the
-figure is recorded, not judged. The supply row judged at slow and fast here reads 190.7 and
-476.3 uA, which the specification does not bound. The seven headroom runs and the one
-common-mode run that gave no figure were not run again.
+figure is recorded, not judged. The supply row judged at slow and fast here reads 190.6 and
+476.3 uA, which the specification does not bound.
