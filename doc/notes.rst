@@ -358,7 +358,7 @@ drawn core at tt, 27 C, 8.17 pF on BP and 2.15 pF on LP a side. MIM units give a
 units of l=33 give 8.28 pF and one of l=34.8 gives 2.18 pF, each about 1.4 % over its node to
 cover the switch's junction and the bank's wiring once the bank is on. Sized first on the
 schematic core (l=32.4 and 34.2), the ratio f0(FSEL = 1) / f0(FSEL = 0) read 0.5045 on the
-extraction, and 0.4999 at these sizes (whole IP, extracted core, tt, 27 C, code 16, Q = 2).
+extraction, and 0.4999 at these sizes (whole IP on the drawn core's extraction from `make typical`, tt, 27 C, code 16, Q = 2, sizing runs before 74438e2).
 The node's own parasitics are about 13 % of it and follow the MIM corner closely (the model
 bench's c_bp reads 9.00 pF at slow and 7.32 pF at fast against 8.14 pF at tt), so the ratio
 holds over the corners to a fraction of a percent.

@@ -25,7 +25,7 @@ CHANGES = (("qsel", 10e-6, "qsel", 2), ("fsel", 25e-6, "fsel", 1), ("pdon", 40e-
 END = 80e-6
 LOCK_TOLERANCE = 0.01
 CM_TOLERANCE = 0.05
-SAVED = ("outp", "outn", "xdut.vg", "xdut.xip.bpp", "xdut.xip.bpn", "xdut.xip.lpp", "xdut.xip.lpn",
+SAVED = ("outp", "outn", "xdut.xip.bpp", "xdut.xip.bpn", "xdut.xip.lpp", "xdut.xip.lpn",
          "xdut.xip.op", "xdut.xip.on", "xdut.xip.tp", "xdut.xip.tn", "xdut.xip.vcmref")
 
 
@@ -46,6 +46,16 @@ def amplitude(time, signal, start, stop, frequency=TONE_HZ):
         values.append(2 * abs(np.mean(wave * np.exp(-1j * phase))))
         ends.append(grid[-1] + GRID)
     return np.array(ends), np.array(values)
+
+
+def settle_us(times, values, reference, band, start):
+    """Microseconds from start until values stay within band of reference, inf if they never do."""
+    outside = np.nonzero(np.abs(values - reference) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(values) - 1:
+        return math.inf
+    return (times[outside[-1] + 1] - start) * 1e6
 
 
 def main():
@@ -93,24 +103,12 @@ def main():
         final_amplitude = float(np.mean(values[-2:]))
         reference = final_amplitude if name != "pdon" else 0.0
         band_of = previous if name == "pdon" else final_amplitude
-        outside = np.nonzero(np.abs(values - reference) > 0.01 * band_of)[0]
-        if len(outside) == 0:
-            tone_us = 0.0
-        elif outside[-1] == len(values) - 1:
-            tone_us = math.inf
-        else:
-            tone_us = (ends[outside[-1] + 1] - start) * 1e6
+        tone_us = settle_us(ends, values, reference, 0.01 * band_of, start)
         window = (time >= start) & (time <= stop)
         cm_times, cm_values = time[window], common[window]
         cm_final = float(np.mean(cm_values[cm_times >= stop - 0.5e-6]))
         cm_band = 0.01 * max(abs(cm_final), 0.1)  # 1 mV at least, for a common mode held at vss
-        cm_outside = np.nonzero(np.abs(cm_values - cm_final) > cm_band)[0]
-        if len(cm_outside) == 0:
-            cm_us = 0.0
-        elif cm_outside[-1] == len(cm_values) - 1:
-            cm_us = math.inf
-        else:
-            cm_us = (cm_times[cm_outside[-1] + 1] - start) * 1e6
+        cm_us = settle_us(cm_times, cm_values, cm_final, cm_band, start)
 
         def at_end(node, stop=stop):
             return float(np.interp(stop - STEP, time, vector[node]))
