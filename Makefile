@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup setup-plots typical test unit gds layout-png datasheet-plots signoff gmid gmtemp offsets process crossings modes sim clean
+.PHONY: setup setup-plots typical test unit gds layout-png block datasheet-plots signoff gmid gmtemp offsets process crossings modes sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -21,19 +21,32 @@ typical: setup gds
 
 test: setup unit gds signoff
 
-# the drawn OTA core, from its Magic script, into build/gds
+# every drawn block, each from its own Magic script in layout/, into build/gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
 gds:
 	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
-	mkdir -p build/gds && rm -f build/gds/otacore.gds
-	timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) layout/otacore.tcl < /dev/null \
-		> build/otacore.magic.log 2>&1 || { tail -20 build/otacore.magic.log; exit 1; }
-	@test -s build/gds/otacore.gds || { echo "layout/otacore.tcl wrote no GDS"; exit 1; }
+	mkdir -p build/gds
+	@for block in $(BLOCKS); do \
+		rm -f build/gds/$$block.gds; \
+		timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null \
+			> build/$$block.magic.log 2>&1 || { tail -20 build/$$block.magic.log; exit 1; }; \
+		test -s build/gds/$$block.gds || { echo "layout/$$block.tcl wrote no GDS"; exit 1; }; \
+	done
 
-# the README's picture of the drawn core (doc/img/otacore.png), with the kit's KLayout colours
+# one block while drawing it: make block BLOCK=erramp
+block:
+	mkdir -p build/gds && rm -f build/gds/$(BLOCK).gds
+	timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(BLOCK).tcl < /dev/null \
+		> build/$(BLOCK).magic.log 2>&1 || { tail -20 build/$(BLOCK).magic.log; exit 1; }
+	@test -s build/gds/$(BLOCK).gds || { echo "layout/$(BLOCK).tcl wrote no GDS"; exit 1; }
+
+# the README's pictures of the drawn blocks (doc/img), with the kit's KLayout colours
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-png: gds
-	$(KLAYOUT_PYTHON) tools/layoutplot.py build/gds/otacore.gds doc/img/otacore.png
+	@for block in $(BLOCKS); do \
+		$(KLAYOUT_PYTHON) tools/layoutplot.py build/gds/$$block.gds doc/img/$$block.png || exit 1; \
+	done
 
 # the datasheet's curves (doc/img): trim and model benches at the three corners, with the
 # mismatch samples, on the drawn core

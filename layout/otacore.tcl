@@ -14,69 +14,10 @@ set half_height 74.26
 set pitch_track 0.8
 
 # DRAWING HELPERS
-
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# a tap strip: diffusion, contacts, local interconnect and metal 1
-proc tap {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect m1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-}
-
-# metal 2 as tall as the via pads, so that no notch is left beside them
-proc strap {x1 x2 y} {
-    rect m2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
-}
-
-proc stub {x y1 y2} {
-    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
-}
-
-proc place {cell x y {orientation ""}} {
-    box values 0 0 0 0
-    if {$orientation eq ""} {
-        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
-    } else {
-        getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
-    }
-}
+set prefix otacore
+source layout/draw.tcl
 
 # DEVICES
-# The kit's generators, one cell per size, each with its own guard ring. The ring's bottom side
-# carries metal 1, which is where the body is tied.
-array set devices {}
-proc device {name kind nf w l} {
-    global devices
-    load otacore_$name
-    box values 0 0 0 0
-    set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
-        [list w $w l $l nf $nf guard 1 viagb 100]]
-    sky130::sky130_fd_pr__${kind}_draw $parameters
-    set devices($name) [list $kind $nf $w $l]
-}
-
 device tails nfet_01v8 3 15 0.6    ;# two OTA tail units and the cmfb tail
 device ncas nfet_01v8_lvt 2 2 0.35  ;# a cascode and its dump device, one source strip
 device pair nfet_01v8_lvt 2 3.52 5.6   ;# inp and inn, one source strip

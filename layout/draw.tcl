@@ -1,0 +1,70 @@
+# Drawing primitives shared by the layout scripts, which source it from the project's root after
+# setting prefix, the block's name. Lengths are in um, on the 5 nm grid.
+
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# a tap strip: diffusion, contacts, local interconnect and metal 1
+proc tap {diffusion contact x1 y1 x2 y2} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect m1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+# metal 2 as tall as the via pads, so that no notch is left beside them
+proc strap {x1 x2 y} {
+    rect m2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc stub {x y1 y2} {
+    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+proc place {cell x y {orientation ""}} {
+    box values 0 0 0 0
+    if {$orientation eq ""} {
+        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    } else {
+        getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
+    }
+}
+
+# DEVICES
+# The kit's generators, one cell per size named after the block (prefix), each with its own guard
+# ring. The ring's bottom side carries metal 1, which is where the body is tied.
+array set devices {}
+proc device {name kind nf w l} {
+    global devices
+    load ${::prefix}_$name
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
+        [list w $w l $l nf $nf guard 1 viagb 100]]
+    sky130::sky130_fd_pr__${kind}_draw $parameters
+    set devices($name) [list $kind $nf $w $l]
+}
