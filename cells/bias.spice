@@ -35,9 +35,4 @@ xoffp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 xoffm mirror pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower mirror to vdd
 xoffn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet cascode gates to vss
 
-* WIRE LOADS
-cw_mirror mirror vss 3f $ two gates and the follower drain
-cw_level level vss 3f $ follower, two units and the resistor
-cw_shift shift vss 2f $ resistor to diode
-cw_pdb pdb vss 3f
 .ends

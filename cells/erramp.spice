@@ -29,10 +29,10 @@ xstackn vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 
 * copy this branch at the same drop.
 xsinkf vpf nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1.3 uA
 xreff vpf vpf degref vdd sky130_fd_pr__pfet_01v8 w=32 l=12 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ quarter of a fold source
-xdegref1 vdd degref1 vss sky130_fd_pr__res_high_po w=3 l=184 $ four fold resistors
-xdegref2 degref1 degref2 vss sky130_fd_pr__res_high_po w=3 l=184
-xdegref3 degref2 degref3 vss sky130_fd_pr__res_high_po w=3 l=184
-xdegref4 degref3 degref vss sky130_fd_pr__res_high_po w=3 l=184
+xdegref1 vdd degref1 vss sky130_fd_pr__res_high_po w=2.85 l=174.74 $ four fold resistors
+xdegref2 degref1 degref2 vss sky130_fd_pr__res_high_po w=2.85 l=174.74
+xdegref3 degref2 degref3 vss sky130_fd_pr__res_high_po w=2.85 l=174.74
+xdegref4 degref3 degref vss sky130_fd_pr__res_high_po w=2.85 l=174.74
 * At the wake the fold sources' gates start at vdd, and the 1.3 uA sink alone would need 10 us to
 * bring their 30 pF down. This pfet takes them to within a threshold of vps at once; at rest the two
 * nodes are within 20 mV of each other, so it is off.
@@ -48,17 +48,17 @@ xtn foldx tn tailt tailt sky130_fd_pr__nfet_01v8_lvt w=48 l=20 ad=13.92 as=13.92
 
 * FOLDED CASCODE
 xsrcx foldx vpf degx vdd sky130_fd_pr__pfet_01v8 w=128 l=12 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 5.1 uA, gm/ID 13, wide for a low Vsg
-xdegx vdd degx vss sky130_fd_pr__res_high_po w=3 l=184 $ 20k, 0.1 V, area for matching
+xdegx vdd degx vss sky130_fd_pr__res_high_po w=2.85 l=174.74 $ 20k, 0.1 V, area for matching
 xsrcy foldy vpf degy vdd sky130_fd_pr__pfet_01v8 w=128 l=12 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 5.1 uA, gm/ID 13, wide for a low Vsg
-xdegy vdd degy vss sky130_fd_pr__res_high_po w=3 l=184 $ 20k, 0.1 V, area for matching
+xdegy vdd degy vss sky130_fd_pr__res_high_po w=2.85 l=174.74 $ 20k, 0.1 V, area for matching
 xpcasx mirror vpc foldx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.5 uA, low Vt leaves the fold sources room
 xpcasy first vpc foldy vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.5 uA, low Vt leaves the fold sources room
 xncasx mirror vnc lowx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA, gm/ID 18
 xncasy first vnc lowy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA, gm/ID 18
 xmirx lowx mirror degmx vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 12, long for matching
-xdegmx degmx vss vss sky130_fd_pr__res_high_po w=2 l=437 $ 71k, 0.1 V
+xdegmx degmx vss vss sky130_fd_pr__res_high_po w=1.41 l=307.69 $ 71k, 0.1 V
 xmiry lowy mirror degmy vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 12, long for matching
-xdegmy degmy vss vss sky130_fd_pr__res_high_po w=2 l=437 $ 71k, 0.1 V
+xdegmy degmy vss vss sky130_fd_pr__res_high_po w=1.41 l=307.69 $ 71k, 0.1 V
 
 * OUTPUT STAGE
 xdrive vg first vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the width so the first stage, near its top at slow, -40 C, still pulls Vg down at power-up
@@ -98,32 +98,4 @@ xoffpf vpf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 xofft vtail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tails off
 xoffnc vnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet cascodes off
 
-* WIRE LOADS
-cw_sinko sinko vss 3f $ four tail units
-cw_sinkt sinkt vss 3f $ four tail units
-cw_tailo tailo vss 4f $ pair sources
-cw_tailt tailt vss 4f $ pair sources
-cw_foldx foldx vss 6f $ across the pairs
-cw_foldy foldy vss 6f $ across the pairs
-cw_degx degx vss 4f
-cw_degy degy vss 4f
-cw_lowx lowx vss 2f
-cw_lowy lowy vss 2f
-cw_degmx degmx vss 2f
-cw_degmy degmy vss 2f
-cw_mirror mirror vss 4f
-cw_first first vss 5f
-cw_zero zero vss 3f
-cw_vps vps vss 8f $ to four pfet gates
-cw_vpc vpc vss 3f
-cw_vpf vpf vss 4f $ to three gates
-cw_degref degref vss 2f
-cw_degref1 degref1 vss 2f
-cw_degref2 degref2 vss 2f
-cw_degref3 degref3 vss 2f
-cw_vnc vnc vss 3f
-cw_vtail vtail vss 6f $ to nine gates
-cw_lsense lsense vss 2f
-cw_lexcess lexcess vss 2f
-cw_pdb pdb vss 3f
 .ends

@@ -22,7 +22,4 @@ xcmbp cmo_bp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 xcmlp cmo_lp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ LP loads off
 xcmrep cmo_rep pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica loads off
 
-* WIRE LOADS
-cw_pd pd vss 5f
-cw_pdb pdb vss 5f
 .ends pdhold

@@ -8,9 +8,4 @@ XRp1 op middle_p vss sky130_fd_pr__res_high_po w=5.73 l=27.99 $ body dominated
 XRp2 middle_p middle vss sky130_fd_pr__res_high_po w=5.73 l=27.99
 XRn1 middle middle_n vss sky130_fd_pr__res_high_po w=5.73 l=27.99
 XRn2 middle_n on vss sky130_fd_pr__res_high_po w=5.73 l=27.99
-
-* WIRE LOAD
-cw_middle_p middle_p vss 2f $ end-to-end jumper
-cw_middle middle vss 2f
-cw_middle_n middle_n vss 2f
 .ends rref

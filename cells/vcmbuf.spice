@@ -14,7 +14,17 @@ xdiode diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xmirror first diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The resistor holds the first-stage gain near 9 and its pole near 8 MHz. Its far end
 * sits on a quiet copy of the diode voltage, so it carries almost no current at balance.
-xload first quiet vss sky130_fd_pr__res_high_po w=0.35 l=430 $ 430 kOhm
+* It is drawn as ten 43 um strips in series, each with its own heads.
+xload1 first load1 vss sky130_fd_pr__res_high_po w=0.35 l=42.13 $ 429 kOhm in all, as one 430 um strip
+xload2 load1 load2 vss sky130_fd_pr__res_high_po w=0.35 l=42.13
+xload3 load2 load3 vss sky130_fd_pr__res_high_po w=0.35 l=42.13
+xload4 load3 load4 vss sky130_fd_pr__res_high_po w=0.35 l=42.13
+xload5 load4 load5 vss sky130_fd_pr__res_high_po w=0.35 l=42.13
+xload6 load5 load6 vss sky130_fd_pr__res_high_po w=0.35 l=42.13
+xload7 load6 load7 vss sky130_fd_pr__res_high_po w=0.35 l=42.13
+xload8 load7 load8 vss sky130_fd_pr__res_high_po w=0.35 l=42.13
+xload9 load8 load9 vss sky130_fd_pr__res_high_po w=0.35 l=42.13
+xload10 load9 quiet vss sky130_fd_pr__res_high_po w=0.35 l=42.13
 xquiet quiet quiet vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as the diode
 
 * OUTPUT STAGE
@@ -29,10 +39,4 @@ xhold2 hold vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xhold3 hold vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xhold4 hold vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* WIRE LOADS
-cw_tail tail vss 3f
-cw_first first vss 5f
-cw_diode diode vss 3f
-cw_quiet quiet vss 3f
-cw_hold hold vss 4f
 .ends

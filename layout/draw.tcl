@@ -39,7 +39,7 @@ proc strap {x1 x2 y} {
 proc via3 {x y} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc stub {x y1 y2} {
@@ -67,4 +67,59 @@ proc device {name kind nf w l} {
         [list w $w l $l nf $nf guard 1 viagb 100]]
     sky130::sky130_fd_pr__${kind}_draw $parameters
     set devices($name) [list $kind $nf $w $l]
+}
+
+# strip k of a device centred at x
+proc strip {name x k} {
+    global devices
+    lassign $devices($name) kind nf w l
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+# top gate pad of a device centred at y: bottom and top edge
+proc pad {name y} {
+    global devices
+    lassign $devices($name) kind nf w l
+    if {[string match nfet* $kind]} {
+        return [list [expr {$y + $w / 2.0 + 0.16}] [expr {$y + $w / 2.0 + 0.39}]]
+    }
+    return [list [expr {$y + $w / 2.0 + 0.205}] [expr {$y + $w / 2.0 + 0.435}]]
+}
+
+# half height over the guard ring
+proc extent {name} {
+    lassign $::devices($name) kind nf w l
+    if {[string match nfet* $kind]} {
+        return [expr {$w / 2.0 + 0.995}]
+    }
+    return [expr {$w / 2.0 + 1.095}]
+}
+
+# centre of the guard ring's bottom metal
+proc ring {name y} {
+    lassign $::devices($name) kind
+    if {[string match nfet* $kind]} {
+        return [expr {$y - [extent $name] + 0.21}]
+    }
+    return [expr {$y - [extent $name] + 0.265}]
+}
+
+# a gate pad joined across fingers, carried up on metal 1 to a via at height y_via
+proc gate {name x y x_via y_via} {
+    lassign [pad $name $y] bottom top
+    set first [strip $name $x 0]
+    set last [strip $name $x [lindex $::devices($name) 1]]
+    rect m1 [expr {$first + 0.15}] $bottom [expr {$last - 0.15}] $top
+    rect m1 [expr {$x_via - 0.15}] $bottom [expr {$x_via + 0.15}] $y_via
+    via1 $x_via $y_via
+}
+
+# one finger's pad alone (fingers with their own gates)
+proc finger_gate {name x y finger x_via y_via} {
+    lassign [pad $name $y] bottom top
+    set left [strip $name $x $finger]
+    set right [strip $name $x [expr {$finger + 1}]]
+    rect m1 [expr {$left + 0.15}] $bottom [expr {$right - 0.15}] $top
+    rect m1 [expr {$x_via - 0.15}] $bottom [expr {$x_via + 0.15}] $y_via
+    via1 $x_via $y_via
 }

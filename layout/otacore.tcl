@@ -36,41 +36,6 @@ load otacore_ncas
 rect m1 -0.62 -1.39 -0.165 -1.16
 rect m1 0.165 -1.39 0.62 -1.16
 
-# strip k of a device centred at x
-proc strip {name x k} {
-    global devices
-    lassign $devices($name) kind nf w l
-    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
-}
-
-# top gate pad of a device centred at y: bottom and top edge
-proc pad {name y} {
-    global devices
-    lassign $devices($name) kind nf w l
-    if {[string match nfet* $kind]} {
-        return [list [expr {$y + $w / 2.0 + 0.16}] [expr {$y + $w / 2.0 + 0.39}]]
-    }
-    return [list [expr {$y + $w / 2.0 + 0.205}] [expr {$y + $w / 2.0 + 0.435}]]
-}
-
-# half height over the guard ring
-proc extent {name} {
-    lassign $::devices($name) kind nf w l
-    if {[string match nfet* $kind]} {
-        return [expr {$w / 2.0 + 0.995}]
-    }
-    return [expr {$w / 2.0 + 1.095}]
-}
-
-# centre of the guard ring's bottom metal
-proc ring {name y} {
-    lassign $::devices($name) kind
-    if {[string match nfet* $kind]} {
-        return [expr {$y - [extent $name] + 0.21}]
-    }
-    return [expr {$y - [extent $name] + 0.265}]
-}
-
 # ROUTING IN A HALF
 # Metal 1 stays on the devices, metal 2 runs across, and each net has one metal-3 column.
 # A pin is a via on a strip or pad, a metal-2 strap at that height to the net's column, and
@@ -107,26 +72,6 @@ proc columns {top} {
         stub $column($net) $y1 $y2
     }
     array unset reach
-}
-
-# a gate pad joined across fingers, carried up on metal 1 to a via at height y_via
-proc gate {name x y x_via y_via} {
-    lassign [pad $name $y] bottom top
-    set first [strip $name $x 0]
-    set last [strip $name $x [lindex $::devices($name) 1]]
-    rect m1 [expr {$first + 0.15}] $bottom [expr {$last - 0.15}] $top
-    rect m1 [expr {$x_via - 0.15}] $bottom [expr {$x_via + 0.15}] $y_via
-    via1 $x_via $y_via
-}
-
-# one finger's pad alone (fingers with their own gates)
-proc finger_gate {name x y finger x_via y_via} {
-    lassign [pad $name $y] bottom top
-    set left [strip $name $x $finger]
-    set right [strip $name $x [expr {$finger + 1}]]
-    rect m1 [expr {$left + 0.15}] $bottom [expr {$right - 0.15}] $top
-    rect m1 [expr {$x_via - 0.15}] $bottom [expr {$x_via + 0.15}] $y_via
-    via1 $x_via $y_via
 }
 
 # HALF CELL

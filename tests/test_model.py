@@ -97,8 +97,8 @@ def test_law_without_step_error_is_proportional():
 
 def test_loads_come_from_ipcore(tmp_path):
     text = ipcore_loads()
-    assert text.count("cap_mim") == 10
-    assert text.splitlines()[0].split()[:2] == [".subckt", "ipcore_loads"]
+    assert text.splitlines()[-2].split()[-1] == "caparray"
+    assert text.splitlines()[0].split()[:8] == [".subckt", "ipcore_loads", "bpp", "bpn", "lpp", "lpn", "outp", "outn"]
     broken = tmp_path / "ipcore.spice"
     broken.write_text(".subckt ipcore bpp bpn lpp lpn outp outn vss\ncw bpp vss 30f\n.ends\n")
     with pytest.raises(ValueError):

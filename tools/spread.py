@@ -52,10 +52,10 @@ def blocks_of_budget():
         ("replica tail and nfet cascodes", [f"{unit}.{device}" for unit in units for device in ("xtail*", "xcas?")]),
         ("erramp pairs", ["xip.xerr.xop", "xip.xerr.xon", "xip.xerr.xtp", "xip.xerr.xtn"]),
         ("erramp fold, tails and bias", ["xip.xerr.*"]),
-        ("refnet ratio", ["xip.xref.*"]),
-        ("R_ref", ["xip.xrref.*"]),
+        ("refnet ratio", ["xip.xref.xref.*"]),
+        ("R_ref", ["xip.xref.xrref.*"]),
         ("filter OTAs (tracking)", ["xip.xcore.x[1234].*", "xip.xcore.x[13][abcd].*"]),
-        ("filter capacitors", ["xip.xc1*", "xip.xc2*", "xip.xlead*"]),
+        ("filter capacitors", ["xip.xcaps.xc1*", "xip.xcaps.xc2*", "xip.xcaps.xlead*"]),
         ("bias, vcmbuf, buffers, replica caps", ["*"]),
     ]
 

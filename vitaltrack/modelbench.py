@@ -25,7 +25,6 @@ LOOP_NOISE_SWEEP = "dec 5 1k 10meg"  # the sidebands of gm noise above 3 MHz rea
 EXCESS_PHASE_HZ = {0: 2e6, 1: 1e6}  # FSEL and the f0 at which each mode's parameters are read
 LEAD_SPAN_HZ = (1e6, 4e6)  # the edges of the widest response, at Q = 1, at 2.00 MHz; half at 1.00 MHz
 LOAD_NODES = ("bpp", "bpn", "lpp", "lpn", "outp", "outn")
-LEAD_NODES = ("c2p", "c2n")  # C2 behind its lead resistors
 CURVE_SPAN = 0.15  # differential input, either side of zero: the largest drive, 2 A at LP, is about 0.1 V
 CURVE_STEP = 0.002
 
@@ -46,24 +45,26 @@ OFFSET_BUDGET_V = {
 
 
 def ipcore_loads(path=ROOT / "cells/ipcore.spice"):
-    """ipcore's capacitors on BP, LP and the outputs, as a subcircuit for the loads deck."""
+    """ipcore's wiring on BP, LP and the outputs, with its capacitor array, as a subcircuit for the loads deck."""
     ports, body = subcircuits(path)["ipcore"]
     ground = "vss"
     if ground not in ports:
         raise ValueError("ipcore has no vss port")
     lines = []
+    array = None
     for line in body:
         words = line.split("$")[0].split()
-        if len(words) < 4:
+        if len(words) < 3:
             continue
-        capacitor = words[0][0].lower() == "c" or any("cap_mim" in word for word in words)
-        resistor = any("res_high_po" in word for word in words)
-        nodes = set(words[1:4] if resistor else words[1:3])
-        if (capacitor or resistor) and nodes <= {*LOAD_NODES, *LEAD_NODES, ground} and nodes - {ground}:
+        if words[-1] == "caparray":
+            array = words
+        elif words[0][0].lower() == "c" and set(words[1:3]) <= {*LOAD_NODES, ground} and set(words[1:3]) - {ground}:
             lines.append(" ".join(words))
-    if not any("cap_mim" in line for line in lines):
-        raise ValueError("ipcore holds no MIM capacitor on BP or LP")
-    return "\n".join([f".subckt ipcore_loads {' '.join(LOAD_NODES)} {ground}", *lines, ".ends"]) + "\n"
+    if array is None or array[1:5] != list(LOAD_NODES[:4]):
+        raise ValueError("ipcore holds no caparray on BP and LP")
+    ports = [*LOAD_NODES, *(node for node in array[1:-1] if node not in (*LOAD_NODES, ground)), ground]
+    lines.append(" ".join(array))
+    return "\n".join([f".subckt ipcore_loads {' '.join(ports)}", *lines, ".ends"]) + "\n"
 
 
 class Bench:

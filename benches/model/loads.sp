@@ -1,8 +1,6 @@
-* model block: the output buffers into the 5 pF pads, and the MIM and wiring loads of BP and LP, with the
-* FSEL bank switched by bank
+* model block: the output buffers into the 5 pF pads, and the capacitor array and wiring on BP and LP, with
+* the FSEL bank switched by bank
 .param vcm=0.9 bank=0
-.include ../../cells/fbank.spice
-.include ../../cells/pdhold.spice
 
 vvdd vdd 0 dc {vdd}
 iibias vdd ibias dc 10u
@@ -18,9 +16,12 @@ elpp lpp vcmn dlp 0 0.5
 elpn lpn vcmn dlp 0 -0.5
 
 xbuf bpp bpn outp outn nbg vdd 0 buffer
-xloads bpp bpn lpp lpn outp outn 0 ipcore_loads
 vfsel fsel 0 dc {bank*vdd}
-xbank bpp bpn lpp lpn fsel vdd 0 fbank
+* the replica's load and the tail low-pass, held at their working levels
+vop op 0 dc {vcm}
+von on 0 dc {vcm}
+vvgl vgl 0 dc 0.6
+xloads bpp bpn lpp lpn outp outn op on vgl vgfl fsel vdd 0 ipcore_loads
 * the power-down holds' junctions, released
 xhold 0 vgh bpp bpn outp outn vcmn cmh_bp cmh_lp cmh_rep vdd 0 pdhold
 rvgh vgh 0 1meg

@@ -11,5 +11,6 @@ vtrim2 trim2 0 dc {vdd*bit(code, 4)}
 vtrim3 trim3 0 dc {vdd*bit(code, 8)}
 vtrim4 trim4 0 dc {vdd*bit(code, 16)}
 
-xref vref trim0 trim1 trim2 trim3 trim4 0 vcm sp sn tp tn vdd 0 refnet
+* R_ref's ends on VCM, so it carries no current
+xref vref trim0 trim1 trim2 trim3 trim4 0 vcm sp sn tp tn vcm vcm vdd 0 reference
 .end
