@@ -12,20 +12,22 @@ setup:
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "PDK_ROOT holds no sky130A"; exit 1; }
 
-# The whole IP at typical on the drawn core's extraction, the netlist that the rows judge: f0, Q,
+# The whole IP at typical on every drawn block's extraction, the netlist that the rows judge: f0, Q,
 # Vg and supply current
 typical: setup gds
-	mkdir -p build/typical && rm -f build/typical/otacore.spice
-	signoff extract signoff/otacore.toml otacore --out build/typical/extract --to build/typical
-	$(PYTHON) -m vitaltrack.typical build/typical/otacore.spice
+	mkdir -p build/typical && rm -f build/typical/*.spice
+	signoff extract signoff/vitaltrack.toml $(BLOCKS) --out build/typical/extract --to build/typical
+	$(PYTHON) -m vitaltrack.typical $(foreach block,$(BLOCKS),build/typical/$(block).spice)
 
 test: setup unit gds signoff
 
-# every drawn block, each from its own Magic script in layout/, into build/gds
+# every drawn block, each from its own Magic script in layout/, into build/gds; the string's
+# schematic first, since its drawing reads the resistor lengths from it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
 gds:
 	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
+	$(PYTHON) tools/refnet.py
 	mkdir -p build/gds
 	@for block in $(BLOCKS); do \
 		rm -f build/gds/$$block.gds; \
@@ -61,8 +63,17 @@ datasheet-plots: setup-plots gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations run beside vitaltrack's, each printed when all have ended.
+BLOCK_CONFIGS := $(filter-out signoff/vitaltrack.toml,$(CONFIGS))
 signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/vitaltrack.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # gm/ID tables of the kit's devices, into build/gmid
 gmid:

@@ -7,18 +7,18 @@
 * and the Q settings keep their ratios of 2 and 1/2.
 xleadp bpp c2p vss sky130_fd_pr__res_high_po w=5.73 l=6.6 $ 450 Ohm, w0 R C2 equals the lift of 1/Q from the excess phase
 xleadn bpn c2n vss sky130_fd_pr__res_high_po w=5.73 l=6.6 $ 450 Ohm
-xc2p1 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05 $ four 1.76 pF units a side, 8.1 pF with the drawn core's wiring and the OTAs; C2/C1 and the lead resistor centre Q in every setting
-xc2p2 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
-xc2p3 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
-xc2p4 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
-xc2n1 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
-xc2n2 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
-xc2n3 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
-xc2n4 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
+xc2p1 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84 $ four 1.69 pF units a side, sized with the drawn core and this array extracted; C2/C1 and the lead resistor centre Q in every setting
+xc2p2 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
+xc2p3 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
+xc2p4 c2p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
+xc2n1 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
+xc2n2 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
+xc2n3 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
+xc2n4 c2n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
 
 * C1, LOSSLESS INTEGRATOR
-xc1p lpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=27.15 $ one 1.70 pF unit, 2.15 pF with the drawn core's wiring and the OTAs
-xc1n lpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=27.15
+xc1p lpp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=25.98 $ one 1.63 pF unit, sized with the drawn core and this array extracted
+xc1n lpn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=25.98
 
 * FSEL BANK
 * At FSEL = 1 a second set of units doubles BP's and LP's whole capacitance, so f0 halves with gm,
@@ -31,16 +31,16 @@ xinvn1 fselb fsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 xinvp1 fselb fsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvn2 on_bank fselb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the four switch gates, about 80 fF, static
 xinvp2 on_bank fselb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbc2p1 bpp swc2p sky130_fd_pr__cap_mim_m3_1 w=31 l=34.57 $ four 2.17 pF units a side: BP's whole node with the drawn core and array, the off bank's plates to the substrate included
-xbc2p2 bpp swc2p sky130_fd_pr__cap_mim_m3_1 w=31 l=34.57
-xbc2p3 bpp swc2p sky130_fd_pr__cap_mim_m3_1 w=31 l=34.57
-xbc2p4 bpp swc2p sky130_fd_pr__cap_mim_m3_1 w=31 l=34.57
-xbc2n1 bpn swc2n sky130_fd_pr__cap_mim_m3_1 w=31 l=34.57
-xbc2n2 bpn swc2n sky130_fd_pr__cap_mim_m3_1 w=31 l=34.57
-xbc2n3 bpn swc2n sky130_fd_pr__cap_mim_m3_1 w=31 l=34.57
-xbc2n4 bpn swc2n sky130_fd_pr__cap_mim_m3_1 w=31 l=34.57
-xbc1p lpp swc1p sky130_fd_pr__cap_mim_m3_1 w=31 l=36.46 $ one 2.29 pF unit a side: LP's whole node with the drawn core and array
-xbc1n lpn swc1n sky130_fd_pr__cap_mim_m3_1 w=31 l=36.46
+xbc2p1 bpp swc2p sky130_fd_pr__cap_mim_m3_1 w=31 l=33.3 $ four 2.09 pF units a side: BP's whole node with the drawn core and array, the off bank's plates to the substrate included
+xbc2p2 bpp swc2p sky130_fd_pr__cap_mim_m3_1 w=31 l=33.3
+xbc2p3 bpp swc2p sky130_fd_pr__cap_mim_m3_1 w=31 l=33.3
+xbc2p4 bpp swc2p sky130_fd_pr__cap_mim_m3_1 w=31 l=33.3
+xbc2n1 bpn swc2n sky130_fd_pr__cap_mim_m3_1 w=31 l=33.3
+xbc2n2 bpn swc2n sky130_fd_pr__cap_mim_m3_1 w=31 l=33.3
+xbc2n3 bpn swc2n sky130_fd_pr__cap_mim_m3_1 w=31 l=33.3
+xbc2n4 bpn swc2n sky130_fd_pr__cap_mim_m3_1 w=31 l=33.3
+xbc1p lpp swc1p sky130_fd_pr__cap_mim_m3_1 w=31 l=35.12 $ one 2.20 pF unit a side: LP's whole node with the drawn core and array
+xbc1n lpn swc1n sky130_fd_pr__cap_mim_m3_1 w=31 l=35.12
 xswc2p swc2p on_bank vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 48 Ohm at slow, 1.62 V, 125 C: w0 R_on C_b = 0.0025 at 1 MHz
 xswc2n swc2n on_bank vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xswc1p swc1p on_bank vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 196 Ohm at slow, 1.62 V, 125 C: w0 R_on C_b = 0.0026 at 1 MHz

@@ -8,14 +8,16 @@ source layout/draw.tcl
 
 # PLATES
 # One cell per plate size, each with its bottom plate brought up to a metal-4 strip on its right.
+# The top plate is contacted over a fifth of its area. Magic's extraction counts the metal 4 over
+# the plate against metal 3, which the plate shields, and full contact cover adds 4.4 % to a unit.
 array set plates {
-    c2 {31 28.05} c1 {31 27.15} bank2 {31 34.57} bank1 {31 36.46} unit {31 31} lowpass {29 29}
+    c2 {31 26.84} c1 {31 25.98} bank2 {31 33.3} bank1 {31 35.12} unit {31 31} lowpass {29 29}
 }
 foreach {size dimensions} [array get plates] {
     lassign $dimensions w l
     load caparray_$size
     box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l ccov 20]]
 }
 
 # plate code: size, top net, bottom net
@@ -135,8 +137,8 @@ foreach row $rows {
         set x [expr {($column + 0.5) * $pitch_x}]
         place caparray_$size $x $centre
 
-        # top plate stub on its left, bottom plate strip on its right, both down to the tracks
-        set x_top [expr {$x - $w / 2.0 + 1.5}]
+        # top plate stub under the contacted strip, bottom plate strip on its right, both down to the tracks
+        set x_top [expr {$x - 0.73}]
         set x_bottom [expr {$x + $w / 2.0 + 0.67}]
         rect m4 [expr {$x_top - 0.3}] $track_y($top) [expr {$x_top + 0.3}] [expr {$centre - $l / 2.0 + 0.5}]
         via3 $x_top $track_y($top)

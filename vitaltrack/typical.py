@@ -1,8 +1,8 @@
-"""The whole IP at typical (tt, 1.8 V, 27 C, code 16): f0, Q, Vg and supply current, with the drawn
-core's extraction in place of the otacore schematic.
+"""The whole IP at typical (tt, 1.8 V, 27 C, code 16): f0, Q, Vg and supply current, with each drawn
+block's extraction in place of its schematic.
 
-Usage: python -m vitaltrack.typical OTACORE.spice, for the netlist that `signoff extract` writes
-(`make typical` builds it).
+Usage: python -m vitaltrack.typical BLOCK.spice ..., for the netlists that `signoff extract` writes,
+each named after its block (`make typical` builds them).
 """
 
 import os
@@ -17,19 +17,21 @@ from .netlist import with_subcircuit
 from .ngspice import Session, SimulationError
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-CORE = "otacore"
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: python -m vitaltrack.typical OTACORE.spice")
-    extracted = Path(sys.argv[1])
+    if len(sys.argv) < 2:
+        sys.exit("usage: python -m vitaltrack.typical BLOCK.spice ...")
+    extractions = [Path(argument) for argument in sys.argv[1:]]
     folder = Path(tempfile.mkdtemp(prefix="vitaltrack-"))
-    try:
-        cells = folder / "vitaltrack_extracted.spice"
-        cells.write_text(with_subcircuit(ROOT / "cells/vitaltrack.spice", CORE, extracted.read_text()))
-    except (OSError, ValueError) as error:
-        sys.exit(f"typical: {extracted}: {error}")
+    cells = ROOT / "cells/vitaltrack.spice"
+    for extracted in extractions:
+        try:
+            text = with_subcircuit(cells, extracted.stem, extracted.read_text())
+        except (OSError, ValueError) as error:
+            sys.exit(f"typical: {extracted}: {error}")
+        cells = folder / f"vitaltrack_{extracted.stem}.spice"
+        cells.write_text(text)
 
     session = Session(folder / "ngspice.log")
     board = Board(session, 1.8)
@@ -47,7 +49,7 @@ def main():
         sys.exit(f"typical: {error}")
 
     print("vitaltrack at tt, 1.8 V, 27 C, code 16")
-    print(f"netlist: {CORE} extracted ({extracted}), other blocks schematic")
+    print(f"netlist: extracted {', '.join(extracted.stem for extracted in extractions)}; the wires between them estimated")
     print(f"f0 = {f0 / 1e6:.4f} MHz")
     print(f"Q = {q:.3f}")
     print(f"passband gain = {20 * np.log10(gain):.2f} dB")

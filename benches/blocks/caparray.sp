@@ -16,11 +16,11 @@ xdut bpp bpn lpp lpn op on vg vgf fsel vdd 0 caparray
 * Four C2 units and one C1 unit alone, unwired, at the same corner
 vc2 c2 0 dc 0.9 ac 1
 vc1 c1 0 dc 0.9 ac 1
-xc2a c2 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
-xc2b c2 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
-xc2c c2 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
-xc2d c2 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=28.05
-xc1 c1 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=27.15
+xc2a c2 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
+xc2b c2 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
+xc2c c2 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
+xc2d c2 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=26.84
+xc1 c1 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=25.98
 
 .control
 set num_threads=1
