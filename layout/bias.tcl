@@ -40,22 +40,6 @@ foreach name {passn diode passp} {
 # metal 3 to its net's metal-2 track in the channel above the row. Rings go down: nfet rings on
 # metal 1 to the outer guard ring (vss), pfet rings on metal 2 to the vdd bus under the row.
 
-# half width over the guard ring
-proc breadth {name} {
-    lassign $::devices($name) kind nf w l
-    if {[string match nfet* $kind]} {
-        return [expr {$nf / 2.0 * ($l + 0.29) + 0.78}]
-    }
-    return [expr {$nf / 2.0 * ($l + 0.29) + 0.835}]
-}
-
-proc rise {net x y} {
-    global track
-    via2 $x $y
-    stub $x $y $track($net)
-    via2 $x $track($net)
-}
-
 # one strip, moved sideways on metal 2 to x_stub where the strips are too close for two stubs
 proc strip_pin {net name x k y {x_stub ""}} {
     set xk [strip $name $x $k]
@@ -65,17 +49,6 @@ proc strip_pin {net name x k y {x_stub ""}} {
     } else {
         strap $xk $x_stub $y
     }
-    rise $net $x_stub $y
-}
-
-proc strips_pin {net name x strips y x_stub} {
-    set xs [list $x_stub]
-    foreach k $strips {
-        set xk [strip $name $x $k]
-        via1 $xk $y
-        lappend xs $xk
-    }
-    strap [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
     rise $net $x_stub $y
 }
 
@@ -89,19 +62,6 @@ proc gate_pin {net name x x_via} {
     rect m1 [expr {$x_via - 0.15}] $bottom [expr {$x_via + 0.15}] $y_via
     via1 $x_via $y_via
     rise $net $x_via $y_via
-}
-
-# nfet ring on the substrate: metal 1 down to the outer guard ring
-proc ring_to_vss {name x} {
-    set y [ring $name 0]
-    rect m1 [expr {$x - 0.15}] $::y_outer [expr {$x + 0.15}] [expr {$y + 0.1}]
-}
-
-# pfet ring at vdd: metal 2 down to the vdd bus
-proc ring_to_vdd {name x} {
-    set y [ring $name 0]
-    via1 $x $y
-    rect m2 [expr {$x - 0.2}] $::y_bus [expr {$x + 0.2}] $y
 }
 
 # next place in the row
@@ -272,10 +232,7 @@ set x1 [expr {$x_first - $gap - $ring_width}]
 set x2 [expr {$x_last + $gap + $ring_width}]
 set y1 [expr {$y_outer - $ring_width / 2}]
 set y2 [expr {$channel_top + $gap + $ring_width}]
-tap psd psc $x1 $y1 $x2 [expr {$y1 + $ring_width}]
-tap psd psc $x1 [expr {$y2 - $ring_width}] $x2 $y2
-tap psd psc $x1 $y1 [expr {$x1 + $ring_width}] $y2
-tap psd psc [expr {$x2 - $ring_width}] $y1 $x2 $y2
+outer_ring $x1 $y1 $x2 $y2 $ring_width
 set ring_mid [expr {$x1 + $ring_width / 2}]
 strap $ring_mid $x_first $track(vss)
 via1 $ring_mid $track(vss)
@@ -293,7 +250,4 @@ foreach net {nbias nbg vcm vg vbn vbp pd vdd vss} {
 }
 
 # OUTPUT
-file mkdir [file dirname $out]
-select top cell
-gds write $out
-quit -noprompt
+write_gds $out

@@ -6,23 +6,6 @@ set out build/gds/buffer.gds
 device follow nfet_01v8_lvt 10 6 0.5   ;# 60 um in ten fingers
 device sinks nfet_01v8 8 2 2           ;# both sinks, four fingers each
 
-# half width over the guard ring
-proc breadth {name} {
-    lassign $::devices($name) kind nf w l
-    if {[string match nfet* $kind]} {
-        return [expr {$nf / 2.0 * ($l + 0.29) + 0.78}]
-    }
-    return [expr {$nf / 2.0 * ($l + 0.29) + 0.835}]
-}
-
-# via stack at (x, y), carried up on metal 3 to the net's track
-proc rise {net x y} {
-    global track
-    via2 $x $y
-    stub $x $y $track($net)
-    via2 $x $track($net)
-}
-
 # metal-2 strap across the given strips of a device, at height y
 proc join_strips {name x y strips} {
     set xs {}
@@ -120,10 +103,7 @@ set x1 [expr {$x_first - $gap - $ring_width}]
 set x2 [expr {$x_last + $gap + $ring_width}]
 set y1 [expr {-$well_top - $gap - $ring_width}]
 set y2 [expr {$channel_top + $gap + $ring_width}]
-tap psd psc $x1 $y1 $x2 [expr {$y1 + $ring_width}]
-tap psd psc $x1 [expr {$y2 - $ring_width}] $x2 $y2
-tap psd psc $x1 $y1 [expr {$x1 + $ring_width}] $y2
-tap psd psc [expr {$x2 - $ring_width}] $y1 $x2 $y2
+outer_ring $x1 $y1 $x2 $y2 $ring_width
 set ring_mid [expr {$x1 + $ring_width / 2}]
 strap $ring_mid $x_first $track(vss)
 via1 $ring_mid $track(vss)
@@ -141,7 +121,4 @@ foreach net {inp inn outp outn nbias vdd vss} {
 }
 
 # OUTPUT
-file mkdir [file dirname $out]
-select top cell
-gds write $out
-quit -noprompt
+write_gds $out

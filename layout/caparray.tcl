@@ -324,10 +324,7 @@ set x_ring1 [expr {$spine(L,swc1p) - 6.0 - 3.64 - 2.0 - $ring_width}]
 set x_ring2 [expr {$x_leg2 + 1.12 + 4.0 + $ring_width}]
 set y_ring1 [expr {$y_devices - 12.0 - 2.0 - $ring_width}]
 set y_ring2 [expr {2.0 + $ring_width}]
-tap psd psc $x_ring1 $y_ring1 $x_ring2 [expr {$y_ring1 + $ring_width}]
-tap psd psc $x_ring1 [expr {$y_ring2 - $ring_width}] $x_ring2 $y_ring2
-tap psd psc $x_ring1 $y_ring1 [expr {$x_ring1 + $ring_width}] $y_ring2
-tap psd psc [expr {$x_ring2 - $ring_width}] $y_ring1 $x_ring2 $y_ring2
+outer_ring $x_ring1 $y_ring1 $x_ring2 $y_ring2 $ring_width
 set x [expr {$x_ring1 + $ring_width / 2}]
 via1 $x [expr {$y_devices - 5.945}]
 strap $x [expr {$spine(L,swc1p) - 6.0}] [expr {$y_devices - 5.945}]
@@ -363,7 +360,4 @@ foreach net {bpp bpn lpp lpn op on vg vgf fsel vdd vss} {
 }
 
 # OUTPUT
-file mkdir [file dirname $out]
-select top cell
-gds write $out
-quit -noprompt
+write_gds $out

@@ -46,6 +46,22 @@ proc stub {x y1 y2} {
     rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
 }
 
+# the top cell into GDS, then leave Magic
+proc write_gds {out} {
+    file mkdir [file dirname $out]
+    select top cell
+    gds write $out
+    quit -noprompt
+}
+
+# p+ taps around the block, its one substrate tie
+proc outer_ring {x1 y1 x2 y2 width} {
+    tap psd psc $x1 $y1 $x2 [expr {$y1 + $width}]
+    tap psd psc $x1 [expr {$y2 - $width}] $x2 $y2
+    tap psd psc $x1 $y1 [expr {$x1 + $width}] $y2
+    tap psd psc [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
 proc place {cell x y {orientation ""}} {
     box values 0 0 0 0
     if {$orientation eq ""} {
@@ -122,4 +138,48 @@ proc finger_gate {name x y finger x_via y_via} {
     rect m1 [expr {$left + 0.15}] $bottom [expr {$right - 0.15}] $top
     rect m1 [expr {$x_via - 0.15}] $bottom [expr {$x_via + 0.15}] $y_via
     via1 $x_via $y_via
+}
+
+# ROW BLOCKS
+# Shared by the blocks drawn as rows under a channel of metal-2 tracks (bias, buffer, vcmbuf),
+# whose scripts set track(NET), y_outer (the outer guard ring) and y_bus (the vdd bus).
+
+# half width over the guard ring
+proc breadth {name} {
+    lassign $::devices($name) kind nf w l
+    if {[string match nfet* $kind]} {
+        return [expr {$nf / 2.0 * ($l + 0.29) + 0.78}]
+    }
+    return [expr {$nf / 2.0 * ($l + 0.29) + 0.835}]
+}
+
+proc rise {net x y} {
+    global track
+    via2 $x $y
+    stub $x $y $track($net)
+    via2 $x $track($net)
+}
+
+proc strips_pin {net name x strips y x_stub} {
+    set xs [list $x_stub]
+    foreach k $strips {
+        set xk [strip $name $x $k]
+        via1 $xk $y
+        lappend xs $xk
+    }
+    strap [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+    rise $net $x_stub $y
+}
+
+# nfet ring on the substrate: metal 1 down to the outer guard ring
+proc ring_to_vss {name x} {
+    set y [ring $name 0]
+    rect m1 [expr {$x - 0.15}] $::y_outer [expr {$x + 0.15}] [expr {$y + 0.1}]
+}
+
+# pfet ring at vdd: metal 2 down to the vdd bus
+proc ring_to_vdd {name x} {
+    set y [ring $name 0]
+    via1 $x $y
+    rect m2 [expr {$x - 0.2}] $::y_bus [expr {$x + 0.2}] $y
 }

@@ -574,15 +574,9 @@ set x1 -1.6
 set y1 -1.6
 set x2 [expr {$x2 + 1.6}]
 set y2 [expr {$y2 + 1.6}]
-tap psd psc $x1 $y1 $x2 [expr {$y1 + 0.6}]
-tap psd psc $x1 [expr {$y2 - 0.6}] $x2 $y2
-tap psd psc $x1 $y1 [expr {$x1 + 0.6}] $y2
-tap psd psc [expr {$x2 - 0.6}] $y1 $x2 $y2
+outer_ring $x1 $y1 $x2 $y2 0.6
 stack $spine(vss) [expr {$y1 + 0.3}]
 stub $spine(vss) [expr {$y1 + 0.3}] [lindex [lsort -real $reach(vss)] 0]
 
 # OUTPUT
-file mkdir [file dirname $out]
-select top cell
-gds write $out
-quit -noprompt
+write_gds $out

@@ -480,10 +480,7 @@ set x1 [expr {-$gap - $ring_width}]
 set y1 [expr {-$gap - $ring_width}]
 set x2 [expr {$logic_right + $gap + $ring_width}]
 set y2 [expr {$core_height + $gap + $ring_width}]
-tap psd psc $x1 $y1 $x2 [expr {$y1 + $ring_width}]
-tap psd psc $x1 [expr {$y2 - $ring_width}] $x2 $y2
-tap psd psc $x1 $y1 [expr {$x1 + $ring_width}] $y2
-tap psd psc [expr {$x2 - $ring_width}] $y1 $x2 $y2
+outer_ring $x1 $y1 $x2 $y2 $ring_width
 set ring_mid [expr {$x1 + $ring_width / 2}]
 rect m2 $ring_mid [expr {$bus(vss) - 0.4}] 0 [expr {$bus(vss) + 0.4}]
 via1 $ring_mid $bus(vss)
@@ -522,7 +519,4 @@ foreach net $port_order {
 }
 
 # OUTPUT
-file mkdir [file dirname $out]
-select top cell
-gds write $out
-quit -noprompt
+write_gds $out

@@ -112,10 +112,7 @@ set x1 -4.0
 set x2 [expr {$x_last + 3.0}]
 set y1 [expr {$y_port_low - 1.5}]
 set y2 [expr {$y_port_high + 1.5}]
-tap psd psc $x1 $y1 $x2 [expr {$y1 + $ring_width}]
-tap psd psc $x1 [expr {$y2 - $ring_width}] $x2 $y2
-tap psd psc $x1 $y1 [expr {$x1 + $ring_width}] $y2
-tap psd psc [expr {$x2 - $ring_width}] $y1 $x2 $y2
+outer_ring $x1 $y1 $x2 $y2 $ring_width
 via1 [expr {$x1 + $ring_width / 2}] $y_vss
 strap [expr {$x1 + $ring_width / 2}] -0.4 $y_vss
 
@@ -144,7 +141,4 @@ foreach net {pd vg bpp bpn outp outn vcm cmo_bp cmo_lp cmo_rep vdd vss} {
 }
 
 # OUTPUT
-file mkdir [file dirname $out]
-select top cell
-gds write $out
-quit -noprompt
+write_gds $out

@@ -493,10 +493,7 @@ set x1 [expr {$ring_left - $ring_width}]
 set x2 [expr {$ring_right + $ring_width}]
 set y1 [expr {$tree_bottom - 2.0}]
 set y2 [expr {$y_last + 2.0}]
-tap psd psc $x1 $y1 $x2 [expr {$y1 + $ring_width}]
-tap psd psc $x1 [expr {$y2 - $ring_width}] $x2 $y2
-tap psd psc $x1 $y1 [expr {$x1 + $ring_width}] $y2
-tap psd psc [expr {$x2 - $ring_width}] $y1 $x2 $y2
+outer_ring $x1 $y1 $x2 $y2 $ring_width
 rect m1 [expr {$x1 + 0.3}] 14.0 [slot_x -1 29] 15.0
 rect m1 [slot_x 1 28] 14.0 [expr {$x2 - 0.3}] 15.0
 rect m1 [expr {$x_bottom_right - 0.8}] $y_last [expr {$x_bottom_right + 0.8}] [expr {$y2 - 0.3}]
@@ -526,7 +523,4 @@ foreach {net layer x y} $ports {
 }
 
 # OUTPUT
-file mkdir [file dirname $out]
-select top cell
-gds write $out
-quit -noprompt
+write_gds $out

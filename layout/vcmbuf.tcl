@@ -32,37 +32,10 @@ sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_m
 # strip, head or gate riser, carried up on metal 3 to its net's track. Rings go down: nfet rings
 # on metal 1 to the outer guard ring (vss), pfet rings on metal 2 to the vdd bus under the row.
 
-# half width over the guard ring
-proc breadth {name} {
-    lassign $::devices($name) kind nf w l
-    if {[string match nfet* $kind]} {
-        return [expr {$nf / 2.0 * ($l + 0.29) + 0.78}]
-    }
-    return [expr {$nf / 2.0 * ($l + 0.29) + 0.835}]
-}
-
-proc rise {net x y} {
-    global track
-    via2 $x $y
-    stub $x $y $track($net)
-    via2 $x $track($net)
-}
-
 proc strip_pin {net name x k y} {
     set xk [strip $name $x $k]
     via1 $xk $y
     rise $net $xk $y
-}
-
-proc strips_pin {net name x strips y x_stub} {
-    set xs [list $x_stub]
-    foreach k $strips {
-        set xk [strip $name $x $k]
-        via1 $xk $y
-        lappend xs $xk
-    }
-    strap [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
-    rise $net $x_stub $y
 }
 
 # top pads of fingers first to last joined into a bar that reaches x_via, and a riser to a via
@@ -80,17 +53,6 @@ proc gate_pin {net name x x_via} {
     set y_via [expr {[lindex [pad $name 0] 1] + 0.45}]
     pads $name $x 0 [expr {[lindex $::devices($name) 1] - 1}] $x_via $y_via
     rise $net $x_via $y_via
-}
-
-proc ring_to_vss {name x} {
-    set y [ring $name 0]
-    rect m1 [expr {$x - 0.15}] $::y_outer [expr {$x + 0.15}] [expr {$y + 0.1}]
-}
-
-proc ring_to_vdd {name x} {
-    set y [ring $name 0]
-    via1 $x $y
-    rect m2 [expr {$x - 0.2}] $::y_bus [expr {$x + 0.2}] $y
 }
 
 proc put {name {half ""} {y 0}} {
@@ -254,10 +216,7 @@ set x1 [expr {$x_first - $gap - $ring_width}]
 set x2 [expr {$sheet_right + $gap + $ring_width}]
 set y1 [expr {$y_outer - $ring_width / 2}]
 set y2 [expr {max($channel_top, $sheet_top) + $gap + $ring_width}]
-tap psd psc $x1 $y1 $x2 [expr {$y1 + $ring_width}]
-tap psd psc $x1 [expr {$y2 - $ring_width}] $x2 $y2
-tap psd psc $x1 $y1 [expr {$x1 + $ring_width}] $y2
-tap psd psc [expr {$x2 - $ring_width}] $y1 $x2 $y2
+outer_ring $x1 $y1 $x2 $y2 $ring_width
 set ring_mid [expr {$x1 + $ring_width / 2}]
 strap $ring_mid $x_first $track(vss)
 via1 $ring_mid $track(vss)
@@ -275,7 +234,4 @@ foreach net {in out nbias vdd vss} {
 }
 
 # OUTPUT
-file mkdir [file dirname $out]
-select top cell
-gds write $out
-quit -noprompt
+write_gds $out
