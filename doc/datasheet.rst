@@ -393,6 +393,10 @@ Application notes
   CI run on 161fe18) and tilts
   the passband.
 - **Trim pins.** Static CMOS levels, held for the life of the part.
-- **Pads and layout.** Only the OTA core is drawn (42094 um2, otacore's LVS in the CI run on
-  161fe18). The MIM units of C1 and C2 are sized for the core's extracted wiring (about 220 fF
-  on each BP node and 145 fF on each LP node, from its extraction, design notes), so the wiring from the core to the MIM array and the buffers must stay short.
+- **Layout.** Every leaf is drawn and extracted: the OTA core (59161 um2), the capacitor array
+  (103337 um2), the reference string with R_ref (48273 um2), the error amplifier (48004 um2),
+  the VCM buffer (11085 um2), the bias cell (3706 um2), the output buffers (1357 um2) and the
+  power-down holds (461 um2), 275384 um2 in all before assembly (signoff's area figures, CI run
+  on 275b222). C1, C2 and the FSEL bank are sized for the core's and the array's extracted
+  wiring, and the wires between the leaves are estimated (30 fF on each BP node, 15 fF on each
+  LP node) until the macro is assembled, so those wires must stay short.

@@ -242,6 +242,64 @@ Drawn core
 - **The offset-budget tool found no replica device** after the OTA became two halves, because
   its patterns named the devices one level up. They now include the half.
 
+Drawn leaves
+------------
+
+- **caparray's bottom plates all came out open** (first LVS, 61 nets against 19). The plate
+  offsets divided w=31 by 2 in Tcl, which gives 15, so every bottom-plate stub sat 0.5 um left
+  of the generator's metal-4 strip. The script divides by 2.0, as the core's does since its
+  own first DRC.
+- **caparray DRC**: metal 1 under its minimum area on the bank switches' unused bottom gate
+  pads, metal 3 under its minimum area in the via stacks onto the spines, and the first track
+  of a channel 1.0 um from the larger bank plates' bottom plates (capm.11 asks 1.34 um). The
+  pads are widened, the stacks carry a larger metal-3 pad and the channels start 1.8 um below
+  the plate row. Widening the pad then brought the ring's via within 0.125 um of it, so that
+  via moved 0.5 um along the ring.
+- **c2_c1_ratio read 1.0007 % at fast, 125 C** (caparray's own row, limit 1 %). Every track was
+  0.8 um wide and every spine 1.0 um at 2.0 um pitch, which put 41 and 56 fF of wiring on bpp
+  and bpn. The signal nets now run 0.5 um tracks and 0.7 um spines at 2.5 um pitch, and only
+  vss and the switches' lines stay wide: 0.93 %, then 0.81 % after the resizing below.
+- **f0_1mhz_27c read 1.023 MHz at tt** once caparray ran extracted. The off bank's bottom plates
+  (12.7 fF each to the substrate) and their tracks put about 150 fF in series with the bank at
+  FSEL = 0, against the 30 fF that the schematic's switch junction and wire load gave, so BP
+  and LP grew less than twofold at FSEL = 1 (1.955). The bank's units were enlarged by 4.8 %,
+  which gave 0.998 to 0.9995 MHz in every Q setting at tt.
+- **trim_margin missed at slow, -1.31 %** (``signoff run --only spec`` on e243666, every leaf
+  extracted; the other 33 rows met). The trimmed codes had risen to 19 at tt and 27 to 30 at
+  slow. Most of the rise came from the extraction: Magic counts the metal 4 that covers each
+  MIM top plate against the metal 3 below it (84 aF/um2, 76 fF on a 1.74 pF unit, 4.4 %),
+  although the capm plate between them shields it; the kit's deck keeps the MIM layers out of
+  the plane order. The rest was real wiring. The top plates are now contacted over a fifth of
+  their area (the generator's ccov 20), which leaves 18 fF (1.0 %) of that count and nothing
+  of it in silicon, and C2, C1 and the bank were cut by 4.3 %, back to code 17 at tt, with Q
+  2.004.
+- **pdhold's common-mode holds were shorted together** (first LVS). On the narrow pfets (w=0.42)
+  the drain via sat 0.25 um above the strip's centre, where the generator's gate pad begins, so
+  each drain met pdb. The narrow holds take both vias at mid-height.
+- **reference failed Magic's DRC 88 times** (P+ poly.1a) on the step's 0.5 um segments: the kit's
+  generator at its own minimum length draws a 0.34 um body, which KLayout's deck accepts and
+  Magic's full rules do not. The short segments are now 0.51 um, and the generator fills each
+  half to 5k with the long ones (4.49 to 4.27 um), so the head share stays 52.9 %.
+- **The vcmbuf's load resistor rose 2 %** when it was first drawn as ten 43 um segments: each
+  segment brings its own heads (437.5 against 428.8 kOhm at tt). The segments are 42.13 um.
+- **bias, buffer, vcmbuf**: the schematics' wire-load capacitors made LVS fail (ideal
+  elements); a via at a coordinate ending in 0.0025 um came out narrower than its cut, so
+  Magic wrote none and the shift net was open; hold-line metal 3 sat under 1.34 um from a MIM
+  bottom plate, and a vss via2 under a plate (capm.8). Each was moved or snapped to the grid.
+- **erramp**: the guard ring's via sat 0.12 um from a source tie on the short devices (35 metal-1
+  spacings), the outer ring's via stack missed the vss column, and the mirror resistors' seven
+  folds first extracted 0.8 % short (305.3 against 307.7 um), since a fold's length does not add
+  linearly. The gain row first read 104 dB at 3 Hz, on the slope above the 0.4 Hz Miller pole;
+  it now reads at 10 mHz with the servo's corner far below.
+- **reference**: the script's pattern dropped the "XR" of the resistor names and read no length;
+  a new resistor cell was left as the edit cell, so placements went into it; the head pfet's
+  fingers sit at 0.48 um, not 0.44, with alternate gate pads top and bottom; the trimb buses
+  stopped 5 nm short of the inverters' drains. Each was fixed in the script.
+- **The error amplifier's planted fault could not be drawn.** Its pair-width slip (one target
+  device at w=46) has no place in the drawn four-finger target pair, whose fingers share one
+  width. The fault is now a mirror unit with its source on the other side's resistor, made in
+  the schematic and the drawing alike.
+
 Tuning loop and the tail low-pass
 ---------------------------------
 

@@ -507,6 +507,139 @@ wiring totals 6303 fF (signoff figure otacore.wiring_fF). We sized the MIM units
 (Q settings, above): the trimmed codes are 17 (tt), 26 (slow) and 4 (fast) and Q = 2 lies
 between 1.940 and 2.041 over the corners and temperatures (trim bench, the corner run).
 
+Drawn leaves
+------------
+
+Every other leaf is drawn by its own script in ``layout/`` (``make gds`` builds them all, ``make
+block BLOCK=NAME`` one), from the kit's device generators, with the drawing primitives, the
+row blocks' pins, the outer guard ring and the GDS output shared through ``layout/draw.tcl``.
+Each has its own configuration, ``signoff/NAME.toml``, which includes the locked corners
+(blocks.limits.toml) and holds one row on the block alone, from a short deck in
+``benches/blocks``. ipcore holds nothing but these leaves, otacore and the estimated wires
+between them. C2, C1, the FSEL bank, the replica's load and the tail low-pass are one leaf,
+caparray, and the string and R_ref are one leaf, reference (refnet and rref as its schematic's
+two subcircuits), so that R_ref's segments can sit among the step's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Wiring (fF)
+     - Own row
+     - Limit
+     - Worst (CI on 275b222, extracted)
+   * - caparray
+     - 103337
+     - 1653
+     - C2/C1 a side against the plates alone
+     - at most 1 %
+     - 0.81 % (fast, -40 C)
+   * - reference
+     - 48273
+     - 2470
+     - k at code 16
+     - 0.971 to 1.135
+     - 0.9827 (tt, -40 C) to 1.1230 (slow, 125 C)
+   * - erramp
+     - 48004
+     - 4284
+     - open-loop DC gain
+     - at least 80 dB
+     - 113.4 dB (fast, 125 C)
+   * - bias
+     - 3706
+     - 317
+     - least window of an OTA's stack on vbn and vbp
+     - at least 50 mV
+     - 115.4 mV (slow, 125 C)
+   * - vcmbuf
+     - 11085
+     - 528
+     - VCM pin against the midpoint, 100 pF and 0 to 1 uA
+     - at most 10 mV
+     - 4.6 mV (slow)
+   * - buffer
+     - 1357
+     - 150
+     - -3 dB bandwidth into the 5 pF pads
+     - at least 10 MHz
+     - 10.30 MHz (slow, 125 C)
+   * - pdhold
+     - 461
+     - 24
+     - VCM held in power-down under 1 uA
+     - at most 10 mV
+     - 3.9 mV (slow, 125 C)
+
+The areas and wiring are signoff's figures (capacitance extraction only). Every block passes
+Magic's full rules and KLayout's deck, and LVS.
+
+**caparray.** The plates stand in a 6 x 7 array on a 34.5 um column pitch. The inner 4 x 5
+holds C2 (A, B), C1 (a, b) and the bank (P, N on BP, p, n on LP):
+
+.. code-block:: text
+
+   G O Q O Q O G
+   D A P B N A D
+   O B P a p N D
+   D N n b P B Q
+   D A N B P A D
+   D Q O Q O Q G
+
+Each C2 and C2-bank group is point-symmetric about the array's centre, so its centroid is the
+centre; C1 and its bank unit, one plate a side, sit at the centre as mirrored pairs, so the
+two sides see opposite gradients and the differential C2/C1 keeps none to first order. Each
+bank group stands beside the units it doubles. The ring holds the replica's twelve units (O,
+Q), mirrored the same way, the low-pass plates (G) and seven dummies (D), so that every inner
+plate has plates on all four sides. Each plate's top stub and bottom-plate strip drop on metal
+4 to a channel of metal-3 tracks under its row, and the tracks run to metal-4 spines, the p
+side's on the left and the n side's on the right. The bank switches (five single fingers a
+side, under the first and last columns) work at the bottom plates, and the lead resistors and
+the low-pass's two 265 um legs stand beyond the spines.
+
+Magic's extraction counts the metal 4 that covers a MIM top plate against the metal 3 under it,
+although the capm plate between them shields it in silicon (the kit's deck keeps the MIM layers
+out of the plane order): 76 fF on a 31 x 28 um unit with the generator's full contact cover, 4.4
+% of the unit. The top plates are contacted over a fifth of their area (ccov 20), which leaves
+18 fF (1.0 %) of that count on each unit in every extracted run. With the array extracted, C2,
+C1 and the bank were sized again: C2 l=26.84 (1.69 pF), C1 l=25.98 (1.63 pF), the C2 bank
+l=33.3 (2.09 pF) and the C1 bank l=35.12 (2.20 pF), all w=31, which brings the trimmed code
+back to 17 at tt with Q = 2.004 (trim bench, tt, 27 C). The bank must also make up for the off
+bank's bottom plates, whose 150 fF to the substrate sits in series with it at FSEL = 0.
+
+**reference.** R_ref's four segments and the step's columns share one row of res_high_po
+w=5.73 at a 6.73 um pitch, in the order Rp1, four step columns, Rp2, eight step columns, Rn1,
+four step columns, Rn2, so that both have their centroid at the row's centre; each step column
+is 30.56 um tall, with its own contacts on every segment, so the heads that set the
+temperature balance are drawn as the schematic has them. The tap string's res_generic_po
+(w=4, 5.0 um pitch) flanks it: the base in 24 series segments (12 a side), then the taps
+alternating left and right, so that k at every code keeps its centroid on the row's centre,
+with shorted dummies at both ends. The switch tree (five levels, 62 transmission gates) and
+the trim inverters stand below the row, and the script reads every resistor length from the
+generated schematic.
+
+**erramp.** The two input pairs stand in three isolated p-wells in one deep n-well, o | t | o:
+the op/on pair as two w=24 units, one in each outer well, and the tp/tn pair as four units in
+the middle well, fingers a b | c d d c | b a, so that all four centroids are the row's centre.
+The eight tail units and the diode form a 3 x 3 grid (o t o / t d t / o t o), the fold sources
+nine w=32 units (x y y x r x y y x) and the mirror four w=4 units (x y y x). The six fold
+resistors stand side by side with the reference's four around xdegx and xdegy. The mirror's
+two 71 kOhm resistors, each one seven-fold snake, stand side by side rather than
+common-centroid, since units in series would add heads and move the temperature coefficient.
+The five compensation plates stand above the output stage, with the nulling resistor beside
+the output source. The degeneration resistors are drawn at w=2.85 (l=174.74) and w=1.41
+(l=307.69), the same resistance as the schematic's w=3 and w=2 within 0.01 %.
+
+**bias, vcmbuf, buffer, pdhold.** Each is a row of devices under a channel of metal-2 tracks.
+In bias the two tail units on vg share the middle strip and the pfet mirror pair is eight 2 um
+fingers, drains 1, 7 and 3, 5; in vcmbuf the input pair is eight 4 um fingers (0, 1, 6, 7 and 2
+to 5) and the load pfets seven slots (drive, quiet, diode, drive, mirror, dummy, drive), with
+the four hold plates beside the output stage; in buffer the two 60 um followers stand mirrored
+19.2 um either side of the centre, each in its own p-well, and the sinks are one
+common-centroid device of eight 2 um fingers. pdhold holds its seven nfets and four pfets in
+two rows with the drains on metal-3 columns to the ports.
+
 gm against temperature
 ----------------------
 
