@@ -124,10 +124,10 @@ Performance
 -----------
 
 Over the operating conditions, after trim at 27 C in Q = 2 at 2.00 MHz. Each figure is the worst
-over the corners and temperatures that its row runs, from one CI run (``.ci/run`` on 41a50ee,
-signoff run, tt, slow and fast corners). "Extracted" is the drawn core from its extraction with the
-other blocks as schematics, and "model" the Python model with its parameters from the block
-decks.
+over the corners and temperatures that its row runs, from one CI run (``.ci/run`` on 423190b,
+signoff run, tt, slow and fast corners). "Extracted" is the whole IP with every leaf from its
+extraction and the wires between the leaves estimated, and "model" the Python model with its
+parameters from the block decks.
 
 .. list-table::
    :header-rows: 1
@@ -139,48 +139,48 @@ decks.
      - Source
    * - f0 at 27 C
      - 1.96 to 2.04 MHz
-     - 1.984 to 2.014 MHz
-     - fast (code 4), tt (code 17)
+     - 1.994 to 2.000 MHz
+     - slow (code 26), fast (code 5)
      - extracted
    * - f0 drift from 27 C, -40 to 125 C
      - +-3 %
-     - -0.61 %
+     - -0.62 %
      - slow, -40 C
      - extracted
    * - f0 error at -40 and 125 C, 30 mismatch samples, mean +- 3 sigma
      - +-4 %
-     - -2.24 %
+     - -2.36 %
      - tt, 125 C
      - extracted
    * - Q
      - 1.8 to 2.2
-     - 1.941 to 2.042
+     - 1.952 to 2.048
      - slow 125 C, fast -40 C
      - extracted
    * - Q at QSEL = 01
      - 0.9 to 1.1 (own row)
-     - 0.990 to 1.002
+     - 0.995 to 1.005
      - slow -40 C, fast 125 C
      - extracted
    * - Q at QSEL = 10
      - 3.6 to 4.4 (own row)
-     - 3.798 to 4.294
+     - 3.841 to 4.327
      - slow 125 C, fast -40 C
      - extracted
    * - f0 at 27 C at Q = 1 and Q = 4, code set at Q = 2
      - 1.96 to 2.04 MHz (own row)
-     - 1.974 to 2.019 MHz
-     - fast Q = 1, tt Q = 4
+     - 1.969 to 2.004 MHz
+     - slow, tt
      - extracted
    * - f0 drift at Q = 1 and Q = 4
      - +-3 % (own row)
      - -0.69 %
-     - fast, 125 C
+     - slow, -40 C
      - extracted
    * - f0 at FSEL = 1, 27 C, every Q, code set at 2.00 MHz
      - 0.98 to 1.02 MHz (own row)
-     - 0.992 to 1.007 MHz
-     - slow Q = 1, tt Q = 2
+     - 0.989 to 1.015 MHz
+     - slow, fast
      - extracted
    * - f0 drift at FSEL = 1, every Q
      - +-3 % (own row)
@@ -189,37 +189,37 @@ decks.
      - extracted
    * - Q at FSEL = 1 over the Q setting's own
      - 0.9 to 1.1 (own row)
-     - 0.983 to 1.040
-     - slow; fast, -40 C at Q = 4
+     - 0.985 to 1.042
+     - slow, 125 C; fast, -40 C
      - extracted
    * - tuning-loop phase margin, Q = 2 and Q = 1
      - 55 deg or more (62, own row)
-     - 71.7 deg
-     - fast, -40 C, code 4
+     - 70.9 deg
+     - fast, -40 C
      - extracted
    * - common-mode loop phase margin, BP's in every Q, BP's and LP's at FSEL = 1
      - 55 deg or more
-     - 60.7 deg
-     - fast, -40 C
+     - 61.9 deg
+     - fast, 27 C
      - extracted
    * - start-up, Vg and the filter tails within 1 %
      - 20 us or less
-     - 15.85 us
-     - tt, -40 C
+     - 16.2 us
+     - slow, -40 C
      - extracted
    * - wake from power-down, bias source left on or turned off with PD
      - 20 us or less (own row)
-     - 16.2 us
+     - 16.3 us
      - slow, -40 C
      - extracted
    * - supply current, 1.8 V, 27 C, every Q
      - 330 uA or less
-     - 270.6 uA
+     - 264.8 uA
      - tt
      - extracted
    * - supply current in power-down, 1.8 V, 27 C
      - 1 uA or less (own row)
-     - 1.5 nA (0.56 uA at fast, 125 C)
+     - 2.5 nA (0.56 uA at fast, 125 C)
      - tt
      - extracted
    * - IBIAS pin in power-down, source on
@@ -229,28 +229,28 @@ decks.
      - extracted
    * - OTA DC gain
      - 46 dB or more
-     - 64.8 dB
+     - 64.6 dB
      - slow, 125 C
      - extracted
    * - selectivity, 2 MHz over 0.5 and 8 MHz, code 16
      - 10 dB or more (15 dB at tt)
-     - 12.7 dB (17.2 dB at tt)
+     - 12.6 dB (17.1 dB at tt)
      - slow
      - extracted
    * - model f0 against the transistors, every Q, both FSEL settings
      - +-1 %
-     - -0.14 % (+0.06 % at FSEL = 1)
-     - slow, 27 C
+     - +0.46 % (-0.11 % at FSEL = 1)
+     - fast, -40 C (tt, 125 C)
      - model and extracted
    * - HD3 at 100 mVpp differential output
      - below -40 dBc (stretch)
-     - -44.9 dBc
+     - -45.0 dBc
      - slow, -40 C
      - model
    * - trim range left, mean - 3 sigma of 30 samples
      - 1.1 % or more (own row)
-     - 3.57 %
-     - fast, 27 C
+     - 4.96 %
+     - slow, 27 C
      - extracted
 
 Mode changes while running, with a 2 MHz tone of 100 mVpp applied (modechange bench, same run,
@@ -264,17 +264,17 @@ new value, and until the outputs' common mode does. No loop was left stuck.
      - Tone, slow -40 C / fast 125 C
      - Common mode, slow -40 C / fast 125 C
    * - QSEL 00 to 10 (Q = 2 to 4)
-     - 1.0 / 1.0 us
+     - 1.0 / 1.5 us
      - 0.14 / 0.13 us
    * - FSEL 0 to 1 (2.00 to 1.00 MHz)
-     - 6.5 / 7.0 us
+     - 6.5 / 6.5 us
      - 0 / 0 us
    * - PD 0 to 1 (to power-down)
      - 1.0 / 1.0 us
-     - 0.20 / 0.27 us
+     - 0.20 / 0.28 us
    * - PD 1 to 0 (wake)
-     - 23.5 / 10.5 us
-     - 14.6 / 5.4 us
+     - 24.0 / 11.0 us
+     - 15.1 / 5.5 us
 
 In power-down the outputs and VCM read within 4 mV of VSS, and VREF carries no current. With
 the bias source turned off, the IBIAS pin sits at 0.41 to 0.58 V on the 0.10 to 0.16 uA that
@@ -293,11 +293,11 @@ run):
    * - the same at FSEL = 1, Q = 2 (Q = 1, Q = 4)
      - 117 uV rms (100, 150 uV)
    * - noise that the loop's gm noise puts on a 100 mVpp tone at f0, Q = 2 (Q = 1, Q = 4)
-     - 90 uV rms, 0.59 of the filter's own (0.37, 0.86 of it)
+     - 91 uV rms, 0.60 of the filter's own (0.37, 0.86 of it)
    * - the same at FSEL = 1, Q = 2 (Q = 1, Q = 4)
-     - 0.72 of the filter's own (0.45, 1.02 of it)
+     - 0.72 of the filter's own (0.45, 1.03 of it)
    * - HD3 at 100 mVpp differential output, Q = 2 (Q = 1, Q = 4)
-     - -50.0 dBc (-50.0, -50.0 dBc); -49.9 dBc at FSEL = 1
+     - -50.0 dBc (-50.0, -50.1 dBc); -49.9 dBc at FSEL = 1
    * - gm spread from offset before trim, from the offset budget
      - 2.14 % sigma
    * - output buffer, gain and pole into 5 pF
@@ -397,6 +397,6 @@ Application notes
   (103337 um2), the reference string with R_ref (48273 um2), the error amplifier (48004 um2),
   the VCM buffer (11085 um2), the bias cell (3706 um2), the output buffers (1357 um2) and the
   power-down holds (461 um2), 275384 um2 in all before assembly (signoff's area figures, CI run
-  on 275b222). C1, C2 and the FSEL bank are sized for the core's and the array's extracted
+  on 423190b). C1, C2 and the FSEL bank are sized for the core's and the array's extracted
   wiring, and the wires between the leaves are estimated (30 fF on each BP node, 15 fF on each
   LP node) until the macro is assembled, so those wires must stay short.

@@ -409,7 +409,7 @@ crossing was run again to confirm a figure. The runs named below are on the 24-h
        erramp, bias, vcmbuf, buffer, pdhold), each with its own configuration and row, and
        every row of vitaltrack run on the leaves' extractions; C2, C1 and the FSEL bank sized
        again on the extraction.
-     - CI on 275b222: every block's configuration SIGNOFF PASS (DRC, LVS, pex, its row), and
+     - CI on 423190b: every block's configuration SIGNOFF PASS (DRC, LVS, pex, its row), and
        vitaltrack's rows on every leaf extracted (README, Results).
    * - R7.8
      - ``make typical`` printed f0 = 2.097 MHz and Q = 2.065 from the schematic core, 4.9 %

@@ -528,7 +528,7 @@ two subcircuits), so that R_ref's segments can sit among the step's.
      - Wiring (fF)
      - Own row
      - Limit
-     - Worst (CI on 275b222, extracted)
+     - Worst (CI on 423190b, extracted)
    * - caparray
      - 103337
      - 1653

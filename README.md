@@ -123,7 +123,7 @@ with its numbers.
 | buffer | 1357 | the followers mirrored, each in its own p-well, the sinks common-centroid |
 | pdhold | 461 | none needed |
 
-The leaves add up to 275,384 µm² (signoff's area figures, CI run on 275b222). The pictures are
+The leaves add up to 275,384 µm² (signoff's area figures, CI run on 423190b). The pictures are
 made by `make layout-png` (`tools/layoutplot.py`).
 
 ![otacore](doc/img/otacore.png)
@@ -207,83 +207,106 @@ each equation.
 
 ## Results
 
-Every figure below is from one `.ci/run` on commit 41a50ee in a clean clone, that is `signoff
-run` on signoff/otacore.toml and signoff/vitaltrack.toml, at the tt, slow (ss, 1.62 V, -40 C,
+Every figure below is from one `.ci/run` on commit 423190b in a clean clone with an empty HOME,
+that is `signoff run` on every configuration in signoff/, at the tt, slow (ss, 1.62 V, -40 C,
 res and cap high) and fast (ff, 1.98 V, 125 C, res and cap low) corners, each row at the
-temperatures it names. otacore ended SIGNOFF PASS, with DRC clean in Magic's full rules and
-KLayout's deck, LVS matched and the layout fault caught. vitaltrack passed all 34 rows of its
-spec check and caught its five circuit faults, ending SIGNOFF PASS. The run took 34 min 25 s of wall time and 185 CPU-minutes (10,846 s user and 228 s system) on 8 cores, alone on the machine: 21 minutes for vitaltrack's spec check and 13 for its fault check. On 2 cores it would take about 95 minutes. The loop, gain,
-start-up, margin and headroom rows count both the code-16 run and the run at the code that the
-corner trims to (tt 17, slow 26, fast 4), and the rows that a mode changes count each setting
-that their bench runs; the worst value is given with where it fell.
+temperatures it names. Each drawn block's configuration ended SIGNOFF PASS, with DRC clean in
+Magic's full rules and KLayout's deck, LVS matched, its extraction run and its own row met;
+otacore's and caparray's layout faults were caught by LVS. vitaltrack passed all 34 rows of its
+spec check and caught its five circuit faults, ending SIGNOFF PASS. The run took 35 min 33 s
+of wall time and 187 CPU-minutes (10,962 s user and 275 s system) on 8 cores, alone on the
+machine: 21 minutes for vitaltrack's spec check and 14 for its fault check. That is over the
+30-minute aim; on 2 cores it would take about 95 minutes. The loop, gain, start-up, margin and
+headroom rows count both the code-16 run and the run at the code that the corner trims to (tt
+17, slow 26, fast 5), and the rows that a mode changes count each setting that their bench
+runs; the worst value is given with where it fell.
 
-The source column says what was simulated. "Extracted" is the drawn core from its Magic
-extraction (capacitance only), with the other blocks as schematics with estimated wire
-loads. "Schematic core" is the margin decks' core, which is the schematic carrying the
-extraction's capacitance on its ports, at the code that the extracted part picks. "Model"
-is vitaltrack.model with its parameters from the block decks on the extracted core.
+The source column says what was simulated. "Extracted" is the whole IP with every leaf (otacore,
+caparray, reference, erramp, bias, vcmbuf, buffer and pdhold) from its Magic extraction
+(capacitance only) and the wires between the leaves still estimated in ipcore, since the macro
+is not yet assembled. "Schematic core" is the margin decks' part: otacore's schematic carrying
+its extraction's capacitance on its ports, the other seven leaves extracted, at the code that
+the extracted part picks. "Model" is vitaltrack.model with its parameters from the block decks
+on the same extractions.
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
-| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.9841 MHz (highest 2.0141) | fast (code 4) | extracted | met |
-| f0_drift, code held, -40 to 125 C | ±3 % | −0.61 % | slow, -40 C | extracted | met |
-| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −2.24 % | tt, 125 C | extracted | met |
-| q_factor | 1.8 to 2.2 | 1.941 (highest 2.042) | slow, 125 C | extracted | met |
-| pm_tuning | ≥ 55 deg | 71.7 deg | fast, -40 C | extracted | met |
-| pm_cmfb, every common-mode loop, BP's in every Q, BP's and LP's at 1.00 MHz | ≥ 55 deg | 60.7 deg | fast, -40 C | extracted | met |
-| startup, Vg and vgf within 1 % from every start | ≤ 20 µs | 15.85 µs | tt, -40 C | extracted | met |
-| idd | ≤ 330 µA | 270.6 µA | tt, 27 C | extracted | met |
-| ota_gain, OTA2 as V(LP)/V(BP), every Q | ≥ 46 dB | 64.8 dB | slow, 125 C | extracted | met |
-| core_gain (otacore configuration) | ≥ 46 dB | 65.0 dB | fast, 125 C | extracted | met |
-| function_tt, selectivity at code 16 | ≥ 15 dB | 17.2 dB | tt | extracted | met |
-| function, the same at every corner | ≥ 10 dB | 12.7 dB | slow | extracted | met |
-| model_f0, model against transistors, every Q | ±1 % | −0.14 % | slow, 27 C | model and extracted | met |
-| drift_stretch (stretch) | ±1.5 % | −0.61 % | slow, -40 C | extracted | met |
-| hd3_stretch (stretch), 100 mVpp output | ≤ −40 dBc | −44.9 dBc | slow, -40 C | model | met |
+| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.9941 MHz (highest 1.9998) | slow (code 26) | extracted | met |
+| f0_drift, code held, -40 to 125 C | ±3 % | −0.62 % | slow, -40 C | extracted | met |
+| f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −2.36 % | tt, 125 C | extracted | met |
+| q_factor | 1.8 to 2.2 | 2.048 (lowest 1.952) | fast, -40 C | extracted | met |
+| pm_tuning | ≥ 55 deg | 70.9 deg | fast, -40 C | extracted | met |
+| pm_cmfb, every common-mode loop, BP's in every Q, BP's and LP's at 1.00 MHz | ≥ 55 deg | 61.9 deg | fast, 27 C | extracted | met |
+| startup, Vg and vgf within 1 % from every start | ≤ 20 µs | 16.2 µs | slow, -40 C | extracted | met |
+| idd | ≤ 330 µA | 264.8 µA | tt, 27 C | extracted | met |
+| ota_gain, OTA2 as V(LP)/V(BP), every Q | ≥ 46 dB | 64.6 dB | slow, 125 C | extracted | met |
+| core_gain (otacore configuration) | ≥ 46 dB | 65.0 dB | fast, 125 C | extracted core | met |
+| function_tt, selectivity at code 16 | ≥ 15 dB | 17.1 dB | tt | extracted | met |
+| function, the same at every corner | ≥ 10 dB | 12.6 dB | slow | extracted | met |
+| model_f0, model against transistors, every Q | ±1 % | +0.46 % | fast, -40 C | model and extracted | met |
+| drift_stretch (stretch) | ±1.5 % | −0.62 % | slow, -40 C | extracted | met |
+| hd3_stretch (stretch), 100 mVpp output | ≤ −40 dBc | −45.0 dBc | slow, -40 C | model | met |
 | no_stuck_start (own row), power-up, starts and wakes | 0 | 0 | every corner | extracted | met |
-| trim_margin (own row), mean − 3 sigma of 30 samples | ≥ 1.1 % | 3.57 % | fast, 27 C | extracted | met |
+| trim_margin (own row), mean − 3 sigma of 30 samples | ≥ 1.1 % | 4.96 % | slow, 27 C | extracted | met |
 | pick_nearest (own row), design review R3.3 | 0 | 0 | every corner | extracted | met |
-| stack_margins (own row), every OTA device at rest, every Q | ≥ 50 mV | 85.4 mV | fast, 125 C | schematic core | met |
-| lp_crest_pair (own row), OTA4's pair at the LP crest, Q = 2 and Q = 1 | ≥ 50 mV | 61.6 mV | fast, 125 C | schematic core | met |
+| stack_margins (own row), every OTA device at rest, every Q | ≥ 50 mV | 83.0 mV | slow, 125 C | schematic core | met |
+| lp_crest_pair (own row), OTA4's pair at the LP crest, Q = 2 and Q = 1 | ≥ 50 mV | 55.0 mV | slow, 125 C | schematic core | met |
 | lp_crest_pfet (own row), OTA2's pfets at the LP crest | ≥ 50 mV | 106.6 mV | slow, -40 C | schematic core | met |
-| loop_margin (own row), design review R7.1 | ≥ 62 deg | 71.7 deg | fast, -40 C, code 4 | extracted | met |
-| vglp_corner (own row), the tail low-pass | ≤ 125 kHz | 111.7 kHz | fast, -40 C | extracted | met |
+| loop_margin (own row), design review R7.1 | ≥ 62 deg | 70.9 deg | fast, -40 C | extracted | met |
+| vglp_corner (own row), the tail low-pass | ≤ 125 kHz | 110.0 kHz | fast, -40 C | extracted | met |
 | vglp_offset (own row), DC drop across the low-pass | ≤ 26 µV | below 1 nV | every corner | extracted | met |
-| loop_noise (own row), the loop's noise on a tone over the own noise, Q = 2 | ≤ 1 | 0.64 | fast, 125 C | model | met |
-| q_mode1 (own row), Q at QSEL = 01 | 0.9 to 1.1 | 0.990 | slow, -40 C | extracted | met |
-| q_mode4 (own row), Q at QSEL = 10 | 3.6 to 4.4 | 4.294 (lowest 3.798) | fast, -40 C | extracted | met |
-| f0_qmodes (own row), f0 at Q = 1 and Q = 4, 27 C | 1.96 to 2.04 MHz | 1.9743 MHz (highest 2.0192) | fast | extracted | met |
-| drift_qmodes (own row), Q = 1 and Q = 4 | ±3 % | −0.69 % | fast, 125 C | extracted | met |
-| f0_1mhz_27c (own row), f0 at FSEL = 1, 27 C, every Q | 0.98 to 1.02 MHz | 0.9922 MHz (highest 1.0072) | slow | extracted | met |
+| loop_noise (own row), the loop's noise on a tone over the own noise, Q = 2 | ≤ 1 | 0.63 | fast, 125 C | model | met |
+| q_mode1 (own row), Q at QSEL = 01 | 0.9 to 1.1 | 0.995 (highest 1.005) | slow, -40 C | extracted | met |
+| q_mode4 (own row), Q at QSEL = 10 | 3.6 to 4.4 | 4.327 (lowest 3.841) | fast, -40 C | extracted | met |
+| f0_qmodes (own row), f0 at Q = 1 and Q = 4, 27 C | 1.96 to 2.04 MHz | 1.9693 MHz (highest 2.0036) | slow | extracted | met |
+| drift_qmodes (own row), Q = 1 and Q = 4 | ±3 % | −0.69 % | slow, -40 C | extracted | met |
+| f0_1mhz_27c (own row), f0 at FSEL = 1, 27 C, every Q | 0.98 to 1.02 MHz | 1.0148 MHz (lowest 0.9890) | fast | extracted | met |
 | f0_1mhz_drift (own row), FSEL = 1, every Q | ±3 % | −0.66 % | slow, -40 C | extracted | met |
-| q_1mhz (own row), Q at FSEL = 1 over the setting's own | 0.9 to 1.1 | 1.040 (lowest 0.983) | fast, -40 C, Q = 4 | extracted | met |
-| model_f0_1mhz (own row), FSEL = 1, every Q | ±1 % | +0.057 % | fast, -40 C | model and extracted | met |
-| idd_pd (own row), VDD current with PD up | ≤ 1 µA | 1.5 nA | tt, 27 C | extracted | met |
+| q_1mhz (own row), Q at FSEL = 1 over the setting's own | 0.9 to 1.1 | 1.042 (lowest 0.985) | fast, -40 C | extracted | met |
+| model_f0_1mhz (own row), FSEL = 1, every Q | ±1 % | −0.11 % | tt, 125 C | model and extracted | met |
+| idd_pd (own row), VDD current with PD up | ≤ 1 µA | 2.5 nA | tt, 27 C | extracted | met |
 | ibias_pd (own row), IBIAS pin with PD up, source on | 0.4 to 1.0 V | 0.798 V (lowest 0.709) | slow, -40 C | extracted | met |
-| wake (own row), Vg and vgf after PD falls, source on and off | ≤ 20 µs | 16.2 µs | slow, -40 C | extracted | met |
+| wake (own row), Vg and vgf after PD falls, source on and off | ≤ 20 µs | 16.3 µs | slow, -40 C | extracted | met |
 | mode_change_stuck (own row), loops left stuck by QSEL, FSEL and PD changes | 0 | 0 | slow, -40 C and fast, 125 C | extracted | met |
 
-At tt and 27 C the trim picks code 17 and the filter's f0 is 2.014 MHz with Q 1.994; code 16
-gives 1.972 MHz. At FSEL = 1 the same code gives 1.0072 MHz (0.5001 of it) in every Q setting.
-The tuning loop holds Vg at 0.567 V and crosses over at 333 kHz with 77.4 deg, and the filter
-OTAs' tails follow it through the low-pass at 87 kHz. The loop's gm noise puts 90 µV rms on a
-100 mVpp tone at f0 (model), against the filter's own 152 µV. The thinnest rows are q_mode4 at
-fast, -40 C (4.294 against 4.4), because C2's lead resistor follows its film's corner while the
-OTAs' excess phase does not, and pm_cmfb at fast, -40 C.
+The common-mode loops' greatest printed margin, 424.3 deg at slow, 125 C, is a phase read on the
+wrong branch of the unwrapped phase (its true margin is 64.3 deg). It does not move the row,
+which judges the least margin, but the same slip could hide an unstable loop; the measurement is
+mended in later work (design review R9.5).
 
-Powered down, the IP draws 1.5 nA from VDD at tt, 27 C and 0.56 µA at fast, 125 C (most of it
+The drawn blocks' own rows, each on the block alone at the three corners and -40, 27 and 125 C,
+are in the design notes (Drawn leaves): caparray's C2/C1 within 0.81 % of the plates' ratio,
+reference's k at code 16 from 0.983 to 1.123, the error amplifier's gain 113.4 dB at least, the
+bias cell's windows 115.4 mV, vcmbuf within 4.6 mV of the midpoint, the buffers' bandwidth 10.3
+MHz and pdhold's VCM hold 3.9 mV.
+
+At tt and 27 C the trim picks code 17 and the filter's f0 is 1.998 MHz with Q 2.004; code 16
+gives 1.957 MHz. The tuning loop holds Vg at 0.567 V and crosses over at 322 kHz with 76.9 deg,
+and the filter OTAs' tails follow it through the low-pass at 85 kHz. The loop's gm noise puts
+91 µV rms on a 100 mVpp tone at f0 (model), against the filter's own 152 µV. With every leaf
+extracted the model reads f0 0.27 to 0.46 % above the transistors at every corner, the same sign
+everywhere, where it read -0.14 % with the core alone drawn: some capacitance of the drawn
+leaves is not yet in the model's node capacitances (design review R9.6). The thinnest rows are
+q_mode4 at fast, -40 C (4.327 against 4.4), because C2's lead resistor follows its film's corner
+while the OTAs' excess phase does not, lp_crest_pair at slow, 125 C (55.0 against 50 mV) and
+pm_cmfb at fast, 27 C (61.9 against 55 deg).
+
+Powered down, the IP draws 2.5 nA from VDD at tt, 27 C and 0.56 µA at fast, 125 C (most of it
 the error amplifier's wake pfet, with the whole supply across it); with the bias source on, the
 IBIAS pin sits at 0.71 to 0.80 V and takes its 10.1 µA; with the source turned off it sits at
-0.41 to 0.58 V on the 0.10 to 0.16 µA of the source's 10 MΩ. The outputs and VCM read within
-4 mV of VSS. The wake takes 7.3 to 16.2 µs over the corners and temperatures. The mode-change
-transient (a 2 MHz tone of 100 mVpp; QSEL to Q = 4, then FSEL to 1.00 MHz, then PD up and down)
-settles its tone within 1.0, 7.0, 1.0 and 10.5 µs of each change at fast, 125 C and 1.0, 6.5,
-1.0 and 23.5 µs at slow, -40 C, and leaves no loop stuck.
+0.41 to 0.58 V on the 0.10 to 0.16 µA of the source's 10 MΩ. VCM reads within 4 mV of VSS. The
+wake takes 7.0 to 16.3 µs over the corners and temperatures. The mode-change transient (a 2 MHz
+tone of 100 mVpp; QSEL to Q = 4, then FSEL to 1.00 MHz, then PD up and down) settles its tone
+within 1.5, 6.5, 1.0 and 11.0 µs of each change at fast, 125 C and 1.0, 6.5, 1.0 and 24.0 µs at
+slow, -40 C, and leaves no loop stuck. The last figure is longer than the wake row's 16.3 µs,
+which judges Vg and vgf only; the output's own settling after a wake is later work (design
+review R9.3).
 
 The model's own figures at every corner and in every mode (f0 and Q against the transistors,
 HD3, output noise and the loop's share) are in the design notes, section Model, and the
 datasheet (`doc/datasheet.rst`) gives the IP's figures for its users. The mode matrix
-(`make modes`) and the crossings are recorded in the design notes.
+(`make modes`) and the crossings are recorded in the design notes; both ran before the leaves
+were drawn and were not run again.
 
 The one open item is in `signoff/pending`: at the crossing of slow transistors with low
 resistors and capacitors, 125 C, code 4, OTA4's input pair keeps 45.2 mV at the Q = 1 LP crest
