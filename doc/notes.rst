@@ -558,7 +558,7 @@ two subcircuits), so that R_ref's segments can sit among the step's.
      - 528
      - VCM pin against the midpoint, 100 pF and 0 to 1 uA
      - at most 10 mV
-     - 4.6 mV (slow)
+     - 4.6 mV (slow, 125 C)
    * - buffer
      - 1357
      - 150

@@ -270,9 +270,10 @@ on the same extractions.
 | mode_change_stuck (own row), loops left stuck by QSEL, FSEL and PD changes | 0 | 0 | slow, -40 C and fast, 125 C | extracted | met |
 
 The common-mode loops' greatest printed margin, 424.3 deg at slow, 125 C, is a phase read on the
-wrong branch of the unwrapped phase (its true margin is 64.3 deg). It does not move the row,
+wrong branch of the unwrapped phase (design review R9.5 gives its true margin as 64.3 deg; this
+run was not read for it). It does not move the row,
 which judges the least margin, but the same slip could hide an unstable loop; the measurement is
-mended in later work (design review R9.5).
+mended in later work.
 
 The drawn blocks' own rows, each on the block alone at the three corners and -40, 27 and 125 C,
 are in the design notes (Drawn leaves): caparray's C2/C1 within 0.81 % of the plates' ratio,
