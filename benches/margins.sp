@@ -16,12 +16,16 @@ xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 
 set num_threads=1
 set halves = ( x1a x1b x1c x1d x2.xa x2.xb x3a x3b x3c x3d x4.xa x4.xb x5.xa x5.xb x6.xa x6.xb x7.xa x7.xb x8.xa x8.xb x9.xa x9.xb x10.xa x10.xb )
 * Every Q setting. A half that the setting steers off carries no current in its cascodes and
-* loads, so only its tail and pair are judged.
+* loads, so only its tail and pair are judged. QSEL is set on its pin sources, as alterparam and reset
+* would expand the netlist again; the pwl is set with the dc value, because an op that falls back to
+* a transient op takes the pwl's value at t = 0.
 foreach qmode 0 1 2
-  if $qmode gt 0
-    alterparam qmode=$qmode
-    reset
-  end
+  let qsel0_v = @vvdd[dc]*($qmode - 2*floor($qmode/2))
+  let qsel1_v = @vvdd[dc]*floor($qmode/2)
+  alter vqsel0 dc = $&qsel0_v
+  alter @vqsel0[pwl] = [ 0 $&qsel0_v 1 $&qsel0_v ]
+  alter vqsel1 dc = $&qsel1_v
+  alter @vqsel1[pwl] = [ 0 $&qsel1_v 1 $&qsel1_v ]
   op
   let tail_margin_mv = 1e4
   let pair_margin_mv = 1e4

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+import pytest
 
 from vitaltrack import modechange
 from vitaltrack.bench import SWEEP, SWEEP_1MHZ, Board
@@ -34,14 +35,25 @@ class Recorder:
         return []
 
 
+def test_picked_part_is_swept_about_the_model_f0():
+    board = Board(Recorder(), 1.8)
+    board.f0_mid = 1.8e6
+    board.set_code(20)
+    centre = board.expected_hz
+    assert centre == pytest.approx(1.8e6 * 1.022 ** 4, rel=0.03)
+    assert board.span() == f"ac dec 100 {centre / 2:.6g} {centre * 2:.6g}"
+    board.set_fsel(1)
+    assert board.span() == f"ac dec 100 {centre / 4:.6g} {centre:.6g}"
+
+
 def test_fsel_moves_the_sweep_and_refuses_other_levels():
     board = Board(Recorder(), 1.8)
-    assert board.span == SWEEP
+    assert board.span() == SWEEP
     board.set_fsel(1)
-    assert board.span == SWEEP_1MHZ
+    assert board.span() == SWEEP_1MHZ
     assert "alter vfsel dc = 1.8" in board.session.lines
     board.set_fsel(0)
-    assert board.span == SWEEP
+    assert board.span() == SWEEP
     try:
         board.set_fsel(2)
     except ValueError:

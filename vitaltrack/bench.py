@@ -13,6 +13,12 @@ from .response import f0_and_q
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP = "ac dec 100 600k 7meg"
 SWEEP_1MHZ = "ac dec 100 300k 3.5meg"  # the same span about 1.00 MHz, for FSEL = 1
+# Once a part is picked, each sweep spans this factor either side of the model's f0 at its code:
+# Q = 1's edges at 0.62 and 1.62 times f0 with the drift over temperature and the model's error
+# well inside, so that a peak or an edge outside it is refused as the response is read.
+WINDOW = 2.0
+WIDE_WINDOW = 4.0  # the second look, where the response does not fit the first
+POINTS_A_DECADE = 100
 QSEL_Q = {0: 2.0, 1: 1.0, 2: 4.0, 3: 2.0}
 
 
@@ -83,7 +89,10 @@ class Run:
 class Board:
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
-        self.span = SWEEP
+        self.fsel = 0
+        self.f0_mid = None  # f0 at code 16 once the part is picked
+        self.expected_hz = None
+        self.window_misses = 0
 
     def set_pin(self, source, level):
         """A static pin at 0 or 1. The pwl is set too, because an operating point that falls back to
@@ -95,6 +104,7 @@ class Board:
     def set_code(self, code):
         for bit, level in enumerate(trim.bits(code)):
             self.set_pin(f"vtrim{bit}", level)
+        self.expected_hz = trim.f0_law(code, self.f0_mid) if self.f0_mid else None
 
     def set_qsel(self, qsel):
         """QSEL[1:0]: 0 gives Q = 2, 1 gives Q = 1, 2 gives Q = 4 and 3 gives Q = 2."""
@@ -108,22 +118,46 @@ class Board:
         if fsel not in (0, 1):
             raise ValueError(f"FSEL {fsel!r} is not 0 or 1")
         self.set_pin("vfsel", fsel)
-        self.span = SWEEP_1MHZ if fsel else SWEEP
+        self.fsel = fsel
 
     def set_temperature(self, celsius):
         self.session.command(f"option temp = {celsius}")
 
-    def sweep(self):
+    def span(self, window=WINDOW):
+        """The sweep: about the model's f0 once the part is picked, else the production span."""
+        if self.expected_hz is None:
+            return SWEEP_1MHZ if self.fsel else SWEEP
+        centre = self.expected_hz / (2 if self.fsel else 1)
+        return f"ac dec {POINTS_A_DECADE} {centre / window:.6g} {centre * window:.6g}"
+
+    def sweep(self, window=WINDOW):
         """(frequency, |V(outp, outn) / V(inp, inn)|) of one AC sweep."""
-        self.session.command(self.span)
+        self.session.command(self.span(window))
         frequency = self.session.vector("frequency").real
         output = self.session.vector("outp") - self.session.vector("outn")
         source = self.session.vector("inp") - self.session.vector("inn")
         return frequency, np.abs(output / source)
 
+    def read(self):
+        """(sweep, (f0, Q, peak gain)) of V(outp, outn) over V(inp, inn).
+
+        A response whose peak or an edge falls outside the window about the model's f0 is refused
+        there and read again over a span twice as wide each way, so that a part far from the model
+        still gives its f0; each second look is counted in window_misses.
+        """
+        sweep = self.sweep()
+        try:
+            return sweep, f0_and_q(*sweep)
+        except ValueError:
+            if self.expected_hz is None:
+                raise
+        self.window_misses += 1
+        sweep = self.sweep(WIDE_WINDOW)
+        return sweep, f0_and_q(*sweep)
+
     def response(self):
         """(f0, Q, peak gain) of V(outp, outn) over V(inp, inn)."""
-        return f0_and_q(*self.sweep())
+        return self.read()[1]
 
     def production_pick(self, folder):
         """The production step: a sweep at code 16 and 27 C, written as the test floor's file,
@@ -132,10 +166,14 @@ class Board:
         Returns (f0 at code 16, code, clamped), and leaves the board at 27 C and code 16, with
         FSEL = 0 and QSEL at Q = 2.
         """
+        self.f0_mid = None
         self.set_temperature(trim.PICK_TEMP)
         self.set_qsel(0)
         self.set_fsel(0)
         self.set_code(trim.MID_CODE)
         path = Path(folder) / "sweep_code16.csv"
         trim.write_sweep(path, *self.sweep())
-        return trim.procedure(path)
+        f0_mid, code, clamped = trim.procedure(path)
+        self.f0_mid = f0_mid
+        self.set_code(trim.MID_CODE)
+        return f0_mid, code, clamped

@@ -339,6 +339,7 @@ def main():
     omega = 2 * math.pi * EXCESS_PHASE_HZ[0]
 
     print(f"code = {code}")
+    print(f"window_misses = {board.window_misses}")
     print(f"k = {k:.6f}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"r_ref_kohm = {r_string / 1e3:.5f}")

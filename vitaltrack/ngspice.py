@@ -35,6 +35,32 @@ ERROR_MARKS = ("error", "errors", "fatal", "no such command", "unable to open", 
 # whole words only, so that a figure such as static_error_pct is no error
 ERROR_PATTERN = re.compile(r"(?<![\w])(" + "|".join(re.escape(mark) for mark in ERROR_MARKS) + r")(?![\w])")
 
+# A failed meas prints "Error: measure NAME ..." and "meas ... NAME ... failed!", and its vector keeps
+# the value of an earlier meas of that name, so every failed measure is caught by name.
+FAILED_MEASURE = re.compile(r"^\s*(?:error:\s*measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*\bfailed!)", re.IGNORECASE)
+# a deck names the measures that a search expects to fail: "* may fail: NAME ..."
+MAY_FAIL = re.compile(r"^\s*\*\s*may fail:\s*(.*)$", re.IGNORECASE)
+
+
+def failed_measures(lines):
+    """Names of the measures that a run's printed lines report as failed."""
+    found = []
+    for line in lines:
+        match = FAILED_MEASURE.match(line)
+        if match:
+            found.append((match.group(1) or match.group(2)).lower())
+    return found
+
+
+def may_fail(path):
+    """Measures that a deck names as expected to fail."""
+    try:
+        lines = open(path, encoding="utf-8", errors="replace").read().splitlines()
+    except OSError:
+        return set()
+    return {name.lower() for line in lines for match in [MAY_FAIL.match(line)] if match
+            for name in match.group(1).replace(",", " ").split()}
+
 
 def _library_path():
     return os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice") or "libngspice.so.0"
@@ -79,14 +105,21 @@ class Session:
         return 0
 
     def command(self, text):
-        """Run one control command and raise on any error line that it printed."""
+        """Run one control command and raise on any error line that it printed, and on any failed
+        measure that the deck does not name as one that may fail."""
+        words = text.split()
+        allowed = may_fail(words[1]) if len(words) == 2 and words[0] == "source" else set()
         start = len(self.lines)
         self._library.ngSpice_Command(text.encode())
-        problems = [line for line in self.lines[start:] if ERROR_PATTERN.search(line.lower())
+        printed = self.lines[start:]
+        failed = [name for name in dict.fromkeys(failed_measures(printed)) if name not in allowed]
+        problems = [line for line in printed if ERROR_PATTERN.search(line.lower())
                     and "measure" not in line.lower() and not line.lower().startswith("circuit:")]
+        if failed:
+            problems = [f"measure {name} failed" for name in failed] + problems
         if problems or self.exited:
             raise SimulationError(f"ngspice: '{text}': " + "; ".join(problems[:3] or ["ngspice exited"]))
-        return self.lines[start:]
+        return printed
 
     def source(self, path):
         self.command(f"source {path}")

@@ -42,6 +42,7 @@ def main():
     except (SimulationError, ValueError) as error:
         sys.exit(f"qmodes bench: {error}")
     print(f"code = {code}")
+    print(f"window_misses = {board.window_misses}")
     for fsel, (prefix, settings, f0_figure, drift_figure, ratio_figure) in MODES.items():
         for qsel, name in settings.items():
             (f0_27, _, _), (f0_hot, q_hot, gain_hot) = found[fsel, qsel][0], found[fsel, qsel][-1]

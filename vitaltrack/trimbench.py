@@ -9,7 +9,6 @@ import numpy as np
 from . import trim
 from .bench import Run, write_deck
 from .ngspice import SimulationError
-from .response import f0_and_q
 
 
 def main():
@@ -19,38 +18,51 @@ def main():
     try:
         board.session.source(write_deck(folder / "trim.sp", run.preamble))
         f0_mid, code, clamped = board.production_pick(folder)
-        # neighbours only on the nominal part; a mismatch sample needs its own code alone
         sampled = "MC_MM_SWITCH=1" in Path(header).read_text()
+        at_pick = temperature == trim.PICK_TEMP
+
+        # CODES AT 27 C
+        # The neighbours serve only the nominal part's pick check at 27 C, and a mismatch sample at
+        # 27 C serves only the trim margin, which the code 16 sweep gives.
+        wanted = () if sampled else (code - 1, code + 1, code) if at_pick else (code,)
         neighbours = {}
-        for other in (code,) if sampled else (code - 1, code + 1, code):
+        for other in wanted:
             if 0 <= other < trim.CODES:
                 board.set_code(other)
-                sweep = board.sweep()
+                sweep, neighbours[other] = board.read()
                 if other == code:
                     trim.write_sweep(folder / "sweep_shipped.csv", *sweep)
-                neighbours[other] = f0_and_q(*sweep)
-        f0_27, q_27, gain_27 = neighbours[code]
-        f0_hot, q_hot, gain_hot = neighbours[code]
-        if temperature != trim.PICK_TEMP:
+
+        # CODE HELD AT THE RUN'S TEMPERATURE
+        hot = None
+        if not at_pick:
+            board.set_code(code)
             board.set_temperature(temperature)
-            f0_hot, q_hot, gain_hot = board.response()
+            hot = board.response()
     except (SimulationError, ValueError) as error:
         sys.exit(f"trim bench: {error}")
+
     print(f"f0_pick_mhz = {f0_mid / 1e6:.6f}")
     print(f"code = {code}")
     print(f"code_clamped = {int(clamped)}")
     print(f"end_margin_pct = {trim.end_margin_pct(f0_mid):.4f}")
+    print(f"window_misses = {board.window_misses}")
     for other, (f0, q, _) in sorted(neighbours.items()):
         print(f"f0_code{other}_mhz = {f0 / 1e6:.6f}")
-    if not sampled:
+    if at_pick and not sampled:
         nearest = min(neighbours, key=lambda other: trim.miss(neighbours[other][0]))
         print(f"pick_miss = {int(nearest != code)}")
-    print(f"q_27c = {q_27:.5f}")
-    print(f"f0_mhz = {f0_27 / 1e6:.6f}")
-    print(f"drift_pct = {(f0_hot / f0_27 - 1) * 100:.4f}")
-    print(f"f0_err_pct = {(f0_hot / trim.TARGET_HZ - 1) * 100:.4f}")
-    print(f"q = {q_hot:.5f}")
-    print(f"gain_db = {20 * np.log10(gain_hot):.3f}")
+    if code in neighbours:
+        f0_27, q_27, gain_27 = neighbours[code]
+        print(f"q_27c = {q_27:.5f}")
+        print(f"f0_mhz = {f0_27 / 1e6:.6f}")
+    f0_hot, q_hot, gain_hot = hot or neighbours.get(code, (None, None, None))
+    if f0_hot is not None:
+        if code in neighbours:
+            print(f"drift_pct = {(f0_hot / f0_27 - 1) * 100:.4f}")
+        print(f"f0_err_pct = {(f0_hot / trim.TARGET_HZ - 1) * 100:.4f}")
+        print(f"q = {q_hot:.5f}")
+        print(f"gain_db = {20 * np.log10(gain_hot):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,10 @@
+* measure crossing: an RC step whose half-way time is known
+v1 in 0 pwl(0 0 1n 1)
+r1 in out 1k
+c1 out 0 1n
+.control
+tran 5n 5u
+meas tran t_half when v(out)=0.5 rise=1
+print t_half
+.endc
+.end

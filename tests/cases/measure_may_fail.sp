@@ -1,0 +1,12 @@
+* measure may fail: a search that tries a level the step never reaches
+* may fail: t_search
+v1 in 0 pwl(0 0 1n 1)
+r1 in out 1k
+c1 out 0 1n
+.control
+tran 5n 5u
+meas tran t_search when v(out)=2 rise=1
+meas tran t_half when v(out)=0.5 rise=1
+print t_half
+.endc
+.end
