@@ -10,11 +10,11 @@ xdut inp inn outp outn vcm vref ibias trim0 trim1 trim2 trim3 trim4 qsel0 qsel1 
 
 .control
 set num_threads=1
-* No tone runs, so the step is long; each current is the mean of the last 10 us of 40.
+* No tone runs, so the step is long (200 ns); each current is the mean of the last 10 us of 40.
 
 * RUNNING
 save i(vvdd)
-tran 50n 40u 0 50n uic
+tran 200n 40u 0 200n uic
 meas tran supply_a avg i(vvdd) from=30u to=40u
 let idd_ua = -supply_a*1e6
 print idd_ua
@@ -24,7 +24,7 @@ print idd_ua
 alterparam pdmode=1
 reset
 save i(vvdd) i(vibias) ibias vcm outp outn
-tran 50n 40u 0 50n uic
+tran 200n 40u 0 200n uic
 meas tran pd_a avg i(vvdd) from=30u to=40u
 meas tran pin_v avg v(ibias) from=30u to=40u
 meas tran pin_a avg i(vibias) from=30u to=40u
@@ -40,7 +40,7 @@ print idd_pd_ua ibias_pd_v ibias_pd_ua vcm_pd_v out_pd_v
 alterparam srcoff=1
 reset
 save i(vvdd) i(vibias) ibias
-tran 50n 40u 0 50n uic
+tran 200n 40u 0 200n uic
 meas tran pd_a avg i(vvdd) from=30u to=40u
 meas tran pin_v avg v(ibias) from=30u to=40u
 meas tran pin_a avg i(vibias) from=30u to=40u

@@ -413,6 +413,42 @@ Trim and model
   tree are now pfet_01v8_lvt at l=0.35, and the two samples trim to -0.94 % and -1.79 %.
   The specification runs this row at tt only, so CI had not run these samples.
 
+Verification cost and measurement
+---------------------------------
+
+- **The common-mode loops printed margins of 424.3 and 419.1 deg** (cmfbloop, CI run on
+  423190b: the replica's loop at slow, 125 C, code 26, and at fast, 125 C, code 16). The deck
+  read the phase with cph(), which unwraps from the sweep's first point at 10 kHz, and there the
+  replica's return ratio lies near -180 deg, so the phase began on the other branch. The row
+  takes the least margin, so it read 61.9 deg at fast, 27 C and missed the true least, 59.2 deg
+  at fast, 125 C. The margin is now wrapped into (-180, 180] at each unity crossing, from a
+  sweep that starts below the dominant pole (loopbench, the same corners: 64.3 and 59.2 deg).
+- **The loop bench refused the LP and replica common-mode loops**, whose return ratio is real
+  and negative at DC (-1931 and -273 at tt, 27 C): broken at its cmfb output, each loop's
+  remaining circuit has a pole in the right half-plane, and the closed loop is stable through
+  one encirclement of -1. The first phase reference accepted only 0 deg. A reference is now a
+  real return ratio, 0 or 180 deg, with a flat gain.
+- **The tuning loop's sweep from 1 Hz was refused**: its phase there is already -67.8 deg
+  and its gain falls 0.88 decades a decade, so its dominant pole lies near 0.4 Hz, not near
+  100 Hz as the loop's earlier sweep from 100 Hz suggested. Every loop sweep now starts at
+  1 mHz, where the tuning loop's gain is 118 dB.
+- **Margins at ten points a decade read up to 0.3 deg low** (replica loop, tt, 27 C, code 16:
+  73.25 deg against 73.55 at forty points a decade). The unity crossing and the phase there
+  were taken on straight lines between points. A cubic through the four points about the
+  crossing now gives 73.53 deg at ten points a decade.
+- **The port sweep's operating point failed at slow, -40 C** (cmfbloop, code 16): gmin
+  stepping, source stepping and the transient op all gave up. The series ports had 1 MOhm in
+  the loop at DC where the old deck had a 0 V source. The series ports now have 1 Ohm, and
+  only the shunt ports, behind their 1 F blocks, keep 1 MOhm.
+- **The reversed-trim fault stopped the trim bench instead of failing f0_27c** (fault copy,
+  slow and fast at 27 C). The picked code's sweep, placed about the model's f0 at that code,
+  held the peak but not the lower edge, and the read was refused. A refused read is now
+  taken again over four times the model's f0 either way and counted in window_misses, and
+  the fault reads 1.2577 and 3.0409 MHz as before.
+- **The wake windows began one sample before PD fell** (startup deck). ngspice's
+  floor(10u/50n) gives 199, so the window opened at 9.95 us and every wake read 0.05 us
+  long. The start-up bench now takes its windows from times, not sample counts.
+
 Kit
 ---
 

@@ -100,19 +100,18 @@ def tuning(session, board):
         board.set_qsel(qsel)
         board.set_fsel(fsel)
 
-        # STATIC LOCK
-        session.command("op")
-        value = {node: float(session.vector(node)[0].real)
+        session.command(f"sp {SWEEP}")
+        frequency, found = loop_margins(session, TUNING_PORTS, names)
+        print(f"vglp_corner_hz = {lowpass_corner(session, frequency):.6g}")
+
+        # STATIC LOCK, FROM THE SWEEP'S OPERATING POINT
+        plot = session.last_plot("op")
+        value = {node: float(session.vector(f"{plot}.{node}")[0].real)
                  for node in ("vg", "xdut.vgf", "xdut.op", "xdut.on", "xdut.tp", "xdut.tn")}
         error = (value["xdut.op"] - value["xdut.on"]) / (value["xdut.tp"] - value["xdut.tn"]) - 1
         print(f"vg_v = {value['vg']:.6g}")
         print(f"static_error_pct = {100 * error:.6g}")
         print(f"vglp_offset_uv = {1e6 * abs(value['vg'] - value['xdut.vgf']):.6g}")
-
-        # LOOP AND LOW-PASS
-        session.command(f"sp {SWEEP}")
-        frequency, found = loop_margins(session, TUNING_PORTS, names)
-        print(f"vglp_corner_hz = {lowpass_corner(session, frequency):.6g}")
         print_margin("tuning", suffix, found["tuning"])
 
 
@@ -141,11 +140,13 @@ def main():
         session.source(write_deck(run.folder / "pick.sp", run.preamble))
         _, shipped, _ = board.production_pick(run.folder)
         print(f"shipped_code = {shipped}")
+        deck = run.folder / source.name
+        deck.write_text(deck_text(source, run.preamble, code=trim.MID_CODE, block=BLOCK_F))
+        session.source(deck)
+        session.command("option keepopinfo")
+        board.set_temperature(run.temperature)
         for code in dict.fromkeys((trim.MID_CODE, shipped)):
-            deck = run.folder / f"{source.stem}_code{code}.sp"
-            deck.write_text(deck_text(source, run.preamble, code=code, block=BLOCK_F))
-            session.source(deck)
-            board.set_temperature(run.temperature)
+            board.set_code(code)
             print(f"code = {code}", flush=True)
             measure(session, board)
     except (SimulationError, ValueError, OSError) as error:

@@ -288,14 +288,16 @@ def main():
         _, code, _ = board.production_pick(folder)
         board.set_code(code)
         board.set_temperature(temperature)
+        session.command("option keepopinfo")
         for fsel, qsel in MODES:
             board.set_fsel(fsel)
             board.set_qsel(qsel)
             transistors[fsel, qsel] = board.response()
+            if (fsel, qsel) == (0, 0):
+                vg_ip = float(session.vector(f"{session.last_plot('op')}.xdut.vg")[0].real)
         board.set_fsel(0)
         board.set_qsel(0)
         bench = Bench(session, folder, preamble)
-        vg_ip, = bench.op("xdut.vg")
         # The filter OTAs' tails sit on vgf, behind the low-pass. The tone source is the noise input
         # because it has an AC value; its choice moves no density.
         vg_frequency, _, vg_noise = session.noise(f"v(xdut.xip.vgf) vtonep1 {LOOP_NOISE_SWEEP}")

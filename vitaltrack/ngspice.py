@@ -83,6 +83,7 @@ class Session:
         self._library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._library.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
         # the callbacks must outlive the session
         self._callbacks = (_PRINT(self._print), _PRINT(lambda *_: 0), _EXIT(self._exit), _RUNNING(lambda *_: 0))
         printer, status, leave, running = self._callbacks
@@ -127,6 +128,18 @@ class Session:
     def plot(self):
         """Name of the current plot."""
         return self._library.ngSpice_CurPlot().decode()
+
+    def last_plot(self, kind):
+        """Name of the newest plot of a kind (op, ac, sp, ...). With option keepopinfo each AC or SP
+        analysis leaves its operating point in an op plot, so no separate op is run for it."""
+        names = self._library.ngSpice_AllPlots()
+        index = 0
+        while names[index]:
+            name = names[index].decode()
+            if name.startswith(kind) and name[len(kind):].isdigit():
+                return name
+            index += 1
+        raise SimulationError(f"ngspice holds no {kind} plot")
 
     def noise(self, arguments):
         """Run .noise and return (frequency, input-referred, output) densities in V^2/Hz.
