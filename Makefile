@@ -113,7 +113,7 @@ modes: gds
 		--at temp=-40,27,125 --at fmode=1 --out build/modes_fsel_start | tee -a build/modes.log
 	signoff sim signoff/vitaltrack.toml modechange --samples 0 --corner tt,slow,fast \
 		--at temp=-40,27,125 --out build/modes_change | tee -a build/modes.log
-	signoff sim signoff/vitaltrack.toml qmodes --samples 0 --corner tt,slow,fast \
+	signoff sim signoff/vitaltrack.toml trim --samples 0 --corner tt,slow,fast \
 		--at temp=-40,0,27,85,125 --out build/modes_f0 | tee -a build/modes.log
 
 # one bench at one corner while working: make sim BENCH=job CORNER=tt

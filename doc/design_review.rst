@@ -465,3 +465,75 @@ crossing was run again to confirm a figure. The runs named below are on the 24-h
      - ``make modes`` on 41a50ee (design notes, Mode matrix); the CI run on 41a50ee took 34 min 25 s
        and 185 CPU-minutes on 8 cores (README), over the 30-minute aim by 4.4 minutes, of which
        the fault check takes 13.
+
+Review of the drawn leaves and of the verification cost
+-------------------------------------------------------
+
+The CI run with every leaf drawn (275b222) was read for its cost by bench, two of its
+waveforms were run again from its own decks, the benches' measurement code was read, and a
+failed ``meas`` was tried in ngspice. A second reading worked the plan for the CI budget and the
+drawn macro by hand. The findings below are those that the CI budget and the measurements
+cover; the start path, the wake at the output, the model's wiring, the trim's fit and the
+thinnest margins (R9.2, R9.3, R9.6 to R9.8, R10.1, R10.2, R10.4) are still open. The CI run
+named below is the one the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (shown)
+   * - R9.1
+     - A clean clone's ``.ci/run`` took 260 CPU-minutes, about 130 minutes on two cores, where
+       a landing fails past 120.
+     - CI cannot land on a two-core machine.
+     - Every whole-IP analysis pays an operating point of 2.5 to 6 s, and an AC point about
+       2 ms, so the benches run fewer analyses, not sparser ones: every loop of a bench from
+       one port sweep, the static lock from that sweep's operating point, no sweep that no
+       row reads, start-up and headroom windows that end once their figure is judged settled,
+       and the faults on short rows. Every row, corner, temperature and sample still runs.
+     - CI run (README): the cost by bench and phase in the design notes, Verification cost.
+   * - R9.4
+     - A failed ``meas`` printed no error word, and the bench printed the vector's old value.
+     - A figure that is not there could pass.
+     - The ngspice session fails the command on a failed measure and names it, unless the
+       deck names it under ``* may fail:``.
+     - tests/test_ngspice.py: a crossing measure gives RC ln 2; one that cannot cross fails by
+       name, also after an earlier measure of that name crossed.
+   * - R9.5
+     - cmfbloop read 424.3 and 419.1 deg for the replica's loop at slow and fast, 125 C, where
+       the true margins are 64.3 and 59.2 deg; an unstable loop could read 350 deg.
+     - pm_cmfb read 61.9 deg where its least is 59.2.
+     - The margin at each unity crossing, wrapped into (-180, 180], with the least over the
+       crossings taken; the phase unwrapped from a first point that must lie below the
+       dominant pole, where the return ratio is real (positive, or negative for the LP and
+       replica loops, which are stable through one encirclement of -1); every loop's name
+       printed with its crossover and margin, in cmfbloop and tuneloop alike.
+     - tests/test_loopgain.py (two and three poles, stable and unstable, a negative DC return
+       ratio, three crossings, the branch); cmfbloop and tuneloop in the CI run.
+   * - R10.3
+     - The start-up deck took the window's last sample as final: a 5 us tail needing 23.0 us
+       read 19.0 us in a 22 us window. A loop sweep from near its crossover has no phase
+       reference, and an f0 window placed on 2 MHz can fit one skirt.
+     - A cheaper window or sweep could pass a failing part.
+     - Start-up windows judged against the operating point at the code they end at and
+       refused where the node still moves a quarter of the band in the last microsecond;
+       loop sweeps from 1 mHz, below every dominant pole (the tuning loop's lies near 0.4 Hz),
+       to 1 GHz, refused where they start above the pole or end above unity; each f0 sweep
+       after the pick spans half to twice the model's f0 at the code, and a response whose
+       peak or edge falls outside is refused there and read again over a quarter to four
+       times, counted in window_misses.
+     - tests/test_settle.py (the 5 us tail: 23.05 us in 40 us, refused in 22 us),
+       tests/test_loopgain.py (a two-pole loop from above its pole is refused),
+       tests/test_bench.py; the startup, loop and trim benches in the CI run.
+   * - R10.5
+     - The fault check reran its rows one fault at a time for 15 minutes at one or two cores,
+       and every fault redrew every layout.
+     - Wall time past 30 minutes.
+     - Each fault redraws only its patched leaf and fails a row of one short run: the model
+       and QSEL faults ride typical-part rows of the model and modes benches
+       (model_f0_typical, q_mode1_typical), the FSEL bank fault f0_1mhz_typical.
+     - CI run: every fault caught; the fault check's time in the design notes.

@@ -1,13 +1,9 @@
-"""Modes bench: the production pick at 27 C in Q = 2 at 2.00 MHz, then f0 and Q in the other Q settings
-at 2.00 MHz and in every Q setting at 1.00 MHz (FSEL = 1), at 27 C and at the bench's temperature with
-that code held, in one ngspice session."""
+"""The modes: f0 and Q in the other Q settings at 2.00 MHz and in every Q setting at 1.00 MHz (FSEL = 1),
+at 27 C and at the run's temperature with the shipped code held, in the trim bench's session."""
 
 import math
-import sys
 
-from . import trim
-from .bench import QSEL_Q, Run, write_deck
-from .ngspice import SimulationError
+from .bench import QSEL_Q
 
 # FSEL: (prefix of its figures, QSEL settings and their names, figures that the rows judge)
 MODES = {
@@ -25,24 +21,22 @@ def responses(board, fsel, settings):
     return found
 
 
-def main():
-    run = Run("qmodes bench")
-    board = run.board()
+def measure(board, temperatures):
+    """Responses in every mode but Q = 2 at 2.00 MHz, at each temperature, with the code held;
+    leaves the board in Q = 2 at 2.00 MHz."""
     found = {}
-    try:
-        board.session.source(write_deck(run.folder / "qmodes.sp", run.preamble))
-        _, code, _ = board.production_pick(run.folder)
-        board.set_code(code)
-        temperatures = [trim.PICK_TEMP] + ([run.temperature] if run.temperature != trim.PICK_TEMP else [])
-        for celsius in temperatures:
-            board.set_temperature(celsius)
-            for fsel, (_, settings, _, _, _) in MODES.items():
-                for qsel, response in responses(board, fsel, settings).items():
-                    found.setdefault((fsel, qsel), []).append(response)
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"qmodes bench: {error}")
-    print(f"code = {code}")
-    print(f"window_misses = {board.window_misses}")
+    for celsius in temperatures:
+        board.set_temperature(celsius)
+        for fsel, (_, settings, _, _, _) in MODES.items():
+            for qsel, response in responses(board, fsel, settings).items():
+                found.setdefault((fsel, qsel), []).append(response)
+    board.set_fsel(0)
+    board.set_qsel(0)
+    return found
+
+
+def print_figures(found):
+    """Each mode's figures: f0 at 27 C, and Q, gain and drift at the last temperature measured."""
     for fsel, (prefix, settings, f0_figure, drift_figure, ratio_figure) in MODES.items():
         for qsel, name in settings.items():
             (f0_27, _, _), (f0_hot, q_hot, gain_hot) = found[fsel, qsel][0], found[fsel, qsel][-1]
@@ -52,7 +46,3 @@ def main():
             print(f"{f0_figure} = {f0_27 / 1e6:.6f}")
             print(f"{drift_figure} = {(f0_hot / f0_27 - 1) * 100:.4f}")
             print(f"{ratio_figure} = {q_hot / QSEL_Q[qsel]:.5f}")
-
-
-if __name__ == "__main__":
-    main()

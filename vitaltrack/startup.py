@@ -16,6 +16,9 @@ from .settle import settle_us
 
 DECK = ROOT / "benches/startup.sp"
 STEP = 50e-9  # no tone runs, so this resolves every settling time to 50 ns
+# The solver's longest step. Against 50 ns it moves no settling time by more than one grid step
+# (slow and fast, -40 and 125 C) and saves a quarter of the bench's time.
+MAX_STEP = 100e-9
 RAMP = 5e-6  # the supply's rise in a start from 0
 WINDOW = 22e-6  # the rows' 20 us, then 2 us at rest in the band
 WAKE_AT = 10e-6
@@ -114,7 +117,7 @@ def judge(time, vector, window, finals):
 
 def run_start(session, vdd, start, qsel, fsel, finals):
     set_sources(session, vdd, start, qsel, fsel)
-    session.command(f"tran {STEP:.3g} {start.stop:.6g} 0 {STEP:.3g} uic")
+    session.command(f"tran {STEP:.3g} {start.stop:.6g} 0 {MAX_STEP:.3g} uic")
     time = session.vector("time").real
     vector = {node: session.vector(node).real for node in SAVED}
     return {window[0]: judge(time, vector, window, finals) for window in start.windows}

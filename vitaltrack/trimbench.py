@@ -1,12 +1,13 @@
 """Trim bench: AC of the whole IP at 27 C, the code pick, then AC at 27 C and at the bench's
-temperature with that code held, all in one ngspice session so that a mismatch sample is kept."""
+temperature with that code held, in every mode on the nominal part, all in one ngspice session so
+that a mismatch sample is kept."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import trim
+from . import qmodes, trim
 from .bench import Run, write_deck
 from .ngspice import SimulationError
 
@@ -33,10 +34,15 @@ def main():
                 if other == code:
                     trim.write_sweep(folder / "sweep_shipped.csv", *sweep)
 
-        # CODE HELD AT THE RUN'S TEMPERATURE
+        # THE OTHER MODES AT 27 C, THEN THE CODE HELD AT THE RUN'S TEMPERATURE
+        # A nominal run also reads every other mode, at 27 C and at its own temperature, on the pick
+        # it has made.
+        modes = None
+        board.set_code(code)
+        if not sampled:
+            modes = qmodes.measure(board, dict.fromkeys((trim.PICK_TEMP, temperature)))
         hot = None
         if not at_pick:
-            board.set_code(code)
             board.set_temperature(temperature)
             hot = board.response()
     except (SimulationError, ValueError) as error:
@@ -63,6 +69,8 @@ def main():
         print(f"f0_err_pct = {(f0_hot / trim.TARGET_HZ - 1) * 100:.4f}")
         print(f"q = {q_hot:.5f}")
         print(f"gain_db = {20 * np.log10(gain_hot):.3f}")
+    if modes:
+        qmodes.print_figures(modes)
 
 
 if __name__ == "__main__":

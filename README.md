@@ -333,6 +333,20 @@ into `build/typical`, and simulates the whole IP with those extractions in place
 schematics. It prints the netlist that it ran (every leaf extracted, the wires between them
 estimated) before its figures.
 
+Every bench judges against a known reference. The loop benches (`vitaltrack.loopbench`) break
+each loop with two ngspice ports, one in series from the driver to the load and one from the
+driver to ground behind a DC block, and one `sp` sweep from 1 mHz to 1 GHz gives Middlebrook's
+return ratio of every loop of the bench from one operating point (`vitaltrack.loopgain`). The
+phase is unwrapped from a first point below the dominant pole, where the return ratio is real,
+and the margin at each unity crossing is wrapped into (-180, 180] deg; the least over the
+crossings is the loop's, printed with its name and crossover. The start-up bench
+(`vitaltrack.startup`) judges Vg and vgf against the operating point at the code that each
+window ends at, and refuses a window whose node still moves at its end. Once a part is picked,
+every f0 sweep spans half to twice the model's f0 at its code, and a response whose peak or edge
+falls outside that window is read again over a span twice as wide each way and counted in the
+bench's `window_misses`. A failed `meas` fails its run by name, unless the deck names it under
+`* may fail:`.
+
 `make test` is the test command, and `.ci/run` calls it after installing what it needs. It runs
 the drawn blocks' configurations beside vitaltrack's and prints their reports after it.
 `signoff run` prints one verdict on its last line. Only SIGNOFF PASS is signed off;
