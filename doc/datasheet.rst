@@ -124,7 +124,7 @@ Performance
 -----------
 
 Over the operating conditions, after trim at 27 C in Q = 2 at 2.00 MHz. Each figure is the worst
-over the corners and temperatures that its row runs, from one CI run (``.ci/run`` on 423190b,
+over the corners and temperatures that its row runs, from one CI run (``.ci/run`` on 268dca8,
 signoff run, tt, slow and fast corners). "Extracted" is the whole IP with every leaf from its
 extraction and the wires between the leaves estimated, and "model" the Python model with its
 parameters from the block decks.
@@ -144,7 +144,7 @@ parameters from the block decks.
      - extracted
    * - f0 drift from 27 C, -40 to 125 C
      - +-3 %
-     - -0.62 %
+     - -0.61 %
      - slow, -40 C
      - extracted
    * - f0 error at -40 and 125 C, 30 mismatch samples, mean +- 3 sigma
@@ -154,7 +154,7 @@ parameters from the block decks.
      - extracted
    * - Q
      - 1.8 to 2.2
-     - 1.952 to 2.048
+     - 1.953 to 2.048
      - slow 125 C, fast -40 C
      - extracted
    * - Q at QSEL = 01
@@ -164,7 +164,7 @@ parameters from the block decks.
      - extracted
    * - Q at QSEL = 10
      - 3.6 to 4.4 (own row)
-     - 3.841 to 4.327
+     - 3.843 to 4.332
      - slow 125 C, fast -40 C
      - extracted
    * - f0 at 27 C at Q = 1 and Q = 4, code set at Q = 2
@@ -174,7 +174,7 @@ parameters from the block decks.
      - extracted
    * - f0 drift at Q = 1 and Q = 4
      - +-3 % (own row)
-     - -0.69 %
+     - -0.68 %
      - slow, -40 C
      - extracted
    * - f0 at FSEL = 1, 27 C, every Q, code set at 2.00 MHz
@@ -184,7 +184,7 @@ parameters from the block decks.
      - extracted
    * - f0 drift at FSEL = 1, every Q
      - +-3 % (own row)
-     - -0.66 %
+     - -0.68 %
      - slow, -40 C
      - extracted
    * - Q at FSEL = 1 over the Q setting's own
@@ -199,8 +199,8 @@ parameters from the block decks.
      - extracted
    * - common-mode loop phase margin, BP's in every Q, BP's and LP's at FSEL = 1
      - 55 deg or more
-     - 61.9 deg
-     - fast, 27 C
+     - 59.2 deg
+     - fast, 125 C
      - extracted
    * - start-up, Vg and the filter tails within 1 %
      - 20 us or less
@@ -209,7 +209,7 @@ parameters from the block decks.
      - extracted
    * - wake from power-down, bias source left on or turned off with PD
      - 20 us or less (own row)
-     - 16.3 us
+     - 16.2 us
      - slow, -40 C
      - extracted
    * - supply current, 1.8 V, 27 C, every Q

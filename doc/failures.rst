@@ -445,6 +445,14 @@ Verification cost and measurement
   held the peak but not the lower edge, and the read was refused. A refused read is now
   taken again over four times the model's f0 either way and counted in window_misses, and
   the fault reads 1.2577 and 3.0409 MHz as before.
+- **CI took 156.8 CPU-minutes, then 150.7, against 150** (clean-clone ``.ci/run`` on b7bb3e2,
+  22 min 45 s, and on f4657f0, 21 min 57 s). The loop benches' port sweeps, the trim bench's
+  fewer sweeps and the faults' short rows had left the operating points of the other benches,
+  2.5 to 6 s each, as most of the cost. The tuning loop then read its static lock from the
+  sweep's own operating point and the loop decks were sourced once (tuneloop 9.8 to 4.7
+  minutes), the supply transients ran at a 200 ns step, the modes moved onto the trim bench's
+  nominal runs, which had made the same pick at the same corners, and the start-up transients
+  took a 100 ns longest step: 138.6 CPU-minutes on 268dca8.
 - **The wake windows began one sample before PD fell** (startup deck). ngspice's
   floor(10u/50n) gives 199, so the window opened at 9.95 us and every wake read 0.05 us
   long. The start-up bench now takes its windows from times, not sample counts.

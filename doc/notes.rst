@@ -1177,3 +1177,437 @@ setting themselves in CI, and FSEL does not reach the loop, the OTAs' bias or th
 The selectivity row is written for Q = 2; at Q = 1 the filter is wider by design, and the
 figure is recorded, not judged. The supply row judged at slow and fast here reads 190.6 and
 476.3 uA, which the specification does not bound.
+
+Verification cost
+-----------------
+
+A clean clone's ``.ci/run`` must fit 150 CPU-minutes and 30 minutes on 8 cores, so that it
+also lands on a two-core machine, with every row, corner, temperature and mismatch sample
+still run on the same netlists. Timed in one ngspice session on the extracted IP at tt,
+27 C, the cost is the operating point, not the sweep:
+
+- a whole-IP operating point takes 2.4 s at tt and 3 to 6 s at the corners and with
+  mismatch, about 1,700 to 2,600 Newton iterations of ngspice's dynamic gmin stepping, and
+  every ``ac``, ``sp``, ``tran`` and ``noise`` pays its own;
+- an AC point costs about 2 ms, so 107 points add 0.2 s to the operating point's 2.4 s;
+- an ``sp`` point costs about 2 ms a port, so six ports over 120 points add about 1.7 s;
+- sourcing a deck takes about 2 s, mostly subcircuit expansion, and ``alterparam`` with
+  ``reset`` 0.6 s;
+- ``noopiter``, ``rshunt``, fixed gmin steps and source stepping made the operating point no
+  faster, and source stepping landed on lock ratios 3 to 6 % off (a wrong solution), so
+  ngspice's default stays.
+
+The benches therefore run fewer analyses rather than sparser ones:
+
+- cmfbloop and tuneloop break each loop with two ports, one in series from the driver's
+  output to the load's gates and one from the driver's output to ground behind a 1 F block,
+  and one ``sp`` sweep gives the open-circuit impedances of every port, from which
+  Middlebrook's voltage and current ratios follow with the other breaks closed. One operating
+  point serves every loop of a setting, where the double injection took two a loop, and the
+  tuning loop's static lock is read from that sweep's operating point (``keepopinfo``). The
+  deck is sourced once and the code set on the trim pins.
+- The trim bench sweeps only what a row reads: a mismatch sample at 27 C only the code-16
+  sweep of its pick (trim_margin), one at -40 or 125 C the pick and its code at that
+  temperature (f0_mismatch), and the nominal part the neighbours only at 27 C
+  (pick_nearest). The nominal runs also read every other mode on their own pick, which the
+  qmodes bench used to repeat at the same corners and temperatures.
+- The start-up windows end 2 us after the 20 us limit, each judged against the operating
+  point at its code, so the transients run 130 us a code where they ran 220 us, with the
+  solver's longest step at 100 ns and the judgement on the 50 ns grid.
+- The headroom transients end after 6 tone periods (Q = 2) or 3 (Q = 1) and two reading
+  periods, which must agree within 0.1 mV, where they ran 12 us; margins and ota set QSEL
+  on the pins without a reset, and ota reads Vg from its first sweep's operating point.
+- The supply transients run at a 200 ns step, since no tone runs; the currents are means
+  over 10 us of a settled part.
+- The model bench reads Vg from its first sweep's operating point.
+- Each fault redraws only its patched leaf and fails a row of a short bench at one corner:
+  the error amplifier's fault model_f0_typical (one model run at tt, 27 C, where model_f0
+  reruns nine), the QSEL fault q_mode1_typical and the FSEL bank fault f0_1mhz_typical (one
+  trim run each).
+
+Once a part is picked, every f0 sweep spans half to twice the model's f0 at its code, which
+holds Q = 1's edges with the drift and the model's error, and a response whose peak or edge
+falls outside is refused there and read again over a quarter to four times the model's f0,
+counted in the bench's window_misses. The reversed-trim fault needs that second look, since
+its part lands 37 % from the model. No nominal run needed it.
+
+Cost by bench, in minutes of run time summed over each bench's runs, from the run folders of
+three clean-clone CI runs: 275b222 (the figures that the review read), 423190b (the same
+circuits and benches, documents only changed) and 268dca8 (this work). Each run's time is its
+wall time under that CI run's own load of eight parallel runs, which moves a bench by up to a
+third between runs even where nothing changed (modechange, job).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 12 12 40
+
+   * - Bench
+     - Runs
+     - 275b222 (review)
+     - 423190b
+     - 268dca8
+     - Change
+   * - trim
+     - 135
+     - 53
+     - 38.4
+     - 43.2
+     - samples sweep only what their row reads; the nominal runs also read the other modes
+   * - qmodes
+     - -
+     - 24
+     - 15.7
+     - 0.0
+     - folded into the trim bench
+   * - cmfbloop
+     - 9
+     - 36
+     - 22.7
+     - 10.4
+     - one port sweep a setting for every loop, the deck sourced once
+   * - headroom
+     - 9
+     - 24
+     - 16.2
+     - 9.8
+     - two periods read after 6 or 3, no reset
+   * - model
+     - 12
+     - 21
+     - 16.7
+     - 15.9
+     - Vg from the first sweep's operating point
+   * - startup
+     - 9
+     - 19
+     - 11.3
+     - 11.9
+     - windows against operating points, 130 of 220 us a code, 100 ns longest step
+   * - tuneloop
+     - 9
+     - 18
+     - 10.5
+     - 6.0
+     - one port sweep a setting, the static lock from its operating point
+   * - ota
+     - 9
+     - 10
+     - 6.9
+     - 7.1
+     - QSEL on the pins, Vg from the first sweep
+   * - margins
+     - 9
+     - 8
+     - 7.8
+     - 9.1
+     - QSEL on the pins, no reset
+   * - job
+     - 3
+     - 6
+     - 3.9
+     - 4.7
+     - unchanged
+   * - supply
+     - 10
+     - 6
+     - 3.2
+     - 2.2
+     - 200 ns step
+   * - modechange
+     - 2
+     - 5
+     - 3.0
+     - 5.0
+     - unchanged
+   * - spec runs, summed
+     - 216
+     - 230
+     - 156.4
+     - 125.3
+     - every row, corner, temperature and sample still run
+
+Wall time by phase, from the same folders and ``/usr/bin/time`` round ``.ci/run``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Phase
+     - 423190b
+     - 268dca8
+   * - set-up, unit tests, every leaf's GDS
+     - 8 s
+     - 8 s
+   * - eight block configurations, beside vitaltrack's spec check
+     - done at 62 s
+     - done at 61 s
+   * - vitaltrack's spec check
+     - 1,269 s
+     - 1,078 s
+   * - vitaltrack's fault check
+     - 855 s
+     - 235 s
+   * - whole run, wall
+     - 35 min 33 s
+     - 22 min 2 s
+   * - whole run, CPU (user and system)
+     - 187 CPU-minutes
+     - 139 CPU-minutes (8,053 s and 266 s)
+
+The fault check's longest fault is now the reversed trim tree (233 s), whose row f0_27c reruns
+the trim bench's three nominal runs at 27 C one after another; the others take 37 to 116 s, and
+each build redraws one leaf in 1 to 2 s. On two cores the run's 139 CPU-minutes need about 70
+minutes, within the 120 at which a landing fails.
+
+Every row's worst figure before and after, with the largest move between the two runs over
+the values that both runs printed at the same corner and temperature:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 18 12 26
+
+   * - Row
+     - 423190b
+     - 268dca8
+     - Where (268dca8)
+     - Largest move
+     - Cause
+   * - f0_27c
+     - 1.9941 MHz
+     - 1.994 MHz
+     - slow temp=27
+     - 0.000121
+     - as f0_drift
+   * - f0_drift
+     - -0.6153 %
+     - -0.6069 %
+     - slow temp=-40
+     - 0.0084
+     - sweep points placed about the model f0 (grid of 100 a decade)
+   * - f0_mismatch
+     - -2.3602 %
+     - -2.3623 %
+     - tt temp=125, 3sigma of 30 samples
+     - 0.00659
+     - as f0_drift
+   * - q_factor
+     - 2.0476
+     - 2.0475
+     - fast temp=-40
+     - 0.00051
+     - as f0_drift
+   * - pm_tuning
+     - 70.907 deg
+     - 70.927 deg
+     - fast temp=-40
+     - 0.0196
+     - ten points a decade with a cubic at the crossing, where twenty were read on straight lines
+   * - pm_cmfb
+     - 61.941 deg
+     - 59.16 deg
+     - fast temp=125
+     - 0.16 (see cause)
+     - two readings on the wrong branch before (424.26 and 419.10 deg); the other 124 within 0.16 deg
+   * - startup
+     - 16.2 us
+     - 16.2 us
+     - slow temp=-40
+     - 0.05
+     - start-up windows at a 100 ns longest step, judged on the 50 ns grid
+   * - idd
+     - 264.82 uA
+     - 264.82 uA
+     - tt
+     - 0
+     - unchanged
+   * - ota_gain
+     - 64.635 dB
+     - 64.635 dB
+     - slow temp=125
+     - 0
+     - unchanged
+   * - function_tt
+     - 17.092 dB
+     - 17.092 dB
+     - tt
+     - 0
+     - unchanged
+   * - function
+     - 12.584 dB
+     - 12.584 dB
+     - slow
+     - 0
+     - unchanged
+   * - model_f0
+     - 0.4584 %
+     - 0.4575 %
+     - fast temp=-40
+     - 0.0115
+     - as f0_drift
+   * - drift_stretch
+     - -0.6153 %
+     - -0.6069 %
+     - slow temp=-40
+     - 0.0084
+     - as f0_drift
+   * - hd3_stretch
+     - -44.95 dBc
+     - -44.95 dBc
+     - slow
+     - 0
+     - unchanged
+   * - no_stuck_start
+     - 0
+     - 0
+     - tt temp=-40
+     - 0
+     - unchanged
+   * - trim_margin
+     - 4.9615 %
+     - 4.9615 %
+     - slow temp=27, 3sigma of 30 samples
+     - 0
+     - unchanged
+   * - pick_nearest
+     - 0
+     - 0
+     - tt temp=27
+     - 0
+     - unchanged
+   * - stack_margins
+     - 83.028 mV
+     - 83.028 mV
+     - slow temp=125
+     - 0
+     - unchanged
+   * - lp_crest_pair
+     - 55.036 mV
+     - 55.038 mV
+     - slow temp=125
+     - 0.0153
+     - headroom read over two whole periods after 6 or 3, where over 8 to 12 us
+   * - lp_crest_pfet
+     - 106.6 mV
+     - 106.59 mV
+     - slow temp=-40
+     - 0.017
+     - as lp_crest_pair
+   * - loop_margin
+     - 70.907 deg
+     - 70.927 deg
+     - fast temp=-40
+     - 0.0196
+     - as pm_tuning
+   * - vglp_corner
+     - 1.0999e+05 Hz
+     - 1.0998e+05 Hz
+     - fast temp=-40
+     - 14.5
+     - ten sweep points a decade, the corner fitted as a single pole, where forty were interpolated
+   * - vglp_offset
+     - 5.54e-08 uV
+     - 5.54e-08 uV
+     - tt temp=125
+     - 3.89e-10
+     - an operating point read from the sweep, picovolts
+   * - loop_noise
+     - 0.6314
+     - 0.6314
+     - fast
+     - 0
+     - unchanged
+   * - q_mode1
+     - 0.99471
+     - 0.99466
+     - slow temp=-40
+     - 5e-05
+     - as f0_drift
+   * - q_mode4
+     - 4.3273
+     - 4.3315
+     - fast temp=-40
+     - 0.00518
+     - as f0_drift
+   * - f0_qmodes
+     - 1.9693 MHz
+     - 1.9694 MHz
+     - slow temp=27
+     - 0.000166
+     - as f0_drift
+   * - drift_qmodes
+     - -0.6901 %
+     - -0.6846 %
+     - slow temp=-40
+     - 0.0095
+     - as f0_drift
+   * - f0_1mhz_27c
+     - 1.0148 MHz
+     - 1.0148 MHz
+     - fast temp=27
+     - 8.2e-05
+     - as f0_drift
+   * - f0_1mhz_drift
+     - -0.6649 %
+     - -0.6797 %
+     - slow temp=-40
+     - 0.0148
+     - as f0_drift
+   * - q_1mhz
+     - 1.0422
+     - 1.0424
+     - fast temp=-40
+     - 0.00109
+     - as f0_drift
+   * - model_f0_1mhz
+     - -0.1051 %
+     - -0.1102 %
+     - tt temp=125
+     - 0.0102
+     - as f0_drift
+   * - idd_pd
+     - 0.0025096 uA
+     - 0.0025079 uA
+     - tt
+     - 1.69e-06
+     - supply transient at a 200 ns step
+   * - ibias_pd
+     - 0.7983 V
+     - 0.7983 V
+     - slow temp=-40
+     - 0
+     - unchanged
+   * - wake
+     - 16.3 us
+     - 16.2 us
+     - slow temp=-40
+     - 0.1
+     - as start-up; the old windows also began one sample before PD fell
+   * - mode_change_stuck
+     - 0
+     - 0
+     - slow
+     - 0
+     - unchanged
+   * - model_f0_typical
+     - (none)
+     - 0.3421 %
+     - tt temp=27
+     - new row
+     - fault target, the typical part alone
+   * - q_mode1_typical
+     - (none)
+     - 0.99943
+     - tt temp=27
+     - new row
+     - fault target, the typical part alone
+   * - f0_1mhz_typical
+     - (none)
+     - 1.0025 MHz
+     - tt temp=27
+     - new row
+     - fault target, the typical part alone
+
+Every move but pm_cmfb's lies within the resolution of the measurement that changed. f0 reads
+the -3 dB edges by straight lines between sweep points, and the points now sit about the
+model's f0 rather than on a fixed grid, which moves f0 and the figures taken from it by about 0.01 % and Q by up to 0.005.
+The two pm_cmfb values that moved by 360 deg are the wrap slips that the old deck printed.

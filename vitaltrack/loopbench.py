@@ -95,13 +95,17 @@ def held_setting(ports):
     return ((held.get("qmode", 0), held.get("fmode", 0), tuple(ports), ""),)
 
 
+def swept(session, board, ports, qsel, fsel, names):
+    """One sp sweep in a setting: (frequency, each named loop's margin)."""
+    board.set_qsel(qsel)
+    board.set_fsel(fsel)
+    session.command(f"sp {SWEEP}")
+    return loop_margins(session, ports, names)
+
+
 def tuning(session, board):
     for qsel, fsel, names, suffix in held_setting(TUNING_PORTS) or TUNING_SETTINGS:
-        board.set_qsel(qsel)
-        board.set_fsel(fsel)
-
-        session.command(f"sp {SWEEP}")
-        frequency, found = loop_margins(session, TUNING_PORTS, names)
+        frequency, found = swept(session, board, TUNING_PORTS, qsel, fsel, names)
         print(f"vglp_corner_hz = {lowpass_corner(session, frequency):.6g}")
 
         # STATIC LOCK, FROM THE SWEEP'S OPERATING POINT
@@ -117,10 +121,7 @@ def tuning(session, board):
 
 def cmfb(session, board):
     for qsel, fsel, names, suffix in held_setting(CMFB_PORTS) or CMFB_SETTINGS:
-        board.set_qsel(qsel)
-        board.set_fsel(fsel)
-        session.command(f"sp {SWEEP}")
-        _, found = loop_margins(session, CMFB_PORTS, names)
+        _, found = swept(session, board, CMFB_PORTS, qsel, fsel, names)
         for name in names:
             print_margin(name, suffix, found[name])
 

@@ -185,10 +185,11 @@ where a pick proportional to k would miss, one response in both frequency orders
 and a byte-order mark that must change nothing, each kind of bad record, records in dB and
 sweeps of the Q = 1 and Q = 4 modes.
 
-Every bench that needs the shipped code takes it the same way: the trim bench and
-`vitaltrack.shipped` sweep the IP at code 16 and 27 C, write the sweep file and run the
-procedure on it, in the same ngspice session. The loop, gain, start-up, margin and headroom
-decks then run at code 16 and at that code, and each run prints `shipped_code` and `code`.
+Every bench that needs the shipped code takes it the same way: it sweeps the IP at code 16 and
+27 C, writes the sweep file and runs the procedure on it, in the same ngspice session. The loop
+benches (`vitaltrack.loopbench`), the start-up bench (`vitaltrack.startup`) and the gain, margin
+and headroom decks (`vitaltrack.shipped`) then run at code 16 and at that code, and each run
+prints `shipped_code` and `code`.
 The margin and headroom decks read device operating points, which only the schematic has, so
 the pick runs on the drawn core and the deck on the schematic core at that code
 (`--schematic otacore`).
@@ -207,16 +208,17 @@ each equation.
 
 ## Results
 
-Every figure below is from one `.ci/run` on commit 423190b in a clean clone with an empty HOME,
+Every figure below is from one `.ci/run` on commit 268dca8 in a clean clone with an empty HOME,
 that is `signoff run` on every configuration in signoff/, at the tt, slow (ss, 1.62 V, -40 C,
 res and cap high) and fast (ff, 1.98 V, 125 C, res and cap low) corners, each row at the
 temperatures it names. Each drawn block's configuration ended SIGNOFF PASS, with DRC clean in
 Magic's full rules and KLayout's deck, LVS matched, its extraction run and its own row met;
-otacore's and caparray's layout faults were caught by LVS. vitaltrack passed all 34 rows of its
-spec check and caught its five circuit faults, ending SIGNOFF PASS. The run took 35 min 33 s
-of wall time and 187 CPU-minutes (10,962 s user and 275 s system) on 8 cores, alone on the
-machine: 21 minutes for vitaltrack's spec check and 14 for its fault check. That is over the
-30-minute aim; on 2 cores it would take about 95 minutes. The loop, gain, start-up, margin and
+otacore's and caparray's layout faults were caught by LVS. vitaltrack passed all 37 rows of its
+spec check and caught its five circuit faults, ending SIGNOFF PASS. The run took 22 min 2 s
+of wall time and 139 CPU-minutes (8,053 s user and 266 s system) on 8 cores, alone on the
+machine: 18 minutes for vitaltrack's spec check and 4 for its fault check. On 2 cores it would
+take about 70 minutes. The design notes (Verification cost) give the cost by bench and phase
+against the earlier runs. The loop, gain, start-up, margin and
 headroom rows count both the code-16 run and the run at the code that the corner trims to (tt
 17, slow 26, fast 5), and the rows that a mode changes count each setting that their bench
 runs; the worst value is given with where it fell.
@@ -231,12 +233,12 @@ on the same extractions.
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
-| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.9941 MHz (highest 1.9998) | slow (code 26) | extracted | met |
-| f0_drift, code held, -40 to 125 C | ±3 % | −0.62 % | slow, -40 C | extracted | met |
+| f0_27c, f0 at 27 C after trim | 1.96 to 2.04 MHz | 1.9940 MHz (highest 1.9998) | slow (code 26) | extracted | met |
+| f0_drift, code held, -40 to 125 C | ±3 % | −0.61 % | slow, -40 C | extracted | met |
 | f0_mismatch, 30 samples, mean ± 3 sigma | ±4 % | −2.36 % | tt, 125 C | extracted | met |
-| q_factor | 1.8 to 2.2 | 2.048 (lowest 1.952) | fast, -40 C | extracted | met |
+| q_factor | 1.8 to 2.2 | 2.048 (lowest 1.953) | fast, -40 C | extracted | met |
 | pm_tuning | ≥ 55 deg | 70.9 deg | fast, -40 C | extracted | met |
-| pm_cmfb, every common-mode loop, BP's in every Q, BP's and LP's at 1.00 MHz | ≥ 55 deg | 61.9 deg | fast, 27 C | extracted | met |
+| pm_cmfb, every common-mode loop, BP's in every Q, BP's and LP's at 1.00 MHz | ≥ 55 deg | 59.2 deg | fast, 125 C | extracted | met |
 | startup, Vg and vgf within 1 % from every start | ≤ 20 µs | 16.2 µs | slow, -40 C | extracted | met |
 | idd | ≤ 330 µA | 264.8 µA | tt, 27 C | extracted | met |
 | ota_gain, OTA2 as V(LP)/V(BP), every Q | ≥ 46 dB | 64.6 dB | slow, 125 C | extracted | met |
@@ -244,7 +246,7 @@ on the same extractions.
 | function_tt, selectivity at code 16 | ≥ 15 dB | 17.1 dB | tt | extracted | met |
 | function, the same at every corner | ≥ 10 dB | 12.6 dB | slow | extracted | met |
 | model_f0, model against transistors, every Q | ±1 % | +0.46 % | fast, -40 C | model and extracted | met |
-| drift_stretch (stretch) | ±1.5 % | −0.62 % | slow, -40 C | extracted | met |
+| drift_stretch (stretch) | ±1.5 % | −0.61 % | slow, -40 C | extracted | met |
 | hd3_stretch (stretch), 100 mVpp output | ≤ −40 dBc | −45.0 dBc | slow, -40 C | model | met |
 | no_stuck_start (own row), power-up, starts and wakes | 0 | 0 | every corner | extracted | met |
 | trim_margin (own row), mean − 3 sigma of 30 samples | ≥ 1.1 % | 4.96 % | slow, 27 C | extracted | met |
@@ -257,23 +259,26 @@ on the same extractions.
 | vglp_offset (own row), DC drop across the low-pass | ≤ 26 µV | below 1 nV | every corner | extracted | met |
 | loop_noise (own row), the loop's noise on a tone over the own noise, Q = 2 | ≤ 1 | 0.63 | fast, 125 C | model | met |
 | q_mode1 (own row), Q at QSEL = 01 | 0.9 to 1.1 | 0.995 (highest 1.005) | slow, -40 C | extracted | met |
-| q_mode4 (own row), Q at QSEL = 10 | 3.6 to 4.4 | 4.327 (lowest 3.841) | fast, -40 C | extracted | met |
-| f0_qmodes (own row), f0 at Q = 1 and Q = 4, 27 C | 1.96 to 2.04 MHz | 1.9693 MHz (highest 2.0036) | slow | extracted | met |
-| drift_qmodes (own row), Q = 1 and Q = 4 | ±3 % | −0.69 % | slow, -40 C | extracted | met |
+| q_mode4 (own row), Q at QSEL = 10 | 3.6 to 4.4 | 4.332 (lowest 3.843) | fast, -40 C | extracted | met |
+| f0_qmodes (own row), f0 at Q = 1 and Q = 4, 27 C | 1.96 to 2.04 MHz | 1.9694 MHz (highest 2.0038) | slow | extracted | met |
+| drift_qmodes (own row), Q = 1 and Q = 4 | ±3 % | −0.68 % | slow, -40 C | extracted | met |
 | f0_1mhz_27c (own row), f0 at FSEL = 1, 27 C, every Q | 0.98 to 1.02 MHz | 1.0148 MHz (lowest 0.9890) | fast | extracted | met |
-| f0_1mhz_drift (own row), FSEL = 1, every Q | ±3 % | −0.66 % | slow, -40 C | extracted | met |
+| f0_1mhz_drift (own row), FSEL = 1, every Q | ±3 % | −0.68 % | slow, -40 C | extracted | met |
 | q_1mhz (own row), Q at FSEL = 1 over the setting's own | 0.9 to 1.1 | 1.042 (lowest 0.985) | fast, -40 C | extracted | met |
 | model_f0_1mhz (own row), FSEL = 1, every Q | ±1 % | −0.11 % | tt, 125 C | model and extracted | met |
 | idd_pd (own row), VDD current with PD up | ≤ 1 µA | 2.5 nA | tt, 27 C | extracted | met |
 | ibias_pd (own row), IBIAS pin with PD up, source on | 0.4 to 1.0 V | 0.798 V (lowest 0.709) | slow, -40 C | extracted | met |
-| wake (own row), Vg and vgf after PD falls, source on and off | ≤ 20 µs | 16.3 µs | slow, -40 C | extracted | met |
+| wake (own row), Vg and vgf after PD falls, source on and off | ≤ 20 µs | 16.2 µs | slow, -40 C | extracted | met |
 | mode_change_stuck (own row), loops left stuck by QSEL, FSEL and PD changes | 0 | 0 | slow, -40 C and fast, 125 C | extracted | met |
+| model_f0_typical (own row), the typical part, Q = 2 | ±1 % | +0.34 % | tt, 27 C | model and extracted | met |
+| q_mode1_typical (own row), the typical part | 0.9 to 1.1 | 0.999 | tt, 27 C | extracted | met |
+| f0_1mhz_typical (own row), the typical part, every Q | 0.98 to 1.02 MHz | 1.0025 MHz (lowest 1.0016) | tt, 27 C | extracted | met |
 
-The common-mode loops' greatest printed margin, 424.3 deg at slow, 125 C, is a phase read on the
-wrong branch of the unwrapped phase (design review R9.5 gives its true margin as 64.3 deg; this
-run was not read for it). It does not move the row,
-which judges the least margin, but the same slip could hide an unstable loop; the measurement is
-mended in later work.
+The common-mode loops' least margin is 59.2 deg, the replica's loop at fast, 125 C, code 16.
+The earlier deck read that loop as 419.1 deg, and the same loop at slow, 125 C, where it has
+64.3 deg, as 424.3 deg, because it unwrapped the phase from a point near -180 deg; its least
+then read 61.9 deg at fast, 27 C. The typical-part rows model_f0_typical, q_mode1_typical and
+f0_1mhz_typical repeat their rows' judgement at tt, 27 C, on one run each, for the fault check.
 
 The drawn blocks' own rows, each on the block alone at the three corners and -40, 27 and 125 C,
 are in the design notes (Drawn leaves): caparray's C2/C1 within 0.81 % of the plates' ratio,
@@ -288,18 +293,18 @@ and the filter OTAs' tails follow it through the low-pass at 85 kHz. The loop's 
 extracted the model reads f0 0.27 to 0.46 % above the transistors at every corner, the same sign
 everywhere, where it read -0.14 % with the core alone drawn: some capacitance of the drawn
 leaves is not yet in the model's node capacitances (design review R9.6). The thinnest rows are
-q_mode4 at fast, -40 C (4.327 against 4.4), because C2's lead resistor follows its film's corner
+q_mode4 at fast, -40 C (4.332 against 4.4), because C2's lead resistor follows its film's corner
 while the OTAs' excess phase does not, lp_crest_pair at slow, 125 C (55.0 against 50 mV) and
-pm_cmfb at fast, 27 C (61.9 against 55 deg).
+pm_cmfb at fast, 125 C (59.2 against 55 deg).
 
 Powered down, the IP draws 2.5 nA from VDD at tt, 27 C and 0.56 µA at fast, 125 C (most of it
 the error amplifier's wake pfet, with the whole supply across it); with the bias source on, the
 IBIAS pin sits at 0.71 to 0.80 V and takes its 10.1 µA; with the source turned off it sits at
 0.41 to 0.58 V on the 0.10 to 0.16 µA of the source's 10 MΩ. VCM reads within 4 mV of VSS. The
-wake takes 7.0 to 16.3 µs over the corners and temperatures. The mode-change transient (a 2 MHz
+wake takes 7.0 to 16.2 µs over the corners and temperatures. The mode-change transient (a 2 MHz
 tone of 100 mVpp; QSEL to Q = 4, then FSEL to 1.00 MHz, then PD up and down) settles its tone
 within 1.5, 6.5, 1.0 and 11.0 µs of each change at fast, 125 C and 1.0, 6.5, 1.0 and 24.0 µs at
-slow, -40 C, and leaves no loop stuck. The last figure is longer than the wake row's 16.3 µs,
+slow, -40 C, and leaves no loop stuck. The last figure is longer than the wake row's 16.2 µs,
 which judges Vg and vgf only; the output's own settling after a wake is later work (design
 review R9.3).
 
@@ -333,7 +338,7 @@ into `build/typical`, and simulates the whole IP with those extractions in place
 schematics. It prints the netlist that it ran (every leaf extracted, the wires between them
 estimated) before its figures.
 
-Every bench judges against a known reference. The loop benches (`vitaltrack.loopbench`) break
+The loop, start-up and f0 measurements each judge against a known reference. The loop benches (`vitaltrack.loopbench`) break
 each loop with two ngspice ports, one in series from the driver to the load and one from the
 driver to ground behind a DC block, and one `sp` sweep from 1 mHz to 1 GHz gives Middlebrook's
 return ratio of every loop of the bench from one operating point (`vitaltrack.loopgain`). The
