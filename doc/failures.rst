@@ -422,7 +422,7 @@ Verification cost and measurement
   replica's return ratio lies near -180 deg, so the phase began on the other branch. The row
   takes the least margin, so it read 61.9 deg at fast, 27 C and missed the true least, 59.2 deg
   at fast, 125 C. The margin is now wrapped into (-180, 180] at each unity crossing, from a
-  sweep that starts below the dominant pole (loopbench, the same corners: 64.3 and 59.2 deg).
+  sweep that starts below the dominant pole (loopbench, the same corners, CI run on 268dca8, every leaf extracted: 64.3 and 59.2 deg).
 - **The loop bench refused the LP and replica common-mode loops**, whose return ratio is real
   and negative at DC (-1931 and -273 at tt, 27 C): broken at its cmfb output, each loop's
   remaining circuit has a pole in the right half-plane, and the closed loop is stable through
@@ -432,16 +432,16 @@ Verification cost and measurement
   and its gain falls 0.88 decades a decade, so its dominant pole lies near 0.4 Hz, not near
   100 Hz as the loop's earlier sweep from 100 Hz suggested. Every loop sweep now starts at
   1 mHz, where the tuning loop's gain is 118 dB.
-- **Margins at ten points a decade read up to 0.3 deg low** (replica loop, tt, 27 C, code 16:
+- **Margins at ten points a decade read up to 0.3 deg low** (replica loop, tt, 27 C, code 16, ``signoff sim`` with every leaf extracted:
   73.25 deg against 73.55 at forty points a decade). The unity crossing and the phase there
   were taken on straight lines between points. A cubic through the four points about the
   crossing now gives 73.53 deg at ten points a decade.
-- **The port sweep's operating point failed at slow, -40 C** (cmfbloop, code 16): gmin
+- **The port sweep's operating point failed at slow, -40 C** (cmfbloop, code 16, ``signoff sim`` with every leaf extracted): gmin
   stepping, source stepping and the transient op all gave up. The series ports had 1 MOhm in
   the loop at DC where the old deck had a 0 V source. The series ports now have 1 Ohm, and
   only the shunt ports, behind their 1 F blocks, keep 1 MOhm.
-- **The reversed-trim fault stopped the trim bench instead of failing f0_27c** (fault copy,
-  slow and fast at 27 C). The picked code's sweep, placed about the model's f0 at that code,
+- **The reversed-trim fault stopped the trim bench instead of failing f0_27c** (fault check,
+  slow and fast at 27 C, every leaf extracted). The picked code's sweep, placed about the model's f0 at that code,
   held the peak but not the lower edge, and the read was refused. A refused read is now
   taken again over four times the model's f0 either way and counted in window_misses, and
   the fault reads 1.2577 and 3.0409 MHz as before.

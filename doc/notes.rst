@@ -1359,7 +1359,8 @@ the trim bench's three nominal runs at 27 C one after another; the others take 3
 each build redraws one leaf in 1 to 2 s. On two cores the run's 139 CPU-minutes need about 70
 minutes, within the 120 at which a landing fails.
 
-Every row's worst figure before and after, with the largest move between the two runs over
+Every row's worst figure before and after (every leaf extracted; the margin and headroom rows on
+the schematic core, the model rows from the model), with the largest move between the two runs over
 the values that both runs printed at the same corner and temperature:
 
 .. list-table::
