@@ -1,5 +1,6 @@
 * startup: Vg settling from power-up, from Vg at VDD, after a trim code step while running, and at
-* the wake from power-down with the bias source left on and turned off
+* the wake with the bias source left on and turned off, after a brief power-down and from the
+* power-down operating point
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param start=0 ramp=5u code=16 codea={abs(code - 1)} codeb={code} tcode=22u qmode=0 fmode=0 pdmode=0 acmag=0 vgstart=0
 .param a05=0 a2=0 a8=0 a14=0

@@ -88,8 +88,13 @@ xcc4 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc5 zero vg sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * POWER-DOWN
-* nbias is already at vss; every pfet gate goes to vdd and every nfet bias gate to vss, so no node
-* is left to leakage. Vg itself is held outside, with the IP's other nodes.
+* nbias is already at vss. Every pfet gate goes to vdd, every nfet bias gate to vss, and every node
+* of the first stage to vss: left to leakage, the tails, the fold nodes, the mirror and the first
+* stage's output rise to within 0.2 V of vdd at fast, 125 C, and the wake then starts with the
+* output device full on and the pairs' gates kicked below vss. The fold nodes go to vss rather than
+* to their working side, because the replica's outputs can sit high in power-down (0.62 V at tt,
+* 27 C) and a pair would then carry 12.6 uA from a fold node held at vdd. Vg itself is held
+* outside, with the IP's other nodes.
 xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level, l=0.5 against hot leakage
 xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xoffps vps pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail, output and cascode sources off
@@ -97,5 +102,15 @@ xoffpc vpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 xoffpf vpf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold sources off
 xofft vtail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tails off
 xoffnc vnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet cascodes off
+xholdto tailo pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pairs' sources and wells
+xholdtt tailt pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdso sinko pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail drains
+xholdst sinkt pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdm mirror pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror gates
+xholdlx lowx pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror drains
+xholdly lowy pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdf first pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output device off, so Vg rises at the wake
+xholdfx foldx pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold nodes, so no pair conducts
+xholdfy foldy pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

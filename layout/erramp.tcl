@@ -301,6 +301,10 @@ mosfet sinkr sinkr vps nbias
 mosfet sinkc sinkc vpc nbias
 mosfet sinkf sinkf vpf nbias
 mosfet lsink lsink lexcess nbias
+# power-down holds of the tails and the fold nodes
+foreach {inst net} {holdto tailo holdtt tailt holdso sinko holdst sinkt holdfx foldx holdfy foldy} {
+    mosfet $inst logicn $net pd
+}
 rail vss
 set y [channel $row_pitch]
 
@@ -363,6 +367,10 @@ mosfet lkick pull vpf lexcess
 mosfet invn logicn pdb pd
 mosfet offt logicn vtail pd
 mosfet offnc logicn vnc pd
+# power-down holds of the mirror and the first stage's output
+foreach {inst net} {holdm mirror holdlx lowx holdly lowy holdf first} {
+    mosfet $inst logicn $net pd
+}
 rail vss
 set y [channel]
 

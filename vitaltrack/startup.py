@@ -1,7 +1,8 @@
 """Start-up bench: Vg and the filter OTAs' tail vgf settling from power-up and a one-code step while
 running, from Vg at VDD, and at the wake from power-down with the bias source left on and turned off,
-at code 16 and at the code that the production pick ships, in one ngspice session. Each window is
-judged against the operating point at the code that it ends at, with PD low and the bias on."""
+both after a brief power-down and from the power-down operating point, at code 16 and at the code that
+the production pick ships, in one ngspice session. Each window is judged against the operating point
+at the code that it ends at, with PD low and the bias on."""
 
 import math
 import os
@@ -22,6 +23,9 @@ MAX_STEP = 100e-9
 RAMP = 5e-6  # the supply's rise in a start from 0
 WINDOW = 22e-6  # the rows' 20 us, then 2 us at rest in the band
 WAKE_AT = 10e-6
+# A wake from the power-down operating point, where every node has settled to its leakage, as
+# after a power-down of any length. The transient starts at rest, so PD can fall at once.
+ASLEEP_WAKE_AT = 1e-6
 BIAS = 10e-6
 BAND = 0.01
 LOCK_TOLERANCE = 0.01
@@ -34,20 +38,30 @@ class Start:
     """One transient: how it starts, its pins and the windows it judges, each as (name, from, to,
     code at its end)."""
 
-    def __init__(self, name, code, stop, windows, from_vdd=False, step_from=None, wake=False, bias_off=False):
+    def __init__(self, name, code, stop, windows, from_vdd=False, step_from=None, wake=False, bias_off=False,
+                 asleep=False):
         self.name, self.code, self.stop, self.windows = name, code, stop, windows
-        self.from_vdd, self.wake, self.bias_off = from_vdd, wake, bias_off
+        self.from_vdd, self.wake, self.bias_off, self.asleep = from_vdd, wake, bias_off, asleep
         self.step_from = step_from  # (code before, time of the step to code), if the code steps
+        self.wake_at = ASLEEP_WAKE_AT if asleep else WAKE_AT
+        self.powered = from_vdd or asleep  # rails and pins at their levels from t = 0
+
+
+WAKES = ("wake_bias_on", "wake_bias_off", "asleep_bias_on", "asleep_bias_off")
 
 
 def starts(code):
     below = abs(code - 1)
     wake_windows = [("wake", WAKE_AT, WAKE_AT + WINDOW, code)]
+    asleep_windows = [("wake", ASLEEP_WAKE_AT, ASLEEP_WAKE_AT + WINDOW, code)]
     return [
         Start("powerup", code, 2 * WINDOW, [("powerup", 0, WINDOW, below), ("code", WINDOW, 2 * WINDOW, code)],
               step_from=(below, WINDOW)),
         Start("wake_bias_on", code, WAKE_AT + WINDOW, wake_windows, wake=True),
         Start("wake_bias_off", code, WAKE_AT + WINDOW, wake_windows, wake=True, bias_off=True),
+        Start("asleep_bias_on", code, ASLEEP_WAKE_AT + WINDOW, asleep_windows, wake=True, asleep=True),
+        Start("asleep_bias_off", code, ASLEEP_WAKE_AT + WINDOW, asleep_windows, wake=True, bias_off=True,
+              asleep=True),
         Start("high", code, WINDOW, [("high", 0, WINDOW, code)], from_vdd=True),
     ]
 
@@ -58,10 +72,10 @@ def pwl(points):
     return "[ " + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + " ]"
 
 
-def rising(from_vdd, level, changes=()):
-    """A rail or pin that starts at 0 (or at its level when VDD is present from the start), holds its
-    level from the end of the supply's ramp and then takes each (time, level, edge)."""
-    points = [(0, level if from_vdd else 0), (RAMP, level)]
+def rising(powered, level, changes=()):
+    """A rail or pin that starts at 0 and holds its level from the end of the supply's ramp (or holds
+    it from t = 0 when VDD is present from the start), then takes each (time, level, edge)."""
+    points = [(0, level)] if powered else [(0, 0), (RAMP, level)]
     for at, after, edge in changes:
         points += [(at, points[-1][1]), (at + edge, after)]
     return pwl(points)
@@ -73,16 +87,17 @@ def set_sources(session, vdd, start, qsel, fsel):
     for bit in (0, 1):
         levels[f"vqsel{bit}"] = ((qsel >> bit) & 1) * vdd
     for name, level in levels.items():
-        session.command(f"alter @{name}[pwl] = {rising(start.from_vdd, level)}")
+        session.command(f"alter @{name}[pwl] = {rising(start.powered, level)}")
 
     before, at = start.step_from or (start.code, None)
     for bit, (old, new) in enumerate(zip(trim.bits(before), trim.bits(start.code))):
         step = [(at, new * vdd, 2e-9)] if at is not None else []
-        session.command(f"alter @vtrim{bit}[pwl] = {rising(start.from_vdd, old * vdd, step)}")
+        session.command(f"alter @vtrim{bit}[pwl] = {rising(start.powered, old * vdd, step)}")
 
-    pd = rising(start.from_vdd, vdd, [(WAKE_AT, 0, 10e-9)]) if start.wake else rising(start.from_vdd, 0)
+    wake_at = start.wake_at
+    pd = rising(start.powered, vdd, [(wake_at, 0, 10e-9)]) if start.wake else rising(start.powered, 0)
     session.command(f"alter @vpd[pwl] = {pd}")
-    bias = [(0, 0), (WAKE_AT, 0), (WAKE_AT + 100e-9, BIAS)] if start.bias_off else [(0, BIAS), (1, BIAS)]
+    bias = [(0, 0), (wake_at, 0), (wake_at + 100e-9, BIAS)] if start.bias_off else [(0, BIAS), (1, BIAS)]
     session.command(f"alter @iibias[pwl] = {pwl(bias)}")
 
 
@@ -115,9 +130,19 @@ def judge(time, vector, window, finals):
     return (NEVER if stuck or math.isinf(settle) else settle), lock, stuck
 
 
+def fell_back(printed):
+    """Whether ngspice's operating point gave up and fell back to its pseudo-transient one."""
+    return any("transient op started" in line.lower() for line in printed)
+
+
 def run_start(session, vdd, start, qsel, fsel, finals):
+    """A start from the power-down operating point is refused where that operating point fell back
+    to a pseudo-transient one, since its end need not be the state that leakage leaves."""
     set_sources(session, vdd, start, qsel, fsel)
-    session.command(f"tran {STEP:.3g} {start.stop:.6g} 0 {MAX_STEP:.3g} uic")
+    analysis = f"tran {STEP:.3g} {start.stop:.6g} 0 {MAX_STEP:.3g}"
+    printed = session.command(analysis if start.asleep else analysis + " uic")
+    if start.asleep and fell_back(printed):
+        raise ValueError(f"{start.name} at code {start.code}: the power-down operating point did not converge")
     time = session.vector("time").real
     vector = {node: session.vector(node).real for node in SAVED}
     return {window[0]: judge(time, vector, window, finals) for window in start.windows}
@@ -125,7 +150,7 @@ def run_start(session, vdd, start, qsel, fsel, finals):
 
 def report(code, found):
     powerup, step, high = found["powerup"]["powerup"], found["powerup"]["code"], found["high"]["high"]
-    wakes = [found[name]["wake"] for name in ("wake_bias_on", "wake_bias_off")]
+    wakes = [found[name]["wake"] for name in WAKES]
     stuck = any(result[2] for result in (powerup, step, high, *wakes))
     print(f"code = {code}")
     print(f"settle_powerup_us = {powerup[0]:.2f}")
@@ -134,8 +159,8 @@ def report(code, found):
     print(f"lock_ratio = {step[1]:.6f}")
     print(f"settle_high_us = {high[0]:.2f}")
     print(f"lock_ratio = {high[1]:.6f}")
-    for wake in wakes:
-        print(f"settle_wake_us = {wake[0]:.2f}")
+    for name, wake in zip(WAKES, wakes):
+        print(f"settle_{name}_us = {wake[0]:.2f}")
         print(f"lock_ratio = {wake[1]:.6f}")
     print(f"wake_us = {max(wake[0] for wake in wakes):.2f}")
     print(f"stuck_runs = {int(stuck)}")
@@ -165,7 +190,9 @@ def main():
         finals = {code: operating_point(board, code) for code in dict.fromkeys(ends)}
 
         # TRANSIENTS
-        # The .ic line takes no alter, so the starts from Vg at VDD run last, after one reset.
+        # The .ic line takes no alter, so the starts from Vg at VDD run last, after one reset. The
+        # starts from power-down take their operating point with the line's 0 V on Vg and vgf, where
+        # pdhold holds both anyway.
         deck = run.folder / "startup.sp"
         deck.write_text(deck_text(DECK, run.preamble))
         session.source(deck)
