@@ -39,3 +39,67 @@ def test_failed_measure_lines_are_read():
     lines = ["Error: measure  t_low  :", "out of interval", "meas tran t_high when v(out)=2 rise=1 failed!",
              "t_half              =  6.936531e-07"]
     assert failed_measures(lines) == ["t_low", "t_high"]
+
+
+# OPERATING POINT RETRIES
+
+NO_OP = ["Warning: source stepping failed", "Note: Transient op started",
+         "Error: Transient op failed, timestep too small",
+         "Error: The operating point could not be simulated successfully."]
+
+
+class ScriptedLibrary:
+    """Stands in for libngspice: each analysis prints the next of its scripted outcomes."""
+
+    def __init__(self, session, outcomes):
+        self.session, self.outcomes, self.sent = session, list(outcomes), []
+
+    def ngSpice_Command(self, text):
+        text = text.decode()
+        self.sent.append(text)
+        if text.split()[0] in ("op", "sp", "tran", "ac"):
+            for line in self.outcomes.pop(0):
+                self.session._print(line.encode(), 0, None)
+
+
+def scripted(outcomes):
+    session = Session.__new__(Session)
+    session.lines, session.log, session.exited, session.shunt, session.retries = [], None, False, None, []
+    session._library = ScriptedLibrary(session, outcomes)
+    return session
+
+
+def test_analysis_without_an_operating_point_runs_again_on_a_shunt():
+    session = scripted([NO_OP, ["v(vg) = 5.75e-01"]])
+    assert session.command("sp dec 10 1m 1g") == ["v(vg) = 5.75e-01"]
+    assert session._library.sent == ["sp dec 10 1m 1g", "option rshunt=1e+15", "sp dec 10 1m 1g"]
+    assert session.retries == [("sp dec 10 1m 1g", 1e15)]
+
+
+def test_second_failure_takes_the_lower_shunt_and_the_third_fails():
+    session = scripted([NO_OP, NO_OP, ["ok = 1"]])
+    session.command("op")
+    assert [shunt for _, shunt in session.retries] == [1e15, 1e14]
+    later = scripted([NO_OP, NO_OP, NO_OP])
+    with pytest.raises(SimulationError, match="could not be simulated"):
+        later.command("tran 50n 22u")
+    assert later.shunt == 1e14
+
+
+def test_later_failure_takes_the_next_shunt():
+    session = scripted([NO_OP, ["ok = 1"], NO_OP, ["ok = 2"]])
+    session.command("op")
+    session.command("ac dec 10 1 10")
+    assert [shunt for _, shunt in session.retries] == [1e15, 1e14]
+
+
+def test_other_errors_and_other_commands_are_not_run_again():
+    session = scripted([["Error: singular matrix"]])
+    with pytest.raises(SimulationError, match="singular matrix"):
+        session.command("op")
+    assert session.retries == [] and session._library.sent == ["op"]
+    quiet = scripted([])
+    quiet._library.ngSpice_Command = lambda text: quiet._print(NO_OP[-1].encode(), 0, None)
+    with pytest.raises(SimulationError):
+        quiet.command("print all")
+    assert quiet.retries == []

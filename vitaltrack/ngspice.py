@@ -4,6 +4,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -40,6 +41,13 @@ ERROR_PATTERN = re.compile(r"(?<![\w])(" + "|".join(re.escape(mark) for mark in 
 FAILED_MEASURE = re.compile(r"^\s*(?:error:\s*measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*\bfailed!)", re.IGNORECASE)
 # a deck names the measures that a search expects to fail: "* may fail: NAME ..."
 MAY_FAIL = re.compile(r"^\s*\*\s*may fail:\s*(.*)$", re.IGNORECASE)
+
+ANALYSES = ("op", "dc", "ac", "sp", "tran", "noise")
+NO_OPERATING_POINT = "operating point could not be simulated"  # after every homotopy has failed
+# An operating point that fails every homotopy is run again with a shunt from every node to ground,
+# which moves the path of the iterations and not the solution: at 1e15 Ohm the IP's nodes draw under
+# 10 pA in all at 1.8 V. The shunt stays for the rest of the session.
+SHUNTS = (1e15, 1e14)
 
 
 def failed_measures(lines):
@@ -78,6 +86,8 @@ class Session:
         self.lines = []
         self.log = open(log, "a") if log else None
         self.exited = False
+        self.shunt = None
+        self.retries = []  # (command, shunt) of every analysis run again
         self._library = ctypes.CDLL(_library_path())
         self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
@@ -118,9 +128,28 @@ class Session:
                     and "measure" not in line.lower() and not line.lower().startswith("circuit:")]
         if failed:
             problems = [f"measure {name} failed" for name in failed] + problems
+        if problems and not self.exited and self._retry(text, printed):
+            return self.command(text)
         if problems or self.exited:
             raise SimulationError(f"ngspice: '{text}': " + "; ".join(problems[:3] or ["ngspice exited"]))
         return printed
+
+    def _retry(self, text, printed):
+        """Whether an analysis without an operating point runs again, on the next shunt."""
+        words = text.split()
+        if not words or words[0] not in ANALYSES or not any(NO_OPERATING_POINT in line.lower() for line in printed):
+            return False
+        shunts = [shunt for shunt in SHUNTS if self.shunt is None or shunt < self.shunt]
+        if not shunts:
+            return False
+        self.shunt = shunts[0]
+        self.retries.append((text, self.shunt))
+        note = f"ngspice: '{text}' found no operating point; run again with rshunt = {self.shunt:g} Ohm"
+        print(note, file=sys.stderr, flush=True)
+        if self.log:
+            self.log.write(note + "\n")
+        self.command(f"option rshunt={self.shunt:g}")
+        return True
 
     def source(self, path):
         self.command(f"source {path}")
