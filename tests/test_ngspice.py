@@ -46,6 +46,9 @@ def test_failed_measure_lines_are_read():
 NO_OP = ["Warning: source stepping failed", "Note: Transient op started",
          "Error: Transient op failed, timestep too small",
          "Error: The operating point could not be simulated successfully."]
+# the silent fallback: no error word, and an operating point that may sit off the lock
+PSEUDO_OP = ["Warning: source stepping failed", "Note: Transient op started",
+             "Note: Transient op finished successfully", "No. of Data Rows : 107"]
 
 
 class ScriptedLibrary:
@@ -57,7 +60,7 @@ class ScriptedLibrary:
     def ngSpice_Command(self, text):
         text = text.decode()
         self.sent.append(text)
-        if text.split()[0] in ("op", "sp", "tran", "ac"):
+        if text.split()[0] in ("op", "sp", "tran", "ac", "source"):
             for line in self.outcomes.pop(0):
                 self.session._print(line.encode(), 0, None)
 
@@ -103,3 +106,20 @@ def test_other_errors_and_other_commands_are_not_run_again():
     with pytest.raises(SimulationError):
         quiet.command("print all")
     assert quiet.retries == []
+
+
+def test_silent_fallback_to_the_transient_op_runs_again_and_fails_on_the_last_shunt():
+    session = scripted([PSEUDO_OP, ["ok = 1"]])
+    assert session.command("ac dec 100 1meg 4meg") == ["ok = 1"]
+    assert session.retries == [("ac dec 100 1meg 4meg", 1e15)]
+    stuck = scripted([PSEUDO_OP, PSEUDO_OP, PSEUDO_OP])
+    with pytest.raises(SimulationError, match="fell back to ngspice's transient op"):
+        stuck.command("ac dec 100 1meg 4meg")
+    assert [shunt for _, shunt in stuck.retries] == [1e15, 1e14]
+
+
+def test_sourced_deck_that_falls_back_fails_without_a_second_run():
+    session = scripted([PSEUDO_OP])
+    with pytest.raises(SimulationError, match="fell back"):
+        session.command("source /tmp/margins_code16.sp")
+    assert session.retries == [] and session._library.sent == ["source /tmp/margins_code16.sp"]

@@ -3,7 +3,7 @@
 import pytest
 
 from vitaltrack import startup
-from vitaltrack.startup import ASLEEP_WAKE_AT, RAMP, WAKE_AT, fell_back, rising, set_sources, starts
+from vitaltrack.startup import ASLEEP_WAKE_AT, RAMP, WAKE_AT, rising, set_sources, starts
 
 VDD = 1.8
 
@@ -69,10 +69,3 @@ def test_brief_power_down_still_ramps_the_supply_and_wakes_at_10us():
     assert same(session.pwl("vvdd"), [(0, 0), (RAMP, VDD)])
     assert same(session.pwl("vpd"), [(0, 0), (RAMP, VDD), (WAKE_AT, VDD), (WAKE_AT + 10e-9, 0)])
     assert same(session.pwl("iibias")[1:], [(WAKE_AT, 0), (WAKE_AT + 100e-9, startup.BIAS)])
-
-
-def test_an_operating_point_that_fell_back_to_a_transient_one_is_seen():
-    assert fell_back(["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
-                      "Note: Transient op started", "Note: Transient op finished successfully"])
-    assert not fell_back(["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"])
-    assert not fell_back([])

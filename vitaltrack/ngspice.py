@@ -43,10 +43,13 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error:\s*measure\s+(\w+)|\.?meas(?:ure)?\s+
 MAY_FAIL = re.compile(r"^\s*\*\s*may fail:\s*(.*)$", re.IGNORECASE)
 
 ANALYSES = ("op", "dc", "ac", "sp", "tran", "noise")
-NO_OPERATING_POINT = "operating point could not be simulated"  # after every homotopy has failed
-# An operating point that fails every homotopy is run again with a shunt from every node to ground,
-# which moves the path of the iterations and not the solution: at 1e15 Ohm the IP's nodes draw under
-# 10 pA in all at 1.8 V. The shunt stays for the rest of the session.
+# ngspice's words once gmin and source stepping have failed: its pseudo-transient operating point,
+# which can end off the loops' lock (a part read 1.44 MHz where its neighbours read 1.7), and the
+# failure of that too
+FALLBACK = ("transient op started", "operating point could not be simulated")
+# Such an analysis is run again with a shunt from every node to ground, which changes the path of
+# the iterations; at 1e15 Ohm the IP's nodes draw under 10 pA through it in all. The shunt stays for
+# the rest of the session, and an analysis that still falls back on the last shunt fails.
 SHUNTS = (1e15, 1e14)
 
 
@@ -68,6 +71,11 @@ def may_fail(path):
         return set()
     return {name.lower() for line in lines for match in [MAY_FAIL.match(line)] if match
             for name in match.group(1).replace(",", " ").split()}
+
+
+def fallback(lines):
+    """Whether printed lines show an operating point past gmin and source stepping."""
+    return any(mark in line.lower() for line in lines for mark in FALLBACK)
 
 
 def _library_path():
@@ -128,23 +136,24 @@ class Session:
                     and "measure" not in line.lower() and not line.lower().startswith("circuit:")]
         if failed:
             problems = [f"measure {name} failed" for name in failed] + problems
-        if problems and not self.exited and self._retry(text, printed):
+        # a deck sourced with its own analyses is not run again, so its fallback fails at once
+        fell_back = bool(words) and words[0] in (*ANALYSES, "source") and fallback(printed)
+        if fell_back and words[0] in ANALYSES and not self.exited and self._retry(text):
             return self.command(text)
+        if fell_back and not problems:
+            problems = ["the operating point fell back to ngspice's transient op"]
         if problems or self.exited:
             raise SimulationError(f"ngspice: '{text}': " + "; ".join(problems[:3] or ["ngspice exited"]))
         return printed
 
-    def _retry(self, text, printed):
-        """Whether an analysis without an operating point runs again, on the next shunt."""
-        words = text.split()
-        if not words or words[0] not in ANALYSES or not any(NO_OPERATING_POINT in line.lower() for line in printed):
-            return False
+    def _retry(self, text):
+        """Whether an analysis whose operating point fell back runs again, on the next shunt."""
         shunts = [shunt for shunt in SHUNTS if self.shunt is None or shunt < self.shunt]
         if not shunts:
             return False
         self.shunt = shunts[0]
         self.retries.append((text, self.shunt))
-        note = f"ngspice: '{text}' found no operating point; run again with rshunt = {self.shunt:g} Ohm"
+        note = f"ngspice: '{text}' found no operating point by stepping; run again with rshunt = {self.shunt:g} Ohm"
         print(note, file=sys.stderr, flush=True)
         if self.log:
             self.log.write(note + "\n")

@@ -130,19 +130,10 @@ def judge(time, vector, window, finals):
     return (NEVER if stuck or math.isinf(settle) else settle), lock, stuck
 
 
-def fell_back(printed):
-    """Whether ngspice's operating point gave up and fell back to its pseudo-transient one."""
-    return any("transient op started" in line.lower() for line in printed)
-
-
 def run_start(session, vdd, start, qsel, fsel, finals):
-    """A start from the power-down operating point is refused where that operating point fell back
-    to a pseudo-transient one, since its end need not be the state that leakage leaves."""
     set_sources(session, vdd, start, qsel, fsel)
     analysis = f"tran {STEP:.3g} {start.stop:.6g} 0 {MAX_STEP:.3g}"
-    printed = session.command(analysis if start.asleep else analysis + " uic")
-    if start.asleep and fell_back(printed):
-        raise ValueError(f"{start.name} at code {start.code}: the power-down operating point did not converge")
+    session.command(analysis if start.asleep else analysis + " uic")
     time = session.vector("time").real
     vector = {node: session.vector(node).real for node in SAVED}
     return {window[0]: judge(time, vector, window, finals) for window in start.windows}
