@@ -48,8 +48,9 @@ and the supply current are the same in every setting.
 FSEL switches a second bank of MIM units onto BP and LP, which doubles each node's whole
 capacitance: f0 halves with the same Q, gm, loop and trim code. PD turns every current off: the
 IBIAS current flows on into the IP's reference diode, the mirrors' gate line opens, the
-reference string opens at its head, and the bias gates, Vg, BP, the outputs and VCM are held at
-their rails. Releasing PD starts every loop again.
+reference string opens at its head, and the bias gates, every node of the error amplifier's first
+stage, Vg, BP, the outputs and VCM are held at their rails. Releasing PD starts every loop again,
+within the same 20 us after a power-down of any length.
 
 Pins
 ----
@@ -86,7 +87,8 @@ Pins
      - static CMOS level: 0 gives 2.00 MHz, 1 gives 1.00 MHz, with the same Q and trim code
    * - PD
      - input
-     - static CMOS level: 1 powers the IP down, 0 runs it
+     - static CMOS level: 1 powers the IP down, 0 runs it; the wake takes up to 20 us after a
+       power-down of any length
    * - VCM
      - output
      - 0.90 V for the stage that drives INP and INN, up to 100 pF and 1 uA
@@ -124,7 +126,7 @@ Performance
 -----------
 
 Over the operating conditions, after trim at 27 C in Q = 2 at 2.00 MHz. Each figure is the worst
-over the corners and temperatures that its row runs, from one CI run (``.ci/run`` on 268dca8,
+over the corners and temperatures that its row runs, from one CI run (``.ci/run`` on 993c7b2,
 signoff run, tt, slow and fast corners). "Extracted" is the whole IP with every leaf from its
 extraction and the wires between the leaves estimated, and "model" the Python model with its
 parameters from the block decks.
@@ -149,8 +151,8 @@ parameters from the block decks.
      - extracted
    * - f0 error at -40 and 125 C, 30 mismatch samples, mean +- 3 sigma
      - +-4 %
-     - -2.36 %
-     - tt, 125 C
+     - -2.43 %
+     - tt, -40 C
      - extracted
    * - Q
      - 1.8 to 2.2
@@ -194,22 +196,22 @@ parameters from the block decks.
      - extracted
    * - tuning-loop phase margin, Q = 2 and Q = 1
      - 55 deg or more (62, own row)
-     - 70.9 deg
+     - 70.4 deg
      - fast, -40 C
      - extracted
    * - common-mode loop phase margin, BP's in every Q, BP's and LP's at FSEL = 1
      - 55 deg or more
-     - 59.2 deg
+     - 58.8 deg
      - fast, 125 C
      - extracted
    * - start-up, Vg and the filter tails within 1 %
      - 20 us or less
-     - 16.2 us
+     - 16.15 us
      - slow, -40 C
      - extracted
-   * - wake from power-down, bias source left on or turned off with PD
+   * - wake from power-down of any length, bias source left on or turned off with PD
      - 20 us or less (own row)
-     - 16.2 us
+     - 15.4 us
      - slow, -40 C
      - extracted
    * - supply current, 1.8 V, 27 C, every Q
@@ -219,7 +221,7 @@ parameters from the block decks.
      - extracted
    * - supply current in power-down, 1.8 V, 27 C
      - 1 uA or less (own row)
-     - 2.5 nA (0.56 uA at fast, 125 C)
+     - 2.6 nA (0.56 uA at fast, 125 C)
      - tt
      - extracted
    * - IBIAS pin in power-down, source on
@@ -249,7 +251,7 @@ parameters from the block decks.
      - model
    * - trim range left, mean - 3 sigma of 30 samples
      - 1.1 % or more (own row)
-     - 4.96 %
+     - 5.95 %
      - slow, 27 C
      - extracted
 
@@ -273,8 +275,8 @@ new value, and until the outputs' common mode does. No loop was left stuck.
      - 1.0 / 1.0 us
      - 0.20 / 0.28 us
    * - PD 1 to 0 (wake)
-     - 24.0 / 11.0 us
-     - 15.1 / 5.5 us
+     - 21.5 / 10.0 us
+     - 12.1 / 5.5 us
 
 In power-down the outputs and VCM read within 4 mV of VSS, and VREF carries no current. With
 the bias source turned off, the IBIAS pin sits at 0.41 to 0.58 V on the 0.10 to 0.16 uA that
@@ -299,7 +301,7 @@ run):
    * - HD3 at 100 mVpp differential output, Q = 2 (Q = 1, Q = 4)
      - -50.0 dBc (-50.0, -50.1 dBc); -49.9 dBc at FSEL = 1
    * - gm spread from offset before trim, from the offset budget
-     - 2.14 % sigma
+     - 2.15 % sigma
    * - output buffer, gain and pole into 5 pF
      - -0.14 dB, 15.0 MHz (11.8 MHz at 125 C)
 

@@ -454,6 +454,12 @@ crossing was run again to confirm a figure. The runs named below are on the 24-h
        with real edges (PD's 10 ns, the source's 100 ns).
      - Own rows idd_pd, ibias_pd and wake, with stuck wakes counted in no_stuck_start (every
        corner; CI run); the fault bias_sink_left_on.
+   * - R8.4, wake
+     - The error amplifier's first stage floated in power-down; a long one left the wake at
+       24 us, fast, 125 C.
+     - Wake row missed.
+     - PD holds every first-stage node at VSS.
+     - wake from the power-down operating point (CI run).
    * - R8.5
      - The mode matrix would double CI's time.
      - CI past 30 minutes.

@@ -385,6 +385,24 @@ FSEL bank and power-down
   again. With the gate replaced by a short in a test it took 15.71 us. An lvt pfet, w=4 l=0.35, in its place gives
   15.73 us, and the whole startup bench there reads 15.75 us for the power-up and 16.2 us for the
   wake.
+- **A wake after a long power-down missed 20 us at fast, 125 C** (startup bench on the drawn
+  IP, waking from the power-down operating point, ``signoff sim`` before the fix). In
+  power-down every device of the error amplifier's first stage was off, and its tails, tail
+  drains, fold nodes, mirror, mirror drains and output had no path to a rail. Leakage lifted
+  them: at the power-down operating point the tails sat at 1.83 V, the fold nodes at 1.87 V and
+  the mirror and the stage's output at 1.86 V. At the wake the tails pulled the pairs' sources
+  down by 1.8 V, the pairs' gate capacitance kicked the replica's outputs below VSS, and the
+  stage's output, still near VDD, held the output device on and Vg at VSS. Vg and vgf came
+  within 1 % only 24.0 and 25.8 us after PD fell (a 30 us transient outside the bench, with the
+  schematic error amplifier), and the bench's 22 us windows ended unsettled, with the lock
+  ratio at 1.19 (code 16) and 1.51 (code 5), so wake read 1000 us. The bench had woken the IP
+  only after 10 us of power-down from a start at 0 V, where those nodes are still near VSS.
+  Fixed by ten minimum nfets on PD that hold every first-stage node at VSS. A first cut held
+  the fold nodes at VDD, their working side, with pfets: the pairs then carried 12.6 uA in
+  power-down at tt, 27 C, where the replica's outputs sit at 0.62 V, so the fold nodes go to
+  VSS too. The bench now also wakes from the power-down operating point at every corner and
+  temperature, with the bias source on and off, and the wake reads 8.3 us at fast, 125 C and
+  15.4 us at worst (slow, -40 C), clean-clone ``.ci/run`` on 993c7b2.
 
 Trim and model
 --------------
@@ -453,6 +471,22 @@ Verification cost and measurement
   minutes), the supply transients ran at a 200 ns step, the modes moved onto the trim bench's
   nominal runs, which had made the same pick at the same corners, and the start-up transients
   took a 100 ns longest step: 138.6 CPU-minutes on 268dca8.
+- **The port sweep found no operating point at slow, 27 C once the error amplifier had its
+  power-down holds** (cmfbloop, code 16, clean-clone ``.ci/run`` on 4b30f15): dynamic and true
+  gmin stepping, source stepping and the transient op all gave up, where the same deck without
+  the holds converged. The holds are off at rest; what changed is the path of the iterations.
+  Taking out any one hold, or putting a 1e15 or 1e14 Ohm shunt on every node, made the same
+  operating point converge, and so did a shunt added after the failure in the same session,
+  while a plain second try failed again. An analysis whose operating point fails every homotopy
+  now runs once more with rshunt = 1e15 Ohm, then 1e14 Ohm, and fails after that. The shunt
+  stays for the rest of the session, and at 1e15 Ohm it draws under 10 pA in all.
+- **A mismatch sample's trim read 1.438 MHz at code 16 from a false operating point** (trim
+  bench, slow, 27 C, sample 23, clean-clone ``.ci/run`` on 28abf58, which passed). Its operating
+  point had fallen back to ngspice's transient op, which printed no error word and ended off the
+  loops' lock, so the pick clamped at code 31 and trim_margin counted -1.42 %, for 2.15 % in all.
+  A fallback, failed or not, now counts as a failed operating point and takes the same shunts;
+  a deck sourced with its own analyses fails at once. Run again alone, the sample read 1.612 MHz
+  and code 26, with 10.27 % to the end tap.
 - **The wake windows began one sample before PD fell** (startup deck). ngspice's
   floor(10u/50n) gives 199, so the window opened at 9.95 us and every wake read 0.05 us
   long. The start-up bench now takes its windows from times, not sample counts.

@@ -418,10 +418,20 @@ its setting's (q_1mhz), the largest at Q = 4, fast, -40 C.
 - refnet: a pfet at the string's head, its gate the PD pin itself, so that it conducts from the
   first moment of a power-up with VREF's whole 1.2 V of drive (0.44 kOhm at tt, 0.78 kOhm at
   slow, -40 C, 0.3 % of the 239 kOhm string; k is a ratio of the string and does not move).
-- erramp: every pfet bias gate to VDD, every nfet bias gate to VSS.
+- erramp: every pfet bias gate to VDD, every nfet bias gate to VSS, and every node of the first
+  stage (the tails and their drains, the fold nodes, the mirror and its drains, the stage's
+  output) to VSS through ten minimum nfets on PD. The fold nodes go to VSS rather than to VDD,
+  their working side, because the replica's outputs are left to leakage (0.62 V at tt, 27 C),
+  and a pair between a fold node at VDD and a held tail then conducts 12.6 uA.
 - pdhold: Vg, BP, the outputs and VCM to VSS, the three common-mode lines to VDD, so that no
   follower or load conducts. vgf is not held: it reaches VSS through the low-pass, and a hold
   there would leak onto a node whose DC level must equal Vg's (vglp_offset).
+
+The other blocks' internal nodes between off devices are left to leakage, which sets them
+anywhere from VSS to about 1.4 V (the replica's and LP's outputs, the core's isolated wells,
+vcmbuf's first stage; the power-down operating point at tt, 27 C). The startup bench wakes the
+IP from that operating point, where every node has settled as after a power-down of any length,
+and after 10 us of power-down from a start at 0 V, where those nodes are still near VSS.
 
 The wake is a new start of every loop from those rails. Held at VDD, the error amplifier's
 fold-source gate line (about 30 pF of gate) would take its 1.3 uA sink some 10 us to bring down;
@@ -628,7 +638,8 @@ resistors stand side by side with the reference's four around xdegx and xdegy. T
 two 71 kOhm resistors, each one seven-fold snake, stand side by side rather than
 common-centroid, since units in series would add heads and move the temperature coefficient.
 The five compensation plates stand above the output stage, with the nulling resistor beside
-the output source. The degeneration resistors are drawn at w=2.85 (l=174.74) and w=1.41
+the output source. The ten power-down holds stand at the right ends of the first and third
+nfet rows. The degeneration resistors are drawn at w=2.85 (l=174.74) and w=1.41
 (l=307.69), the same resistance as the schematic's w=3 and w=2 within 0.01 %.
 
 **bias, vcmbuf, buffer, pdhold.** Each is a row of devices under a channel of metal-2 tracks.
@@ -1358,6 +1369,25 @@ The fault check's longest fault is now the reversed trim tree (233 s), whose row
 the trim bench's three nominal runs at 27 C one after another; the others take 37 to 116 s, and
 each build redraws one leaf in 1 to 2 s. On two cores the run's 139 CPU-minutes need about 70
 minutes, within the 120 at which a landing fails.
+
+The error amplifier's power-down holds added four transients a run to the startup bench, the
+wakes from the power-down operating point. Their CI run (993c7b2, 38 min 51 s of wall time and
+265 CPU-minutes on 8 cores) ran on a slower machine: the seven benches unchanged since 268dca8
+took 203 minutes summed against 101.5, a factor of 2.0. The startup bench took 26.5 minutes,
+13.3 at the earlier machine's speed against 11.9, and the whole run would take about 132
+CPU-minutes there. On two cores of the slower machine it would need about 133 minutes, past the
+120 at which a landing fails. Two analyses of the run fell back past gmin and source stepping and
+ran again on the 1e15 Ohm shunt: cmfbloop at slow, 27 C, code 16, and the trim bench's sample 23
+at slow, 27 C.
+
+Against 268dca8 the holds moved pm_tuning from 70.93 to 70.45 deg and pm_cmfb from 59.16 to
+58.82 deg, both at their worst corners, through the wiring that the drawn holds add to the first
+stage's nodes. f0_mismatch moved from -2.36 to -2.43 % and trim_margin from 4.96 to 5.95 %: the
+ten added devices take mismatch draws of their own, which moves the draws of every device after
+them, and no run separated that from the holds' own effect. The wake, now also from the
+power-down operating point, reads 15.4 us where it read 16.2 us, startup 16.15 us where it read
+16.2 us, and idd_pd 2.58 nA where it read 2.51 nA, the holds' own leakage. Every other row is
+within its resolution of 268dca8's figure.
 
 Every row's worst figure before and after (every leaf extracted; the margin and headroom rows on
 the schematic core, the model rows from the model), with the largest move between the two runs over
