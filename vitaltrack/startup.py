@@ -50,18 +50,23 @@ class Start:
 WAKES = ("wake_bias_on", "wake_bias_off", "asleep_bias_on", "asleep_bias_off")
 
 
+def wake(name, code, bias_off=False, asleep=False):
+    """A start whose one window runs from PD's fall, after a brief power-down or from power-down's
+    operating point."""
+    at = ASLEEP_WAKE_AT if asleep else WAKE_AT
+    return Start(name, code, at + WINDOW, [("wake", at, at + WINDOW, code)], wake=True, bias_off=bias_off,
+                 asleep=asleep)
+
+
 def starts(code):
     below = abs(code - 1)
-    wake_windows = [("wake", WAKE_AT, WAKE_AT + WINDOW, code)]
-    asleep_windows = [("wake", ASLEEP_WAKE_AT, ASLEEP_WAKE_AT + WINDOW, code)]
     return [
         Start("powerup", code, 2 * WINDOW, [("powerup", 0, WINDOW, below), ("code", WINDOW, 2 * WINDOW, code)],
               step_from=(below, WINDOW)),
-        Start("wake_bias_on", code, WAKE_AT + WINDOW, wake_windows, wake=True),
-        Start("wake_bias_off", code, WAKE_AT + WINDOW, wake_windows, wake=True, bias_off=True),
-        Start("asleep_bias_on", code, ASLEEP_WAKE_AT + WINDOW, asleep_windows, wake=True, asleep=True),
-        Start("asleep_bias_off", code, ASLEEP_WAKE_AT + WINDOW, asleep_windows, wake=True, bias_off=True,
-              asleep=True),
+        wake("wake_bias_on", code),
+        wake("wake_bias_off", code, bias_off=True),
+        wake("asleep_bias_on", code, asleep=True),
+        wake("asleep_bias_off", code, bias_off=True, asleep=True),
         Start("high", code, WINDOW, [("high", 0, WINDOW, code)], from_vdd=True),
     ]
 
