@@ -302,8 +302,8 @@ run):
      - -50.0 dBc (-50.0, -50.1 dBc); -49.9 dBc at FSEL = 1
    * - gm spread from offset before trim, from the offset budget
      - 2.15 % sigma
-   * - output buffer, gain and pole into 5 pF
-     - -0.14 dB, 15.0 MHz (11.8 MHz at 125 C)
+   * - output buffer, gain into 5 pF at low frequency (its pole: Application notes, Outputs)
+     - -0.13 dB
 
 The loop's share is a phase noise on the tone, within about f0 / 2Q of it. The design notes,
 section Model, give every corner and derive the equations.
@@ -391,9 +391,11 @@ Application notes
   and 100 mVpp differential is the largest input for which the filter's headroom is kept at
   every corner (headroom bench, schematic core).
 - **Outputs.** OUTP and OUTN are source followers with 20 uA sinks, common mode about 0.45 V,
-  for 5 pF each. A larger load lowers the buffers' pole (15 MHz into 5 pF at tt, model bench,
-  CI run on 161fe18) and tilts
-  the passband.
+  for 5 pF each. Into 5 pF the buffers fall 3 dB at 12.75 MHz at tt, 27 C and 10.52 MHz at tt,
+  125 C, and at 10.30 MHz at the least, at slow, 125 C (the buffer's own row, on its extraction,
+  CI run on 993c7b2). A larger load lowers that pole about in the ratio of 5 pF to the load,
+  since the pole is the followers' gm into the load (an estimate; no other load was simulated),
+  and tilts the passband.
 - **Trim pins.** Static CMOS levels, held for the life of the part.
 - **Layout.** Every leaf is drawn and extracted: the OTA core (59161 um2), the capacitor array
   (103337 um2), the reference string with R_ref (48273 um2), the error amplifier (48004 um2),
